@@ -1,0 +1,35 @@
+PYTHON ?= python3
+CONFIG := signoff/cupric_polar.toml
+LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLISTS := $(LEAVES:%=build/netlist/%.spice)
+CORNER ?= tt
+
+.PHONY: all netlist test pa_high sim signoff power_up clean
+
+all: netlist
+
+netlist: $(NETLISTS)
+
+build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym) xschem/xschemrc tools/netlist.py
+	$(PYTHON) tools/netlist.py $*
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+# high-range transient at one corner, with Pout and drain efficiency
+pa_high: netlist
+	signoff sim $(CONFIG) pa_high --corner $(CORNER)
+
+# any bench at one corner: make sim BENCH=env_ac CORNER=ss_hot
+sim: netlist
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+signoff: netlist
+	signoff run $(CONFIG)
+
+# whole circuit from cold (about 8 CPU minutes a corner), kept out of CI
+power_up: netlist
+	signoff sim long/long.toml power_up --corner $(CORNER)
+
+clean:
+	rm -rf build

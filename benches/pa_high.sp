@@ -1,0 +1,30 @@
+pa_high: whole circuit, high range, env_in 1.0 V, 0 dBm carrier
+.param vdd=1.2 vmod=1.8
+.param envelope=1.0 seg_upper=1 clamp_level=0 rsource=50 step_at=1u step_size=0 range_at=1u
+.lib cornerMOSlv.lib mos_tt
+.lib cornerMOShv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.include whole_circuit.inc
+.options method=gear reltol=1e-4
+
+* CARRIER, 0 dBm AVAILABLE FROM 50 OHM
+vcarrier carrier_s 0 sin(0 0.6325 1.95g)
+rcarrier carrier_s rf_in 50
+
+.control
+set num_threads=1
+save v(rf_out) v(xdut.vdrain) v(xdut.drain) v(xdut.xcore.x) v(xdut.xcore.gate1) v(vdd) v(vmod) i(vvdd) i(vvmod) l.xdut.xload.xlf.l1#branch @n.xdut.xcore.xseg0.xm2.nsg13_hv_nmos[ids] @n.xdut.xcore.xseg1.xm2.nsg13_hv_nmos[ids] @n.xdut.xcore.xseg2.xm2.nsg13_hv_nmos[ids] @n.xdut.xcore.xseg3.xm2.nsg13_hv_nmos[ids]
+tran 2p 50n 0 2p
+rusage time
+let i_feed = l.xdut.xload.xlf.l1#branch
+let i_switch = @n.xdut.xcore.xseg0.xm2.nsg13_hv_nmos[ids] + @n.xdut.xcore.xseg1.xm2.nsg13_hv_nmos[ids] + @n.xdut.xcore.xseg2.xm2.nsg13_hv_nmos[ids] + @n.xdut.xcore.xseg3.xm2.nsg13_hv_nmos[ids]
+let v(vdrain) = v(xdut.vdrain)
+let v(drain) = v(xdut.drain)
+let v(x) = v(xdut.xcore.x)
+let v(gate) = v(xdut.xcore.gate1)
+set wr_singlescale
+set wr_vecnames
+wrdata pa_high.dat v(rf_out) v(vdrain) v(drain) v(x) v(gate) i_feed i_switch v(vdd) i(vvdd) v(vmod) i(vvmod)
+.endc
+.end

@@ -1,0 +1,109 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the requirements and the plan, and a second set of cases was found later by reading the plan against the specification. Each case below is one that held for the plan, in our words, with the fix taken and the bench that covers it. Figures name the bench and corner, and all are from the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 9 25 20
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - R1
+     - With the choke constants and a 4 to 6 nH feed coil, the feed current reverses each cycle and the ideal drain peak reaches 5.2 V.
+     - fatal
+     - Finite-feed class E sized from q by the design script; the benches then moved Lf to 2.4 nH and the drain peaks near 2.1 V.
+     - pa_high prints drain_peak_v (row drain_stress, at most 3.65 V, every corner) and switch_peak_ma; pa_switch prints the drain at turn-on and the lowest feed current.
+   * - R2
+     - A 560 um cascode with a static gate saturates near 35 mA at ss against a 55 mA switch peak.
+     - fatal
+     - 4 x 380 um cascodes; the peak is 65 to 80 mA with 0.12 to 0.25 V across the cascode while on (pa_switch, all corners).
+     - pa_high prints switch_peak_ma and hv_vds_on_v at every corner.
+   * - R3
+     - Output power was budgeted like an efficiency, though a series loss at fixed supply costs its square.
+     - fatal
+     - Budgets at fixed supply. pa_high at ss_hot on the schematic is in every CI run; the extracted run comes with the drawn core.
+     - pa_high (row hr_pout) at ss_hot.
+   * - R4
+     - Below vmod minus a threshold the cascode is in triode, and its channel and the strapped node load the drain over the whole swing at low envelope (15 degrees of AM/PM).
+     - serious
+     - cas_bias tracks vdrain. AM/PM still reads 14 to 21 degrees from 0.1 to 1.0 V against a 10 degree budget, see the failure notes.
+     - pa_switch prints phase and Vout/Vdd at 0.1, 0.2, 0.5 and 1.0 V at every corner; the model bench will carry it to ACPR.
+   * - R5
+     - A model compared on power only would pass with a halved or sign-flipped AM/PM table.
+     - serious
+     - The model bench will compare phase too.
+     - Not built yet (open items model and fault_model_phase).
+   * - R6
+     - A soft clamp from two reference devices against one feedback device gives 0.40 to 0.44 V in low range.
+     - serious
+     - A hard minimum (comparator and switches) ahead of the input pair; pa_low runs at env_in 1.0 V.
+     - pa_low (row lr_drain_cap, 0.49 to 0.51 V) and env_clamp (row lr_clamp_sweep, env_in 0.3 to 1.0 V), every corner.
+   * - R7
+     - A clamp level taken from the constant-gm bias moves from 0.39 to 0.66 V over corners.
+     - serious
+     - Clamp levels from vref through an rppd string.
+     - env_clamp at every corner (rows lr_clamp_sweep and hr_clamp).
+   * - R8
+     - With no high-range clamp, env_in at 1.8 V at ff_cold drives the drain to 5.9 V.
+     - serious
+     - The clamp is always on, at 1.10 x vref in high range.
+     - env_clamp sweeps env_in up to vmod (row hr_clamp, at most 1.15 V).
+   * - R9
+     - A trip-point inverter as the limiter's first stage has no gain at ss_cold and 1.08 V from a small carrier.
+     - serious
+     - Common-source first stage with rppd load and feedback bias; rf_in range -3 to +3 dBm.
+     - limiter bench at every corner from -3 and +3 dBm (rows limiter_duty_min and limiter_duty_max).
+   * - R10
+     - In low range one 100 um lv device reaches its saturation current at ss.
+     - serious
+     - Segment 0 has 300 of the 720 um of lv width.
+     - pa_low prints switch_peak_ma at every corner.
+   * - R11
+     - Without a carrier the limiter's offset can leave the gates high, and 110 mA flows through the feed coil and switch.
+     - serious
+     - The limiter rests low by a sized offset; the pass device limits near 70 mA.
+     - carrier_off removes the carrier (row no_carrier_feed), then forces the limiter output high (row forced_rest_current); limiter prints gate_rest_v (row limiter_rest).
+   * - R12
+     - The pass device's gain moves about 5:1, so the loop bandwidth collapses at ss_hot and 0.1 V if it is set at ff_cold and 1.0 V.
+     - serious
+     - Nested Miller with the pass device inside the loop. Crossover 17 to 24 MHz at tt, below the planned 30 to 60 MHz, with bandwidth still above 15 MHz.
+     - env_ac at 0.1, 0.5 and 1.0 V at every corner (rows env_bw and env_loop_pm).
+   * - R13
+     - The vdrain pole was placed with a 50 ohm PA resistance.
+     - minor
+     - env_ac measures the PA's DC resistance from a whole-circuit transient and loads the amplifier with it.
+     - env_ac prints pa_rdc_ohm (34.8 ohm at tt).
+   * - R14
+     - Seven whole-circuit runs a corner would break the CPU budget.
+     - serious
+     - Whole-circuit runs are short (30 to 150 ns), and each bench prints its CPU time.
+     - Every bench prints cpu_s; the sign-off report holds them at every corner.
+   * - S1
+     - The rows that bind on the extracted layout are judged on schematics by a configuration of kind models.
+     - serious
+     - The drawn core comes with its own configuration of kind analog and the extracted core in pa_high and pa_low.
+     - Not built yet (open item drawn_core).
+   * - S2
+     - One en pin releases the pass device while the op-amp may be unbiased, so vdrain can run to vmod before the switches start.
+     - serious
+     - A separate pass_en port, level-shifted in bias; the pass gate is held at vpass until it rises, then the set point ramps up.
+     - power_up (whole circuit from cold, outside CI) prints vdrain before and after pass_en and the drain peak once the carrier starts.
+   * - S3
+     - With no carrier, a diode clamp in cas_bias feeds vdrain and lifts it towards vmod minus 0.75 V, breaking the low-range cap.
+     - serious
+     - cas_bias clamps vcas with a pMOS follower to vss, and vdrain carries a bleed. The loop then showed a limit cycle without the PA load, fixed by a new compensation.
+     - pa_cas_bias prints the current from cas_bias into vdrain; carrier_off sets low range with no carrier (row no_carrier_low_cap); env_noload and env_release check the loop without load.
+   * - S4
+     - A tracking vcas starves the cascode at low drain supply, so Vout/Vdd and low-range efficiency fall.
+     - serious
+     - vcas follows 0.9 vdrain plus a threshold with a 1.15 V floor, so the overdrive stays up at low envelope.
+     - pa_switch sweeps 0.1 to 1.0 V at every corner; pa_low (row lr_eff).
+   * - S5
+     - A low-value env_in divider loses several percent from a 1 kohm source, and a high-value one makes a pole inside the loop.
+     - serious
+     - 150 kohm dividers with matched cap_cmim across the upper arms.
+     - env_ac drives env_in from 1 kohm; rows hr_pout_1k (every corner) and function_1k (tt) run pa_high and env_step from 1 kohm.

@@ -1,0 +1,139 @@
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from cupric_polar import measure, post
+
+F0 = measure.F0
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def tone_record(amplitudes, periods=30, phase=0.0, points=200):
+    """A record with harmonics of known amplitude on rf_out, on an uneven time grid like a simulator's."""
+    count = periods * points + 1
+    jitter = np.random.default_rng(7).uniform(-0.3, 0.3, count)
+    jitter[0] = jitter[-1] = 0
+    time = (np.arange(count) + jitter) / (points * F0)
+    out = sum(amplitude * np.cos(2 * math.pi * (index + 1) * F0 * time + phase * (index == 0))
+              for index, amplitude in enumerate(amplitudes))
+    gate = 1.2 * (np.sin(2 * math.pi * F0 * time) > 0)
+    return {
+        "time": time, "v(rf_out)": out, "v(vdrain)": np.full(count, 1.0), "i_feed": np.full(count, 20e-3),
+        "v(drain)": 1.0 + 0.5 * (gate == 0), "v(x)": np.zeros(count), "v(gate)": gate,
+        "i_switch": 40e-3 * (gate > 0), "v(vdd)": np.full(count, 1.2), "i(vvdd)": np.full(count, -2e-3),
+        "v(vmod)": np.full(count, 1.8), "i(vvmod)": np.full(count, -0.5e-3),
+    }
+
+
+def test_pure_tone_of_known_power():
+    figures = measure.pa_figures(tone_record([1.0], phase=0.3))
+    assert figures["pout_dbm"] == pytest.approx(10.0, abs=0.01)
+    assert figures["out_phase_deg"] == pytest.approx(math.degrees(0.3), abs=0.2)
+
+
+def test_efficiency_and_supply_power():
+    figures = measure.pa_figures(tone_record([1.0]))
+    assert figures["drain_mw"] == pytest.approx(20.0, rel=1e-6)
+    assert figures["drain_eff_pct"] == pytest.approx(50.0, abs=0.1)
+    assert figures["vdd_mw"] == pytest.approx(2.4, rel=1e-6)
+    assert figures["drv_opamp_mw"] == pytest.approx(2.4 + 0.9, rel=1e-6)
+    assert figures["hv_vds_on_v"] == pytest.approx(1.0, abs=1e-6)
+    assert figures["switch_peak_ma"] == pytest.approx(40.0, rel=1e-6)
+    assert figures["drain_peak_v"] == pytest.approx(1.5, rel=1e-6)
+    assert figures["gate_peak_v"] == pytest.approx(1.2, rel=1e-6)
+
+
+def test_low_range_efficiency_counts_the_driver_rail():
+    figures = post.pa_low(tone_record([1.0]))
+    assert figures["eff_pct"] == pytest.approx(100 * 10 / (20 + 2.4), abs=0.05)
+
+
+@pytest.mark.parametrize("second, third", [(0.1, 0.05), (0.05, 0.1)])
+def test_harmonics_in_both_orders(second, third):
+    figures = measure.pa_figures(tone_record([1.0, second, third]))
+    assert figures["harm2_dbc"] == pytest.approx(20 * math.log10(second), abs=0.05)
+    assert figures["harm3_dbc"] == pytest.approx(20 * math.log10(third), abs=0.05)
+    assert figures["pout_dbm"] == pytest.approx(10.0, abs=0.01)
+
+
+@pytest.mark.parametrize("first, last, expected", [(0.2, 1.0, 13.979), (1.0, 0.2, -13.979)])
+def test_envelope_step_in_both_orders(first, last, expected):
+    time = np.linspace(0, 260e-9, 260 * 60)
+    amplitude = np.where(time < post.STEP_AT, first, last)
+    out = amplitude * np.cos(2 * math.pi * F0 * time)
+    figures = post.env_step({"time": time, "v(rf_out)": out, "v(vdrain)": amplitude})
+    assert figures["restored_db"] == pytest.approx(expected, abs=0.02)
+
+
+def test_truncated_record_fails():
+    record = tone_record([1.0], periods=12)
+    with pytest.raises(measure.RecordError):
+        measure.pa_figures(record, periods=20)
+
+
+def test_missing_column_fails():
+    record = tone_record([1.0])
+    del record["i_feed"]
+    with pytest.raises(measure.RecordError):
+        measure.pa_figures(record)
+
+
+def test_no_drain_power_fails():
+    record = tone_record([1.0])
+    record["i_feed"] = -record["i_feed"]
+    with pytest.raises(measure.RecordError):
+        measure.pa_figures(record)
+
+
+@pytest.mark.parametrize("name", ["garbled.dat", "ragged.dat", "absent.dat"])
+def test_bad_files_fail(name):
+    with pytest.raises(measure.RecordError):
+        measure.read_wrdata(CASES / name)
+
+
+def test_wrdata_round_trip(tmp_path):
+    path = tmp_path / "pa_high.dat"
+    write_record(path, tone_record([1.0]))
+    figures = measure.pa_figures(measure.read_wrdata(path))
+    assert figures["pout_dbm"] == pytest.approx(10.0, abs=0.01)
+
+
+def test_cpu_time_must_be_reported():
+    assert measure.cpu_seconds("Total analysis time (seconds) = 1.5\nTotal analysis time (seconds) = 2.25\n") == 2.25
+    with pytest.raises(measure.RecordError):
+        measure.cpu_seconds("no analysis ran")
+
+
+def write_record(path, record):
+    names = list(record)
+    table = np.column_stack([record[name] for name in names])
+    path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{value:.9e}" for value in row) for row in table) + "\n")
+
+
+def test_post_prints_figures_and_cpu_time(tmp_path, monkeypatch, capsys):
+    write_record(tmp_path / "pa_high.dat", tone_record([1.0]))
+    (tmp_path / "run.log").write_text("Total analysis time (seconds) = 12.5\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    post.main(["post.py", "pa_high"])
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
+    assert float(printed["pout_dbm"]) == pytest.approx(10.0, abs=0.01)
+    assert float(printed["cpu_s"]) == 12.5
+
+
+def test_post_of_a_deck_without_record_gives_cpu_time(tmp_path, monkeypatch, capsys):
+    (tmp_path / "run.log").write_text("Total analysis time (seconds) = 3\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    post.main(["post.py", "limiter"])
+    assert capsys.readouterr().out.strip() == "cpu_s = 3"
+
+
+@pytest.mark.parametrize("periods, log", [(12, "Total analysis time (seconds) = 1\n"), (30, "")])
+def test_post_fails_on_a_short_record_or_a_silent_log(tmp_path, monkeypatch, periods, log):
+    write_record(tmp_path / "pa_low.dat", tone_record([1.0], periods=periods))
+    (tmp_path / "run.log").write_text(log)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(SystemExit) as stop:
+        post.main(["post.py", "pa_low"])
+    assert stop.value.code not in (0, None)

@@ -1,0 +1,105 @@
+# cupric-polar
+
+cupric-polar is a drain-modulated class E power amplifier for the 1.95 GHz UMTS uplink (1920 to 1980 MHz) on IHP SG13G2. It restores the envelope by envelope elimination and restoration: a limiter turns the phase carrier into a square wave that switches a cascoded nMOS, and an envelope amplifier sets the drain supply vdrain from 0.1 V to 1.0 V, since every voltage of the class E load network scales with it. Two ranges are programmable. High range drives all four switch segments, and low range drives segment 0 alone, holds the others off so that the shunt capacitance stays tuned, and caps vdrain at 0.5 V.
+
+This revision is the whole circuit at transistor level, working at the typical corner, with every bench run at all four corners in CI. Nothing is drawn yet, and the model, the range controller and the datasheet are still to come (see the open items below).
+
+## Block diagram
+
+```
+ vdd 1.2 V: rf_limiter, seg_driver                 vmod 1.65-1.95 V: bias, opamp, clamp, cas_bias
+                                                                                        vpass = vmod
+ rf_in --[rf_limiter]--+--[seg_driver x2]--gate0--[switch_seg_wide]--+ x (strapped)          |
+ (50 ohm)              +--[seg_driver]-----gate1..3--[switch_seg x3]-+     [pass_stage]--+-- vdrain
+ seg_en[3:0] ----------'                                  |drain   env_in --[clamp]--[opamp]   |
+                                         vcas <--[cas_bias]<-- vdrain      vref    [bias]     (Lf)
+                                                          |                                    |
+                                                          +------------------------------------'
+                                                          +--[shunt_cap]--vss
+                                                          '--[C0]--(Ls)--+-- rf_out (50 ohm)
+                                                                        (Lo)
+```
+
+The leaves are xschem schematics in `xschem/`, and the levels above them (`pa_core`, `env_amp`, `cupric_polar`) are SPICE in `spice/`. The build netlists each leaf with xschem into `build/netlist/`.
+
+| cell | contents |
+|---|---|
+| rf_limiter | 50 ohm rppd termination, cap_cmim coupling, nMOS common-source stage with rppd load and feedback bias, a self-biased slicer with a small pMOS offset current so that the output rests low without a carrier, two inverters |
+| seg_driver | NAND2 of the carrier and seg_en, then inverters n1.5/p3, n4.5/p8 and n16/p24; segment 0 has two in parallel |
+| switch_seg, switch_seg_wide | sg13_lv_nmos (140 um, or 300 um for segment 0, L 0.13 um) under a 380 um sg13_hv_nmos cascode (L 0.45 um); the four cascode sources are strapped |
+| shunt_cap | 1.07 pF cap_cmim completing C1 at the drain |
+| cas_bias | vcas follows 0.9 vdrain plus one hv pMOS threshold, floored near 1.15 V and limited by vmod; pMOS follower to vss, so no current enters vdrain |
+| coil, load_net | Q = 15 coils (ideal L with R = 2 pi 1.95 GHz L / 15), C0 3.3 pF cap_cmim, Ls 0.3 nH, Lo 6.2 nH, feed coil Lf 2.4 nH |
+| bias | rppd constant-gm reference with start-up and power-down, level shifters for en, pass_en and clamp_lo |
+| opamp | two stages of sg13_hv devices, pMOS input pair, nested Miller compensation with a lag network |
+| clamp | comparator and switches that pass the lower of the divided env_in and a vref tap (0.5 or 1.10 of vref) |
+| pass_stage | 2400/0.4 um sg13_hv_pmos pass device, current limit near 70 mA, 150 kohm rppd dividers with matched cap_cmim, 23 pF vdrain bypass, 3 mA bleed |
+
+### Ports of `cupric_polar`
+
+| port | direction | function |
+|---|---|---|
+| rf_in | in | phase carrier, -3 to +3 dBm available from 50 ohm |
+| env_in | in | drain supply target, 0.1 to 1.0 V, unity transfer, source up to 1 kohm |
+| vref | in | 1.00 V from the host's bandgap, sets the clamp levels |
+| rf_out | out | RF output into 50 ohm |
+| seg_en0 to seg_en3 | in | segment enables, 1111 in high range and 0001 in low range |
+| clamp_lo | in | caps vdrain at 0.5 V |
+| en | in | bias on |
+| pass_en | in | releases the pass device once the bias has settled; until then its gate is held at vpass |
+| vdd | supply | 1.2 V +-10%, limiter and drivers |
+| vmod | supply | 1.65 to 1.95 V, op-amp, bias, clamp, cascode bias |
+| vpass | supply | equal to vmod, pass-device source only |
+| vss | ground | |
+
+## Results
+
+Every figure below comes from the schematic (leaf netlists with the kit's junction areas and estimated wire loads), simulated by `signoff sim signoff/cupric_polar.toml BENCH --corner tt` in this revision. The CPU time is ngspice's analysis time on one thread.
+
+| figure | row | tt | bench | CPU |
+|---|---|---|---|---|
+| Pout at 1.0 V, high range | at least 9 dBm | 10.87 dBm | pa_high | 86 s |
+| drain efficiency at 1.0 V, coil losses included | at least 35% | 42.8% | pa_high | |
+| driver rail plus op-amp and bias | at most 9 mW | 8.16 mW (vdd 6.40, vmod 1.77) | pa_high | |
+| low range, Pout over drain plus driver power at 0.5 V | at least 20% | 21.7% (vdrain 0.504 V) | pa_low | 90 s |
+| envelope bandwidth into the PA, worst of 0.1, 0.5, 1.0 V | at least 15 MHz | 27.9 MHz (PA load 34.8 ohm) | env_ac | 75 s |
+| envelope loop phase margin, worst | at least 45 deg | 58.9 deg | env_ac | |
+| output change for an envelope step 0.2 to 1.0 V | 11 to 17 dB | 15.0 dB | env_step | 248 s |
+
+The results at every corner are in the sign-off report of the CI run (`build/signoff/cupric_polar/report.json`, and the table in `spec/table.md` beside it).
+
+## Class E design
+
+The finite-feed class E constants come from `python/cupric_polar/classe.py`, which solves the ideal-switch periodic waveform for a given q = 1/(omega sqrt(Lf C1)). At q = 1.2, R_load = 35 ohm and 1.0 V it gives K_P 1.136, K_C 0.490, K_X 0.441 and K_L 1.418, that is C1 1.14 pF, X 15.4 ohm, Lf 4.05 nH and Pout 32.5 mW, and for the L-match Lo 6.23 nH and C0 7.3 pF with Ls 0.3 nH.
+
+    PYTHONPATH=python python3 -m cupric_polar.classe --q 1.2 --rload 35 --ls 0.3e-9
+
+The real switch does not reach zero-voltage switching: the strapped node and the cascode channel take about 4 pC a cycle at turn-off, and the drain is still near 1.2 V when the switch closes. The network was therefore tuned on the switch bench (`benches/pa_switch.sp`, then the whole circuit) for the best Pout and efficiency at ss_hot.
+
+| element | design script | tuned on the benches |
+|---|---|---|
+| C1 (shunt_cap plus hv drain and wiring) | 1.14 pF | 1.07 pF cap_cmim plus about 0.9 pF of device and wiring |
+| Lf | 4.05 nH | 2.4 nH |
+| C0 | 7.3 pF (with Ls 0.3 nH) | 3.3 pF |
+| Ls | 0.3 nH | 0.3 nH |
+| Lo | 6.23 nH | 6.2 nH |
+
+## Use
+
+Tools: ngspice, xschem and the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with NumPy and pytest, and `signoff`, the project's sign-off command, which this project needs and does not carry.
+
+    make pa_high        # high-range transient at tt: prints pout_dbm and drain_eff_pct
+    make test           # the Python tests
+    make sim BENCH=env_ac CORNER=ss_hot
+    make power_up       # whole circuit from cold, kept out of CI
+
+## Sign-off
+
+`.ci/run` installs what it uses, netlists the leaves, runs `make test`, then `signoff run` on each configuration in `signoff/`, and prints the open items. The locked corners and rows are in `signoff/cupric_polar.limits.toml`; `signoff/cupric_polar.toml` adds the cells, the benches and rows of the project's own for the design-review cases.
+
+Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is an open item in `signoff/pending`, which lists every row not yet met with its best figure, and every part not built yet (the drawn core, the model, the range controller, the offset bench, the datasheet and the planted faults).
+
+## Documents
+
+- `doc/design_review.rst`: the faults found in the plan, and the test or run that covers each.
+- `doc/failures.md`: design failures met so far, with cause and fix.

@@ -1,0 +1,46 @@
+# Design failures
+
+Each entry is a failure met while the circuit was designed, with its cause and the fix taken. Figures name the bench, the corner and the view (all are schematic unless stated).
+
+## Limiter and segment drivers
+
+- **Self-biased slicer lost its rest offset at ss_cold.** A resistor pull-down on a self-biased inverter gave 5 to 10 mV of offset at 1.08 V and -20 C, because the inverter then runs in subthreshold and can't carry the offset current. Fix: a small pMOS current source into the slicer's feedback resistor, and a buffer whose trip point sits above the slicer's.
+- **No gain at ss_cold, duty 27 to 37% at -3 dBm** (limiter bench). The slicer's gain at 1.95 GHz was 0.74, and a long rppd loaded its input with about 18 fF. Fix: that resistor was removed (the current source replaces it) and one inverter was cut.
+- **Buffer with the slicer's own p/n ratio** left no trip margin. Fix: buffer p/n of 2 against the slicer's 1.5.
+- **A DC-coupled second common-source stage** pulled up slowly through its resistor load and gave 30 to 40% duty. It was dropped.
+- **Output toggled again about 12 ns after the carrier stopped** (ss_cold). The self-bias loops recovered slowly. Fix: smaller coupling capacitors (294 to 150 fF and 216 to 96 fF) and a larger offset. A +3 dBm carrier still leaves 3 to 5 ns of toggling before the output rests low.
+- **Still open: the limiter output rests high while vdd is below about 0.94 V at ss_cold** (0.74 V at tt), and for up to 6 ns after a 5 ns ramp, since subthreshold gm times the feedback resistor falls below one. The segment enables must stay low until vdd is up, which the range controller's counted start-up will do. The driver bench models that order.
+
+## Switch, cascode bias and load network
+
+- **Drain efficiency near 45% at tt, not the planned 60%, and no zero-voltage switching** (pa_switch, drain at 1.1 to 1.3 V at turn-on). At turn-off the drain current charges the strapped node x and the hv channel charge, about 4 pC a cycle or roughly 8 mW at 1.0 V. The plan's 1.4 pF for the strap is too low. Tuning for zero-voltage switching cost more in harmonics and coil current than it saved, and narrower cascodes, a lower vcas and other Lf, X and C1 sets all stayed within about 2 points. The network was chosen for the best result at ss_hot. No fix was found within this architecture.
+- **Pout 8.92 dBm at ss_hot with the first cas_bias.** A resistor feed from vmod bent the vcas law down, to 1.46 V at 1.0 V. Fix: a pMOS mirror feed and a 0.9 divider tap, giving 1.61 V and 10.0 dBm (pa_switch, ss_hot).
+- **A second follower that would take no current from vdrain** needed a 1.8 V offset, because the hv pMOS threshold is about 1 V. One follower on a vdrain divider was used instead, so current only ever leaves vdrain.
+- **Low-range efficiency at ss_hot of 22.4% with ideal gate drive.** Fix: the 1.15 V floor on vcas (vcas near 1.3 V at 0.5 V) and a 330 um segment 0.
+- **First floor diode (4/1 um) set a 1.7 V floor.** Replaced with 40/0.5 um and 300 ohm.
+- **AM/PM of 14 to 21 degrees against the 10 degree budget** (pa_switch sweep, 0.1 to 1.0 V). The phase falls at low drain supply wherever vcas is lower there. A fixed vcas of 1.8 V gave 12.7 degrees and 8.6% spread at tt but cut low-range drain efficiency to about 24%. The tracking law stays, because it decides the binding low-range row. Open: a cas_bias that knows the range could have both.
+
+## Envelope amplifier
+
+- **Input pair in triode.** A 4 um mirror (Vgs 1.04 V) pushed the pMOS pair into triode at 0.1 V, giving a 17 mV error and a 6 MHz crossover. Fix: a 16 um mirror.
+- **Bias units of 34 uA instead of 10 uA** from a 5.2 kohm constant-gm resistor. Fix: 12 kohm.
+- **Crossover jumped to 150 MHz with 25 degrees at ff_cold** with a nulling resistor of 4 kohm or more, since the loop gain had a shelf near unity. Fix: about 1 kohm.
+- **Loop unstable with no PA load** (phase margin -45 degrees with a 0.2 mA bleed). The pass device's gain was too small for the inner Miller loop to act. A series resistor on the inner capacitor, a larger inner capacitor, a snubber and a weaker second stage did not help. Fix: a 3 mA bleed on vdrain, 1 kohm nulling and 0.86 pF outer capacitor.
+- **Bleed gate on the shared bias line** coupled vdrain into the second-stage sink and cut phase margin from 60 to 47 degrees. Fix: the bleed has its own decoupled mirror.
+- **Current limit did not limit** (84 mA at 9 ohm), because a 4 um pull-up could not overcome the second-stage sink. Fix: 40 um.
+- **Overshoot to 1.35 V when the pass device was released**, because the op-amp had saturated while the gate was held. Fix: vset is held low while the pass device is held and then ramps over about 1 us.
+- **Low-range step overshoot of 18% with a slow tail**, from switch charge on a 40 kohm vref tap. Fix: a 100 kohm string with 2 pF tap capacitors and a faster comparator.
+- **Operating point of the current-limit bench failed at 30 ohm.** That bench now uses a transient with a stepped load.
+- **Limit cycle once the carrier stopped** (carrier_off, whole circuit, tt). vdrain swung from 0.37 to 1.49 V with a period near 25 ns, in both ranges, for as long as the carrier was absent. The cause was not slewing, because a four times stronger second stage made it worse. With no PA load the loop through the outer Miller capacitor, stage 1, the second stage and the pass device had -2 degrees of margin at tt (98 MHz), since the pass gate's 2.6 pF exceeded the 1.2 pF inner capacitor. The block benches broke the loop only at vfb and read 63 degrees there. Fix: a 4.7 pF inner capacitor, a lag network (10 kohm, 5.6 pF) on stage 1 and a 120 uA second stage. carrier_off at tt now settles at 0.96 V in high range and 0.500 V in low range, and the benches break the loop at both vfb and the pass gate.
+- **Still open: 29 to 35 degrees at the pass-gate break with no PA load** (env_noload). A retuned inner and outer capacitor pair reached about 40 degrees but cut loaded bandwidth to 20 MHz, a pure lag-Miller reached 45 degrees with 15 MHz at ss_hot and 0.1 V, twice the bleed gave 8 degrees more, and a replica gate clamp gave 3 to 13 degrees more at a 1.7% error at 0.1 V. The transient release settles without ringing (env_release, carrier_off).
+- **The 3 mA bleed stays.** At 2 mA the no-load margin at the pass gate falls by about 6 degrees. It costs about 9% of the PA's DC current at 1.0 V, drawn from vpass, which no row counts.
+
+## Whole circuit
+
+- **Driver rail of 8.3 mW at tt, drive row missed at 9.87 mW** (pa_high, first whole-circuit run), and low-range efficiency 19.8% at tt (pa_low). Each driver's own final stage cost about 0.6 mW, more than the switch gate it drove. Fix: a smaller chain with a weaker pull-up (the switch closes near zero drain voltage, so the rising edge matters less), segment 0 at 300 um with two drivers, and segments 1 to 3 at 140 um. pa_high now reads 8.16 mW and pa_low 21.7% at tt.
+- **A strongly skewed driver** gave 56 to 73% duty at ss, because the delay difference grows about 1.6 times at the slow corners. A small skew was kept.
+- **Low-range efficiency at ss_hot is 17.6%, against 20%** (pa_low, whole circuit). Even with ideal 40 ps gate edges the low-range drain efficiency there is 29%, and a driver that spent nothing beyond the gate charge would give about 23%, so the switch and network set this, not the driver. A fixed vcas of 1.4 V gave about 0.5% more at tt, and the limiter trim is worth at most 0.2%. Open.
+- **High-range Pout at ss_hot fell from about 9.6 to 9.1 dBm** with the cheaper drivers. It still meets the 9 dBm row, with little left for extraction.
+- **The switch gates overshoot to 1.35 V at ff_cold** through the final driver's own gate-drain capacitance, above the 1.32 V rating of the lv devices. Open (row lv_gate_stress).
+- **env_ac's operating point did not converge at 1.0 V** with the whole circuit still powered in the same deck, although the amplifier copy alone converged. The whole circuit's sources are now set to zero after its transient has given the PA's DC resistance.
+- **A whole-circuit transient costs about 1.7 CPU seconds per ns at tt**, about twenty times the switch bench, because the device count is about twenty times larger. A longer time step did not help, since the edges set the step. Whole-circuit benches are 30 to 150 ns long, and the run from cold is kept out of CI.

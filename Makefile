@@ -27,9 +27,9 @@ sim: netlist
 signoff: netlist
 	signoff run $(CONFIG)
 
-# whole circuit from cold (about 8 CPU minutes a corner), kept out of CI
+# whole circuit from cold: bias, then pass device, then carrier
 power_up: netlist
-	signoff sim long/long.toml power_up --corner $(CORNER)
+	signoff sim $(CONFIG) power_up --corner $(CORNER)
 
 clean:
 	rm -rf build

@@ -1,5 +1,4 @@
 limiter start-up without carrier and low-range drive with segments 1 to 3 disabled
-.param vdd=1.2 vmod=1.8
 .lib cornerMOSlv.lib mos_tt
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ

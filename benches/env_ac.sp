@@ -1,5 +1,5 @@
 env_ac: envelope amplifier response and loop gain into the PA's measured load
-.param vdd=1.2 vmod=1.8 rpa=35
+.param rpa=35
 .param envelope=1.0 seg_upper=1 clamp_level=0 rsource=50 step_at=1u step_size=0 range_at=1u
 .lib cornerMOSlv.lib mos_tt
 .lib cornerMOShv.lib mos_tt
@@ -9,17 +9,20 @@ env_ac: envelope amplifier response and loop gain into the PA's measured load
 .options method=gear reltol=1e-4
 
 * WHOLE CIRCUIT, FOR THE PA'S DC RESISTANCE
-* It runs first at 1.0 V, high range, with a 0 dBm carrier. Its sources are then set
-* to zero, because the operating point of both circuits together at 1.0 V does not
-* converge, while the copy's alone does.
+* It runs first at 1.0 V, high range, with a 0 dBm carrier, while the copy below is
+* unpowered. Its sources are then set to zero and the copy's raised, because the
+* operating point of both circuits powered together does not converge, while each
+* one's alone does.
 vcarrier carrier_s 0 sin(0 0.6325 1.95g)
 rcarrier carrier_s rf_in 50
 
-* SUPPLIES AND INPUTS OF THE COPY
-vmod vmod_e 0 {vmod}
-vpass vpass_e 0 {vmod}
-vdd_e vdd_e 0 {vdd}
-vref_e vref_e_s 0 1.0
+* SUPPLIES AND INPUTS OF THE COPY, RAISED ONCE THE WHOLE CIRCUIT IS DONE
+.csparam copy_vmod={vmod}
+.csparam copy_vdd={vdd}
+vmod vmod_e 0 0
+vpass vpass_e 0 0
+vdd_e vdd_e 0 0
+vref_e vref_e_s 0 0
 rref_e vref_e_s vref_e 100
 ren_e vdd_e en_e 1k
 rpass_e vdd_e pass_en_e 1k
@@ -48,18 +51,29 @@ rpa drain_e 0 {rpa}
 
 .control
 set num_threads=1
+* The whole circuit's operating point fails in gmin and source stepping at ss_cold
+* (the pass device sits at the edge of triode), and ngspice's own fallback has
+* failed there too. It is found instead by a transient with the supplies ramped
+* over 1 us and held to 3 us, which the bias and the pass-device release need.
+optran 1 0 0 10n 3u 1u
 
 * PA DC RESISTANCE, 25 TO 30 NS AFTER THE CARRIER STARTS
 save v(xdut.vdrain) l.xdut.xload.xlf.l1#branch
 tran 5p 30n 0 5p
+* stays 0 unless both measures succeed in this run
+let measured = 0
 meas tran supply avg v(xdut.vdrain) from=25n to=30n
 meas tran feed avg l.xdut.xload.xlf.l1#branch from=25n to=30n
 let measured = supply / feed
-alter rpa = $&measured
-echo "pa_rdc_ohm = $&measured"
+set pa_rdc = "$&measured"
+alter rpa = $pa_rdc
 foreach source vvdd vvmod vvpass vlogic vvref venv
   alter $source dc = 0
 end
+alter vmod dc = $&copy_vmod
+alter vpass dc = $&copy_vmod
+alter vdd_e dc = $&copy_vdd
+alter vref_e dc = 1.0
 save all
 op
 set keep = "{$curplot}"
@@ -140,7 +154,8 @@ end
 
 setplot $keep
 print levels vd bw fc pm fcg pmg pw
-if ok = 9
+if ok = 9 and $pa_rdc gt 0
+  echo "pa_rdc_ohm = $pa_rdc"
   let bw_mhz = vecmin(bw)
   let pm_vfb_deg = vecmin(pm)
   let pm_gate_deg = vecmin(pmg)

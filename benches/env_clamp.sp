@@ -1,5 +1,5 @@
 env_clamp: drain supply against env_in in both ranges, DC
-.param vdd=1.2 vmod=1.8 rpa=35
+.param rpa=35
 .lib cornerMOSlv.lib mos_tt
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ

@@ -1,5 +1,4 @@
 env_limit: pass device current limit into a shorted PA
-.param vdd=1.2 vmod=1.8
 .lib cornerMOSlv.lib mos_tt
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ

@@ -1,5 +1,4 @@
 env_release: envelope amplifier recovery from load release, load step, range change and envelope steps
-.param vdd=1.2 vmod=1.8
 .lib cornerMOSlv.lib mos_tt
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ

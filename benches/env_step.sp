@@ -1,5 +1,4 @@
 env_step: whole circuit, envelope step 0.2 V to 1.0 V from the source resistance, 5 ns edge
-.param vdd=1.2 vmod=1.8
 .param envelope=0.2 seg_upper=1 clamp_level=0 rsource=50 step_at=50n step_size=0.8 range_at=1u
 .lib cornerMOSlv.lib mos_tt
 .lib cornerMOShv.lib mos_tt
@@ -14,6 +13,11 @@ rcarrier carrier_s rf_in 50
 
 .control
 set num_threads=1
+* The whole circuit's operating point fails in gmin and source stepping at ss_cold
+* (the pass device sits at the edge of triode), and ngspice's own fallback has
+* failed there too. It is found instead by a transient with the supplies ramped
+* over 1 us and held to 3 us, which the bias and the pass-device release need.
+optran 1 0 0 10n 3u 1u
 save v(rf_out) v(xdut.vdrain)
 tran 2p 150n 0 2p
 rusage time

@@ -1,5 +1,4 @@
 limiter and segment drivers into the switch gates, carrier -3 to +3 dBm then removed
-.param vdd=1.2 vmod=1.8
 .lib cornerMOSlv.lib mos_tt
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ

@@ -1,5 +1,4 @@
 pa_cas_bias: cascode gate law, tracking and no-carrier current into vdrain
-.param vdd=1.2 vmod=1.8
 .param vdr=0.5
 
 .lib cornerMOSlv.lib mos_tt

@@ -1,5 +1,4 @@
 pa_switch: cascoded switch, shunt_cap, cas_bias and load_net at 1.95 GHz
-.param vdd=1.2 vmod=1.8
 .param vdr=1.0 upper=1 period={1/1.95e9} edge=40p
 
 .lib cornerMOSlv.lib mos_tt

@@ -1,5 +1,4 @@
 power_up: whole circuit from cold, bias then pass device then carrier
-.param vdd=1.2 vmod=1.8
 .lib cornerMOSlv.lib mos_tt
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ

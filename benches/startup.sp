@@ -1,5 +1,4 @@
 startup: bias current after vmod ramps of 1 us and 100 us and after en
-.param vdd=1.2 vmod=1.8
 .lib cornerMOSlv.lib mos_tt
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ

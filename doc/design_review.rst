@@ -31,7 +31,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - Below vmod minus a threshold the cascode is in triode, and its channel and the strapped node load the drain over the whole swing at low envelope (15 degrees of AM/PM).
      - serious
      - cas_bias tracks vdrain. AM/PM still reads 14 to 21 degrees from 0.1 to 1.0 V against a 10 degree budget, see the failure notes.
-     - pa_switch prints phase and Vout/Vdd at 0.1, 0.2, 0.5 and 1.0 V at every corner; the model bench will carry it to ACPR.
+     - pa_switch prints phase and Vout/Vdd at 0.1, 0.2, 0.5 and 1.0 V (`make sim BENCH=pa_switch CORNER=...`, run by hand at every corner, not in CI since no row reads it yet); the model bench will carry it to ACPR.
    * - R5
      - A model compared on power only would pass with a halved or sign-flipped AM/PM table.
      - serious
@@ -91,7 +91,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - One en pin releases the pass device while the op-amp may be unbiased, so vdrain can run to vmod before the switches start.
      - serious
      - A separate pass_en port, level-shifted in bias; the pass gate is held at vpass until it rises, then the set point ramps up.
-     - power_up (whole circuit from cold, outside CI) prints vdrain before and after pass_en and the drain peak once the carrier starts.
+     - power_up (whole circuit from cold, every corner in CI): rows power_up_vdrain (highest vdrain before the carrier, at most 1.15 V) and power_up_drain (drain peak once the carrier starts, at most 3.65 V).
    * - S3
      - With no carrier, a diode clamp in cas_bias feeds vdrain and lifts it towards vmod minus 0.75 V, breaking the low-range cap.
      - serious
@@ -101,7 +101,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - A tracking vcas starves the cascode at low drain supply, so Vout/Vdd and low-range efficiency fall.
      - serious
      - vcas follows 0.9 vdrain plus a threshold with a 1.15 V floor, so the overdrive stays up at low envelope.
-     - pa_switch sweeps 0.1 to 1.0 V at every corner; pa_low (row lr_eff).
+     - pa_switch sweeps 0.1 to 1.0 V (run by hand at every corner, outside CI); pa_low (row lr_eff, still missed at ss_hot) in CI.
    * - S5
      - A low-value env_in divider loses several percent from a 1 kohm source, and a high-value one makes a pole inside the loop.
      - serious

@@ -91,7 +91,7 @@ Tools: ngspice, xschem and the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with N
     make pa_high        # high-range transient at tt: prints pout_dbm and drain_eff_pct
     make test           # the Python tests
     make sim BENCH=env_ac CORNER=ss_hot
-    make power_up       # whole circuit from cold, kept out of CI
+    make power_up       # whole circuit from cold at tt
 
 ## Sign-off
 

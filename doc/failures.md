@@ -43,4 +43,5 @@ Each entry is a failure met while the circuit was designed, with its cause and t
 - **High-range Pout at ss_hot fell from about 9.6 to 9.1 dBm** with the cheaper drivers. It still meets the 9 dBm row, with little left for extraction.
 - **The switch gates overshoot to 1.35 V at ff_cold** through the final driver's own gate-drain capacitance, above the 1.32 V rating of the lv devices. Open (row lv_gate_stress).
 - **env_ac's operating point did not converge at 1.0 V** with the whole circuit still powered in the same deck, although the amplifier copy alone converged. The whole circuit's sources are now set to zero after its transient has given the PA's DC resistance.
-- **A whole-circuit transient costs about 1.7 CPU seconds per ns at tt**, about twenty times the switch bench, because the device count is about twenty times larger. A longer time step did not help, since the edges set the step. Whole-circuit benches are 30 to 150 ns long, and the run from cold is kept out of CI.
+- **env_ac gave no figures at ss_cold in CI.** The whole circuit's operating point failed in gmin and source stepping, and ngspice's transient fallback then stopped with "timestep too small", so the PA's DC resistance was not measured. The bench also went on to print a bandwidth and margin taken with its default load. Fix: the amplifier copy is unpowered while the whole circuit runs, the operating point of every whole-circuit bench is found by a transient with the supplies ramped over 1 us (`optran`), and env_ac prints its figures only when the resistance was measured in that run. A guess for vdrain (`.nodeset`), a larger gmin, a shunt to ground on every node and more source steps were tried first, and none of them converged at ss_cold.
+- **A whole-circuit transient costs about 1.7 CPU seconds per ns at tt**, about twenty times the switch bench, because the device count is about twenty times larger. A longer time step did not help, since the edges set the step. Whole-circuit benches are 30 to 150 ns long. The run from cold (2.56 us) uses a 10 ps step and saves three nodes, and takes about 230 CPU seconds at tt.

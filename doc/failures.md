@@ -39,9 +39,14 @@ Each entry is a failure met while the circuit was designed, with its cause and t
 
 - **Driver rail of 8.3 mW at tt, drive row missed at 9.87 mW** (pa_high, first whole-circuit run), and low-range efficiency 19.8% at tt (pa_low). Each driver's own final stage cost about 0.6 mW, more than the switch gate it drove. Fix: a smaller chain with a weaker pull-up (the switch closes near zero drain voltage, so the rising edge matters less), segment 0 at 300 um with two drivers, and segments 1 to 3 at 140 um. pa_high now reads 8.16 mW and pa_low 21.7% at tt.
 - **A strongly skewed driver** gave 56 to 73% duty at ss, because the delay difference grows about 1.6 times at the slow corners. A small skew was kept.
-- **Low-range efficiency at ss_hot is 17.6%, against 20%** (pa_low, whole circuit). Even with ideal 40 ps gate edges the low-range drain efficiency there is 29%, and a driver that spent nothing beyond the gate charge would give about 23%, so the switch and network set this, not the driver. A fixed vcas of 1.4 V gave about 0.5% more at tt, and the limiter trim is worth at most 0.2%. Open.
+- **Low-range efficiency at ss_hot is 17.6%, against 20%** (pa_low, whole circuit). Even with ideal 40 ps gate edges the low-range drain efficiency there is 28.5% (pa_switch, ss_hot), and a driver that spent nothing beyond the gate charge would give about 23%, so the switch and network set this, not the driver. A fixed vcas of 1.4 V gave about 0.5% more at tt, and the limiter trim is worth at most 0.2%. The real drive costs about 1.2 dB of Pout against ideal edges at ss_hot (pa_low 0.71 dBm against pa_switch 1.89 dBm), since the switch gate's 10 to 90% edges average 117 ps there (pa_high record, gate of segment 1, CI run). Open.
 - **High-range Pout at ss_hot fell from about 9.6 to 9.1 dBm** with the cheaper drivers. It still meets the 9 dBm row, with little left for extraction.
-- **The switch gates overshoot to 1.35 V at ff_cold** through the final driver's own gate-drain capacitance, above the 1.32 V rating of the lv devices. Open (row lv_gate_stress).
+- **The switch gates overshoot to 1.35 V at ff_cold**, above the 1.32 V rating of the lv devices (row lv_gate_stress). The bump is the charge that the final pMOS releases as it turns off, before the nMOS starts to pull down, and it lasts about 30 ps. Note that the rail itself is 1.32 V at ff_cold, so the gate plateau already sits at the rating and any bump at all misses the row. Attempts, all on the schematic:
+  - A narrower pre-driver pMOS (8 to 6, 4 and 3 um) gave 1.350, 1.346 and 1.343 V in a driver deck at ff_cold, while the ss_cold duty ran to 59, 71 and 91%. The charge is fixed, so a slower edge hardly helps.
+  - Other final-stage ratios (nMOS 24 or 32 um, pMOS 16 or 32 um) gave 1.348 to 1.353 V and moved the duty by 2 to 6%. A 10 or 25 ohm series gate resistor gave 1.350 and 1.348 V, since the bump is much faster than the gate's RC.
+  - Cancelling capacitors or nodes driven from the chain's earlier stages reached 1.318 to 1.329 V, but slowed the ss_hot gate edge from 112 to 125 to 159 ps or pushed the ss_cold duty to 57%. A split final drive reached 1.331 V with crowbar current.
+  - An early pull-down pMOS (2 um, gate on the first inverter), two stacked diode-connected nMOS of 5 um from the gate to vss and a 7.5 um pre-driver pMOS gave 1.3105 V at ff_cold with the limiter duty at 46.4 to 53.9%. It cost 0.05 dB of Pout at ss_hot (9.105 dBm) and lowered low-range efficiency from 17.55 to 17.22% at ss_hot and from 21.65 to 21.31% at tt (pa_high and pa_low, whole circuit). It was not taken, because the Pout margin at ss_hot is needed for extraction and the low-range row is already missed. A smaller version (1.5 um, 4 um diodes) left 1.4 mV of margin and still cost 0.2% of low-range efficiency.
+  - Open. Within a CMOS driver on the 1.32 V rail the row needs either a lower driver rail at ff_cold or a rating that allows a short overshoot.
 - **env_ac's operating point did not converge at 1.0 V** with the whole circuit still powered in the same deck, although the amplifier copy alone converged. The whole circuit's sources are now set to zero after its transient has given the PA's DC resistance.
 - **env_ac gave no figures at ss_cold in CI.** The whole circuit's operating point failed in gmin and source stepping, and ngspice's transient fallback then stopped with "timestep too small", so the PA's DC resistance was not measured. The bench also went on to print a bandwidth and margin taken with its default load. Fix: the amplifier copy is unpowered while the whole circuit runs, the operating point of every whole-circuit bench is found by a transient with the supplies ramped over 1 us (`optran`), and env_ac prints its figures only when the resistance was measured in that run. A guess for vdrain (`.nodeset`), a larger gmin, a shunt to ground on every node and more source steps were tried first, and none of them converged at ss_cold.
 - **A whole-circuit transient costs about 1.7 CPU seconds per ns at tt**, about twenty times the switch bench, because the device count is about twenty times larger. A longer time step did not help, since the edges set the step. Whole-circuit benches are 30 to 150 ns long. The run from cold (2.56 us) uses a 10 ps step and saves three nodes, and takes about 230 CPU seconds at tt.

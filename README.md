@@ -58,23 +58,23 @@ Every figure below comes from the schematic (leaf netlists with the kit's juncti
 
 | figure | row | tt | ss_hot | ss_cold | ff_cold | bench | CPU at tt |
 |---|---|---|---|---|---|---|---|
-| Pout at 1.0 V, high range | at least 9 dBm | 10.87 dBm | 9.15 dBm | 10.40 dBm | 11.56 dBm | pa_high | 55 s |
+| Pout at 1.0 V, high range | at least 9 dBm | 10.87 dBm | 9.15 dBm | 10.40 dBm | 11.56 dBm | pa_high | 58 s |
 | drain efficiency at 1.0 V, coil losses included | at least 35% | 42.8% | 36.9% | 42.8% | 44.8% | pa_high | |
 | driver rail plus op-amp and bias | at most 9 mW at tt | 8.16 mW (vdd 6.40, vmod 1.77) | | | | pa_high | |
-| low range, Pout over drain plus driver power at 0.5 V | at least 20% | 21.7% | 17.6% (missed) | 22.7% | 22.8% | pa_low | 56 s |
+| low range, Pout over drain plus driver power at 0.5 V | at least 20% | 21.7% | 17.6% (missed) | 22.7% | 22.8% | pa_low | 60 s |
 | low-range drain supply with env_in at 1.0 V | 0.49 to 0.51 V | 0.504 V | 0.504 V | 0.507 V | 0.504 V | pa_low | |
 | envelope bandwidth into the PA, worst of 0.1, 0.5, 1.0 V | at least 15 MHz | 27.9 MHz | 18.8 MHz | 23.6 MHz | 36.9 MHz | env_ac | 85 s |
 | envelope loop phase margin, worst | at least 45 deg | 58.9 deg | 59.9 deg | 60.5 deg | 57.3 deg | env_ac | |
 | PA DC resistance measured by env_ac | | 34.8 ohm | 42.4 ohm | 47.5 ohm | 30.7 ohm | env_ac | |
-| output change for an envelope step 0.2 to 1.0 V | 11 to 17 dB | 15.0 dB | 14.7 dB | 14.9 dB | 14.8 dB | env_step | 167 s |
+| output change for an envelope step 0.2 to 1.0 V | 11 to 17 dB | 15.0 dB | 14.7 dB | 14.9 dB | 14.8 dB | env_step | 160 s |
 | bias settling after vmod ramps and en | at most 5 us | 0.19 us | 0.15 us | 0.22 us | 0.16 us | startup | 5 s |
 | drain peak at 1.0 V | at most 3.65 V | 2.10 V | 1.90 V | 2.07 V | 2.18 V | pa_high | |
 | switch gate peak | at most 1.32 V | 1.23 V | 1.09 V | 1.10 V | 1.35 V (missed) | pa_high | |
 | Pout at 1.0 V with env_in from 1 kohm | at least 9 dBm | 10.81 dBm | 9.11 dBm | 10.36 dBm | 11.49 dBm | pa_high | |
-| highest vdrain from cold, pass device released by pass_en | at most 1.15 V | 1.013 V | 1.012 V | 1.012 V | 1.020 V | power_up | 225 s |
+| highest vdrain from cold, pass device released by pass_en | at most 1.15 V | 1.013 V | 1.012 V | 1.012 V | 1.020 V | power_up | 212 s |
 | envelope loop with no PA load, worst break | at least 45 deg | 31.8 deg | 35.2 deg | 33.8 deg | 29.2 deg (missed) | env_noload | 6 s |
 
-At 1.0 V in high range pa_high also prints a switch peak current of 73.6 mA at tt and 58.1 mA at ss_hot, with 0.16 V and 0.23 V across the cascode while it is on, and harmonics at -16.6 and -19.0 dBc at tt (2nd and 3rd, at rf_out). Each missed row is listed with its reason in `signoff/pending`. The whole CI run took 543 s on 8 cores.
+At 1.0 V in high range pa_high also prints a switch peak current of 73.6 mA at tt and 58.1 mA at ss_hot, with 0.16 V and 0.23 V across the cascode while it is on, and harmonics at -16.6 and -19.0 dBc at tt (2nd and 3rd, at rf_out). Each missed row is listed with its reason in `signoff/pending`. The whole CI run took 512 s on 8 cores.
 
 ## Class E design
 

@@ -21,11 +21,6 @@ vforce force 0 pwl(0 {vdd} {force_at} {vdd} {force_at+0.2n} 0)
 xforce xdut.carrier force logic logic sg13_lv_pmos w=40u l=0.13u ng=8 m=1
 .control
 set num_threads=1
-* The whole circuit's operating point fails in gmin and source stepping at ss_cold
-* (the pass device sits at the edge of triode), and ngspice's own fallback has
-* failed there too. It is found instead by a transient with the supplies ramped
-* over 1 us and held to 3 us, which the bias and the pass-device release need.
-optran 1 0 0 10n 3u 1u
 save v(xdut.vdrain) v(xdut.drain) v(xdut.xcore.gate1) v(xdut.xcore.gate0) l.xdut.xload.xlf.l1#branch i(vvpass)
 tran 5p 380n 0 10p
 rusage time

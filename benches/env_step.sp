@@ -13,11 +13,6 @@ rcarrier carrier_s rf_in 50
 
 .control
 set num_threads=1
-* The whole circuit's operating point fails in gmin and source stepping at ss_cold
-* (the pass device sits at the edge of triode), and ngspice's own fallback has
-* failed there too. It is found instead by a transient with the supplies ramped
-* over 1 us and held to 3 us, which the bias and the pass-device release need.
-optran 1 0 0 10n 3u 1u
 save v(rf_out) v(xdut.vdrain)
 tran 2p 150n 0 2p
 rusage time

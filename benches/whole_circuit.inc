@@ -41,3 +41,13 @@ rpass logic pass_en 1k
 
 xdut rf_in env_in vref rf_out seg_en0 seg_en1 seg_en2 seg_en3 clamp_lo en pass_en vdd vmod vpass 0 cupric_polar
 rload rf_out 0 50
+
+* OPERATING POINT
+* The whole circuit's operating point fails in gmin and source stepping at ss_cold
+* (the pass device sits at the edge of triode), and ngspice's own fallback has
+* failed there too. It is found instead by a transient with the supplies ramped
+* over 1 us and held to 3 us, which the bias and the pass-device release need.
+* This section runs ahead of each deck's own.
+.control
+optran 1 0 0 10n 3u 1u
+.endc

@@ -74,7 +74,7 @@ Every figure below comes from the schematic (leaf netlists with the kit's juncti
 | highest vdrain from cold, pass device released by pass_en | at most 1.15 V | 1.013 V | 1.012 V | 1.012 V | 1.020 V | power_up | 212 s |
 | envelope loop with no PA load, worst break | at least 45 deg | 31.8 deg | 35.2 deg | 33.8 deg | 29.2 deg (missed) | env_noload | 6 s |
 
-At 1.0 V in high range pa_high also prints a switch peak current of 73.6 mA at tt and 58.1 mA at ss_hot, with 0.16 V and 0.23 V across the cascode while it is on, and harmonics at -16.6 and -19.0 dBc at tt (2nd and 3rd, at rf_out). Each missed row is listed with its reason in `signoff/pending`. The whole CI run took 512 s on 8 cores.
+At 1.0 V in high range pa_high also prints a switch peak current of 73.6 mA at tt and 58.1 mA at ss_hot, with 0.16 V and 0.23 V across the cascode while it is on, and harmonics at -16.6 and -19.0 dBc at tt (2nd and 3rd, at rf_out). Each missed row is listed with its reason in `signoff/pending`. The whole CI run took 510 s on 8 cores.
 
 ## Class E design
 

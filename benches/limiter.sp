@@ -4,7 +4,8 @@ limiter and segment drivers into the switch gates, carrier -3 to +3 dBm then rem
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .include ../build/netlist/rf_limiter.spice
-.include ../build/netlist/seg_driver.spice
+.include ../build/netlist/seg_predriver.spice
+.include ../build/netlist/switch_core.spice
 .options method=gear reltol=1e-4
 
 * CARRIER
@@ -31,22 +32,19 @@ ren3 en_src en3 1k
 
 * DEVICE UNDER TEST
 xlimiter rf_in carrier vdd_lim 0 rf_limiter
-xdriver0a carrier en0 g0 vdd_drv 0 seg_driver
-xdriver0b carrier en0 g0 vdd_drv 0 seg_driver
-xdriver1 carrier en1 g1 vdd_drv 0 seg_driver
-xdriver2 carrier en2 g2 vdd_drv 0 seg_driver
-xdriver3 carrier en3 g3 vdd_drv 0 seg_driver
+xdriver0a carrier en0 pre0a vdd_drv 0 seg_predriver
+xdriver0b carrier en0 pre0b vdd_drv 0 seg_predriver
+xdriver1 carrier en1 pre1 vdd_drv 0 seg_predriver
+xdriver2 carrier en2 pre2 vdd_drv 0 seg_predriver
+xdriver3 carrier en3 pre3 vdd_drv 0 seg_predriver
 
-* SWITCH GATES
+* SWITCH CORE
+* The drain is held near 1 V through 10 ohm and the cascodes are biased on,
+* so the final stages see the switch gates with their Miller charge.
+xcore pre0a pre0b pre1 pre2 pre3 drain x g0 g1 g2 g3 vcas vdd_drv 0 switch_core
 vswitch sw 0 1.0
-xswitch0 d0 g0 0 0 sg13_lv_nmos w=300u l=0.13u ng=120 m=1
-xswitch1 d1 g1 0 0 sg13_lv_nmos w=140u l=0.13u ng=56 m=1
-xswitch2 d2 g2 0 0 sg13_lv_nmos w=140u l=0.13u ng=56 m=1
-xswitch3 d3 g3 0 0 sg13_lv_nmos w=140u l=0.13u ng=56 m=1
-rdrain0 sw d0 10
-rdrain1 sw d1 10
-rdrain2 sw d2 10
-rdrain3 sw d3 10
+rdrain sw drain 10
+vcasb vcas 0 1.6
 
 .control
 set num_threads=1

@@ -6,24 +6,17 @@ pa_cas_bias: cascode gate law, tracking and no-carrier current into vdrain
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 
-.include ../build/netlist/switch_seg.spice
-.include ../build/netlist/switch_seg_wide.spice
-.include ../build/netlist/shunt_cap.spice
+.include ../build/netlist/switch_core.spice
 .include ../build/netlist/cas_bias.spice
 .include ../build/netlist/load_net.spice
 
 * PA WITH NO CARRIER
-Xseg0 drain g0 x vcas 0 switch_seg_wide
-Xseg1 drain g1 x vcas 0 switch_seg
-Xseg2 drain g2 x vcas 0 switch_seg
-Xseg3 drain g3 x vcas 0 switch_seg
-Xshunt drain 0 shunt_cap
+Xcore pre pre pre pre pre drain x g0 g1 g2 g3 vcas vddc 0 switch_core
 Xload drain vdrain rf_out 0 load_net
 Rload rf_out 0 50
-Rdrv0 g0 0 5
-Rdrv1 g1 0 10
-Rdrv2 g2 0 10
-Rdrv3 g3 0 10
+* final stages held low by their pre-driver inputs at vdd
+Vddc vddc 0 {vdd}
+Rpre vddc pre 1k
 
 * CASCODE BIAS
 * The ammeter reads the current that cas_bias returns into vdrain.

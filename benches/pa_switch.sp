@@ -1,4 +1,4 @@
-pa_switch: cascoded switch, shunt_cap, cas_bias and load_net at 1.95 GHz
+pa_switch: switch core, cas_bias and load_net at 1.95 GHz
 .param vdr=1.0 upper=1 period={1/1.95e9} edge=40p
 
 .lib cornerMOSlv.lib mos_tt
@@ -6,19 +6,13 @@ pa_switch: cascoded switch, shunt_cap, cas_bias and load_net at 1.95 GHz
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 
-.include ../build/netlist/switch_seg.spice
-.include ../build/netlist/switch_seg_wide.spice
-.include ../build/netlist/shunt_cap.spice
+.include ../build/netlist/switch_core.spice
 .include ../build/netlist/cas_bias.spice
 .include ../build/netlist/load_net.spice
 
-* SWITCH SEGMENTS
-Xseg0 dsw g0 x vcas 0 switch_seg_wide
-Xseg1 dsw g1 x vcas 0 switch_seg
-Xseg2 dsw g2 x vcas 0 switch_seg
-Xseg3 dsw g3 x vcas 0 switch_seg
-Vsw drain dsw 0 $ switch current
-Xshunt drain 0 shunt_cap
+* SWITCH CORE
+Xcore p0 p0 p13 p13 p13 dsw x g0 g1 g2 g3 vcas vddc 0 switch_core
+Vsw drain dsw 0 $ current into the core
 Xcas vdrain vcas vmod 0 cas_bias
 
 * LOAD NETWORK AND 50 OHM LOAD
@@ -35,20 +29,17 @@ XCbyp3 vdrain 0 cap_cmim w=67e-6 l=67e-6 m=1
 Vmod vmod 0 {vmod}
 
 * GATE DRIVE
-* The driver is stood in for by 40 ps edges through its output resistance.
-* Segments 1 to 3 are held low in low range (upper=0).
-Vclk clk 0 pulse(0 {vdd} 0 {edge} {edge} {period/2-edge} {period})
-Vclk13 clk13 0 pulse(0 {vdd*upper} 0 {edge} {edge} {period/2-edge} {period})
-Rdrv0 clk g0 5
-Rdrv1 clk13 g1 10
-Rdrv2 clk13 g2 10
-Rdrv3 clk13 g3 10
+* The pre-drivers are stood in for by 40 ps edges, inverted, into the final stages.
+* Segments 1 to 3 are held off in low range (upper=0).
+Vddc vddc 0 {vdd}
+Vclk p0 0 pulse({vdd} 0 0 {edge} {edge} {period/2-edge} {period})
+Vclk13 p13 0 pulse({vdd} {vdd*(1-upper)} 0 {edge} {edge} {period/2-edge} {period})
 
 .options method=gear reltol=1e-4
 
 .control
 set num_threads=1
-save v(rf_out) v(drain) v(x) v(vcas) v(vdrain) v(g0) v(g1) v(clk) v(clk13) i(vsw) i(vfeed) i(vdrain) i(vclk) i(vclk13)
+save v(rf_out) v(drain) v(x) v(vcas) v(vdrain) v(g0) v(g1) v(p0) v(p13) i(vsw) i(vfeed) i(vdrain) v(vddc) i(vddc)
 
 let period = 1/1.95e9
 let w = 2*pi*1.95e9
@@ -58,7 +49,7 @@ define amplitude(v, t, n) sqrt(cosine(v, t, n)^2 + sine(v, t, n)^2)
 
 * HIGH RANGE, 1.0 V
 tran 1p 41.02564n 0 2p
-linearize v(rf_out) v(drain) v(x) v(vcas) v(vdrain) v(g0) v(g1) v(clk) v(clk13) i(vsw) i(vfeed) i(vdrain) i(vclk) i(vclk13)
+linearize v(rf_out) v(drain) v(x) v(vcas) v(vdrain) v(g0) v(g1) v(p0) v(p13) i(vsw) i(vfeed) i(vdrain) v(vddc) i(vddc)
 let step = time[1] - time[0]
 let first = floor(60*period/step + 0.5)
 let last = floor(80*period/step + 0.5) - 1
@@ -89,8 +80,7 @@ let lv_vgs_max_v = vecmax(v(g0)[first,last])
 let lv_vgs_upper_max_v = vecmax(v(g1)[first,last])
 let vcas_mean_v = mean(v(vcas)[first,last])
 let vcas_ripple_v = vecmax(v(vcas)[first,last]) - vecmin(v(vcas)[first,last])
-let drawn = -i(vclk)[first,last] - i(vclk13)[first,last]
-let gate_drive_mw = 1000*vecmax(v(clk))*mean((drawn + abs(drawn))/2)
+let gate_drive_mw = -1000*mean(v(vddc)[first,last]*i(vddc)[first,last])
 let vout_vdd_1p0 = a1/vsupply
 let phase_1p0_deg = 180/pi*cph(-(cosine(vout, t, 1) - j(sine(vout, t, 1))))
 print pout_dbm drain_eff_pct drain_peak_v switch_peak_ma hv_vds_on_v
@@ -105,7 +95,7 @@ alterparam vdr=0.5
 alterparam upper=0
 reset
 tran 1p 41.02564n 0 2p
-linearize v(rf_out) v(drain) v(vdrain) v(clk) v(clk13) i(vsw) i(vfeed) i(vclk) i(vclk13)
+linearize v(rf_out) v(drain) v(vdrain) v(p0) v(p13) i(vsw) i(vfeed) v(vddc) i(vddc)
 let step = time[1] - time[0]
 let first = floor(60*period/step + 0.5)
 let last = floor(80*period/step + 0.5) - 1
@@ -113,8 +103,7 @@ let t = time[first,last]
 let vout = v(rf_out)[first,last]
 let pout = amplitude(vout, t, 1)^2/100
 let pdrain = mean(v(vdrain)[first,last]*i(vfeed)[first,last])
-let drawn = -i(vclk)[first,last]
-let pgate = vecmax(v(clk))*mean((drawn + abs(drawn))/2)
+let pgate = -mean(v(vddc)[first,last]*i(vddc)[first,last])
 let lr_pout_dbm = 10*log10(pout/1m)
 let lr_drain_eff_pct = 100*pout/pdrain
 let lr_gate_drive_mw = 1000*pgate

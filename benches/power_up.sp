@@ -4,10 +4,8 @@ power_up: whole circuit from cold, bias then pass device then carrier
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .include ../build/netlist/rf_limiter.spice
-.include ../build/netlist/seg_driver.spice
-.include ../build/netlist/switch_seg.spice
-.include ../build/netlist/switch_seg_wide.spice
-.include ../build/netlist/shunt_cap.spice
+.include ../build/netlist/seg_predriver.spice
+.include ../build/netlist/switch_core.spice
 .include ../build/netlist/cas_bias.spice
 .include ../build/netlist/coil.spice
 .include ../build/netlist/load_net.spice

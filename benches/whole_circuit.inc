@@ -1,9 +1,7 @@
 * Whole circuit with its supplies, envelope source and static control levels
 .include ../build/netlist/rf_limiter.spice
-.include ../build/netlist/seg_driver.spice
-.include ../build/netlist/switch_seg.spice
-.include ../build/netlist/switch_seg_wide.spice
-.include ../build/netlist/shunt_cap.spice
+.include ../build/netlist/seg_predriver.spice
+.include ../build/netlist/switch_core.spice
 .include ../build/netlist/cas_bias.spice
 .include ../build/netlist/coil.spice
 .include ../build/netlist/load_net.spice

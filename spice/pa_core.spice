@@ -1,21 +1,17 @@
-* pa_core: segment drivers, cascoded switch, shunt capacitor, cascode bias
+* pa_core: segment pre-drivers, switch core (final stages, cascoded switch, shunt capacitor), cascode bias
 
 .subckt pa_core carrier seg_en0 seg_en1 seg_en2 seg_en3 drain vdrain vdd vmod vss
 
-* SEGMENT DRIVERS
-* Two drivers share the gate of segment 0, so every driver sees about 150 um.
-xdrv0a carrier seg_en0 gate0 vdd vss seg_driver
-xdrv0b carrier seg_en0 gate0 vdd vss seg_driver
-xdrv1 carrier seg_en1 gate1 vdd vss seg_driver
-xdrv2 carrier seg_en2 gate2 vdd vss seg_driver
-xdrv3 carrier seg_en3 gate3 vdd vss seg_driver
+* PRE-DRIVERS
+* Segment 0 has two final stages, each with its own pre-driver.
+xdrv0a carrier seg_en0 pre0a vdd vss seg_predriver
+xdrv0b carrier seg_en0 pre0b vdd vss seg_predriver
+xdrv1 carrier seg_en1 pre1 vdd vss seg_predriver
+xdrv2 carrier seg_en2 pre2 vdd vss seg_predriver
+xdrv3 carrier seg_en3 pre3 vdd vss seg_predriver
 
-* SWITCH
-xseg0 drain gate0 x vcas vss switch_seg_wide
-xseg1 drain gate1 x vcas vss switch_seg
-xseg2 drain gate2 x vcas vss switch_seg
-xseg3 drain gate3 x vcas vss switch_seg
-xshunt drain vss shunt_cap
+* SWITCH CORE
+xsw pre0a pre0b pre1 pre2 pre3 drain x gate0 gate1 gate2 gate3 vcas vdd vss switch_core
 
 xcas vdrain vcas vmod vss cas_bias
 

@@ -22,7 +22,7 @@ def tone_record(amplitudes, periods=30, phase=0.0, points=200):
     return {
         "time": time, "v(rf_out)": out, "v(vdrain)": np.full(count, 1.0), "i_feed": np.full(count, 20e-3),
         "v(drain)": 1.0 + 0.5 * (gate == 0), "v(x)": np.zeros(count), "v(gate)": gate,
-        "i_switch": 40e-3 * (gate > 0), "v(vdd)": np.full(count, 1.2), "i(vvdd)": np.full(count, -2e-3),
+        "i_core": 40e-3 * (gate > 0) - 30e-3 * (gate == 0), "v(vdd)": np.full(count, 1.2), "i(vvdd)": np.full(count, -2e-3),
         "v(vmod)": np.full(count, 1.8), "i(vvmod)": np.full(count, -0.5e-3),
     }
 

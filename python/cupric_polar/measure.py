@@ -91,7 +91,7 @@ def pa_figures(record, periods=20, r_out=50.0, frequency=F0, end=None):
     """The class E figures of one settled record.
 
     Columns: time, v(rf_out), v(vdrain), v(drain), v(x), v(gate), i_feed (coil current into the drain),
-    i_switch (drain current of the switch), i(vvdd) and i(vvmod) with their rails v(vdd) and v(vmod).
+    i_core (current into the switch core's drain port: feed coil less the C0 arm), i(vvdd) and i(vvmod) with their rails v(vdd) and v(vmod).
     """
     window = Window(column(record, "time"), periods, frequency, end)
     fundamental = output_power(window, column(record, "v(rf_out)"), r_out)
@@ -122,7 +122,7 @@ def pa_figures(record, periods=20, r_out=50.0, frequency=F0, end=None):
         "vdrain_v": window.mean(column(record, "v(vdrain)")),
         "drain_peak_v": window.peak(column(record, "v(drain)")),
         "gate_peak_v": float(np.max(gate)),
-        "switch_peak_ma": 1e3 * window.peak(column(record, "i_switch")),
+        "switch_peak_ma": 1e3 * float(np.max(window.sample(column(record, "i_core"))[on])),
         "hv_vds_on_v": float(np.max(vds[middle])),
         "out_phase_deg": math.degrees(np.angle(window.phasor(column(record, "v(rf_out)")))),
     }

@@ -4,7 +4,7 @@ LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 CORNER ?= tt
 
-.PHONY: all netlist test pa_high sim signoff power_up clean
+.PHONY: all netlist test pa_high sim signoff power_up crossings clean
 
 all: netlist
 
@@ -30,6 +30,21 @@ signoff: netlist
 # whole circuit from cold: bias, then pass device, then carrier
 power_up: netlist
 	signoff sim $(CONFIG) power_up --corner $(CORNER)
+
+# each block's shortest bench and the PA benches at the crossing corners, outside CI;
+# corners of one bench run in turn, since they share its run folder
+CROSSING_CORNERS := ff_hot_low ss_bcs ff_wcs
+CROSSING_BENCHES := limiter driver pa_switch pa_cas_bias startup env_clamp env_limit env_noload pa_high pa_low
+crossings: $(CROSSING_BENCHES:%=build/crossings/%.log)
+	cat $^ | grep -E '^(row|[a-z_]+ [a-z_]+:)' > build/crossings/summary.txt
+	cat build/crossings/summary.txt
+
+build/crossings/%.log: netlist
+	mkdir -p build/crossings
+	for corner in $(CROSSING_CORNERS); do \
+	  signoff sim crossings/crossings.toml $* --corner $$corner || exit 1; \
+	done > $@.part 2>&1
+	mv $@.part $@
 
 clean:
 	rm -rf build

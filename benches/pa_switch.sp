@@ -67,10 +67,13 @@ let drain_peak_v = vecmax(v(drain)[first,last])
 let switch_peak_ma = 1000*vecmax(i(vsw)[first,last])
 let feed_min_ma = 1000*vecmin(i(vfeed)[first,last])
 let pa_rdc_ohm = vsupply/mean(-i(vdrain)[first,last])
-let turn_on = floor((79*period + 20p)/step + 0.5)
+* on phase from the gate of segment 1, which lags the drive by the final stage
+let search_from = 79*period
+meas tran gate_rise when v(g1)=0.6 rise=1 td=$&search_from
+let turn_on = floor(gate_rise/step + 0.5)
 let drain_turn_on_v = v(drain)[turn_on]
-let on_first = floor((79.2*period)/step + 0.5)
-let on_last = floor((79.45*period)/step + 0.5)
+let on_first = floor((gate_rise + 0.1*period)/step + 0.5)
+let on_last = floor((gate_rise + 0.35*period)/step + 0.5)
 let hv_vds_on_v = vecmax(v(drain)[on_first,on_last] - v(x)[on_first,on_last])
 let hv_vds_max_v = vecmax(v(drain)[first,last] - v(x)[first,last])
 let hv_vgd_max_v = vecmax(abs(v(drain)[first,last] - v(vcas)[first,last]))

@@ -4,7 +4,7 @@ LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 CORNER ?= tt
 
-.PHONY: all netlist test pa_high sim signoff power_up clean
+.PHONY: all netlist test pa_high sim signoff power_up layout clean
 
 all: netlist
 
@@ -15,6 +15,16 @@ build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym) xschem/xschemrc too
 
 test:
 	$(PYTHON) -m pytest -q tests
+
+# drawn switch core, by Magic with the kit's device generators
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/switch_core.gds
+
+build/layout/switch_core.gds: layout/switch_core.tcl
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/switch_core.tcl </dev/null >magic.log 2>&1
+	grep -q '^switch_core .* um$$' build/layout/magic.log
 
 # high-range transient at one corner, with Pout and drain efficiency
 pa_high: netlist

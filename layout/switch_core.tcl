@@ -156,7 +156,7 @@ set drain_hi [expr {$drain_lo + $band}]
 set ring_hi [expr {$drain_hi + 1.4 + $tap}]
 
 # COLUMNS, MIRRORED ABOUT THE CAPACITOR
-set col_w [expr {max([lindex $hv 1], [lindex $lv0 1]) + $col_gap}]
+set col_w [expr {max([lindex $hv 1], [lindex $lv0 1], [lindex $lv 1]) + $col_gap}]
 set mid_w [expr {[lindex $cap 1] + 2 * $mid_margin}]
 set left [expr {$tap + 1.4}]
 set x0 [expr {$left + $col_w / 2.0}]

@@ -50,3 +50,9 @@ Each entry is a failure met while the circuit was designed, with its cause and t
 - **env_ac's operating point did not converge at 1.0 V** with the whole circuit still powered in the same deck, although the amplifier copy alone converged. The whole circuit's sources are now set to zero after its transient has given the PA's DC resistance.
 - **env_ac gave no figures at ss_cold in CI.** The whole circuit's operating point failed in gmin and source stepping, and ngspice's transient fallback then stopped with "timestep too small", so the PA's DC resistance was not measured. The bench also went on to print a bandwidth and margin taken with its default load. Fix: the amplifier copy is unpowered while the whole circuit runs, the operating point of every whole-circuit bench is found by a transient with the supplies ramped over 1 us (`optran`), and env_ac prints its figures only when the resistance was measured in that run. A guess for vdrain (`.nodeset`), a larger gmin, a shunt to ground on every node and more source steps were tried first, and none of them converged at ss_cold.
 - **A whole-circuit transient costs about 1.7 CPU seconds per ns at tt**, about twenty times the switch bench, because the device count is about twenty times larger. A longer time step did not help, since the edges set the step. Whole-circuit benches are 30 to 150 ns long. The run from cold (2.56 us) uses a 10 ps step and saves three nodes, and takes about 230 CPU seconds at tt.
+
+## Drawn switch core
+
+- **M2.b on every cascode stripe, 616 errors** (KLayout deck, first cut). With a 0.45 um gate the kit's generator runs each source and drain Via1 stripe over the full finger, which leaves its Metal2 0.15 um from the gate strip. Fix: the cascode's vias cover 90% of the finger.
+- **The extracted core is more efficient than its schematic.** At ss_hot, pa_high gives 9.66 dBm and 42.5% with the extracted core against 9.44 dBm and 36.8% with the schematic, and pa_low gives 20.88% against 18.41% (eff_pct). The wiring does not explain this. The schematic with all 35 extracted capacitors added gives 16.86% in pa_low, and one with 0.39 pF added at the drain (what extraction adds there, switch off, small signal at 1.95 GHz) gives 18.91%. The cause is the device form. The schematic with only its four cascodes written as 76 single fingers gives 22.83%, and the extracted core without its capacitors 22.39%. In a small-signal run at ss and 85 C, one 380/0.45 um sg13_hv_nmos with ng=76 shows 36 ohm of gate resistance at 1.95 GHz and 0.64 pF of gate capacitance in saturation, against 0.76 ohm and 0.79 pF for 76 fingers of 5 um. The lv switch shows the same gate resistance in both forms, but 26% less gate capacitance as one ng=56 device. Which form is nearer the silicon is open. Sizes tuned on the schematic carry this bias.
+- **The extracted core costs about six times the CPU time** of its schematic in a whole-circuit run (pa_high at ss_hot 314 against 52 s, pa_low 293 against 52 s), because extraction writes every finger as its own device (642 against 19). The run from cold, about 230 s on the schematic at tt, would then be near its 30 minute limit. Open.

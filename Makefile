@@ -6,7 +6,7 @@ CORNER ?= tt
 
 .PHONY: all netlist test pa_high sim signoff power_up layout crossings clean
 
-all: netlist
+all: netlist layout
 
 netlist: $(NETLISTS)
 

@@ -13,7 +13,7 @@ rcarrier carrier_s rf_in 50
 
 .control
 set num_threads=1
-save v(rf_out) v(xdut.vdrain) v(xdut.drain) v(xdut.xcore.x) v(xdut.xcore.gate1) v(vdd) v(vmod) i(vvdd) i(vvmod) l.xdut.xload.xlf.l1#branch @n.xdut.xcore.xseg0.xm2.nsg13_hv_nmos[ids] @n.xdut.xcore.xseg1.xm2.nsg13_hv_nmos[ids] @n.xdut.xcore.xseg2.xm2.nsg13_hv_nmos[ids] @n.xdut.xcore.xseg3.xm2.nsg13_hv_nmos[ids]
+save v(rf_out) v(xdut.vdrain) v(env_in) v(xdut.drain) v(xdut.xcore.x) v(xdut.xcore.gate1) v(vdd) v(vmod) i(vvdd) i(vvmod) l.xdut.xload.xlf.l1#branch @n.xdut.xcore.xseg0.xm2.nsg13_hv_nmos[ids] @n.xdut.xcore.xseg1.xm2.nsg13_hv_nmos[ids] @n.xdut.xcore.xseg2.xm2.nsg13_hv_nmos[ids] @n.xdut.xcore.xseg3.xm2.nsg13_hv_nmos[ids]
 tran 2p 50n 0 2p
 rusage time
 let i_feed = l.xdut.xload.xlf.l1#branch
@@ -24,6 +24,6 @@ let v(x) = v(xdut.xcore.x)
 let v(gate) = v(xdut.xcore.gate1)
 set wr_singlescale
 set wr_vecnames
-wrdata pa_high.dat v(rf_out) v(vdrain) v(drain) v(x) v(gate) i_feed i_switch v(vdd) i(vvdd) v(vmod) i(vvmod)
+wrdata pa_high.dat v(rf_out) v(vdrain) v(env_in) v(drain) v(x) v(gate) i_feed i_switch v(vdd) i(vvdd) v(vmod) i(vvmod)
 .endc
 .end

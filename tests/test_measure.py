@@ -20,7 +20,8 @@ def tone_record(amplitudes, periods=30, phase=0.0, points=200):
               for index, amplitude in enumerate(amplitudes))
     gate = 1.2 * (np.sin(2 * math.pi * F0 * time) > 0)
     return {
-        "time": time, "v(rf_out)": out, "v(vdrain)": np.full(count, 1.0), "i_feed": np.full(count, 20e-3),
+        "time": time, "v(rf_out)": out, "v(vdrain)": np.full(count, 1.0), "v(env_in)": np.full(count, 1.0),
+        "i_feed": np.full(count, 20e-3),
         "v(drain)": 1.0 + 0.5 * (gate == 0), "v(x)": np.zeros(count), "v(gate)": gate,
         "i_switch": 40e-3 * (gate > 0), "v(vdd)": np.full(count, 1.2), "i(vvdd)": np.full(count, -2e-3),
         "v(vmod)": np.full(count, 1.8), "i(vvmod)": np.full(count, -0.5e-3),
@@ -65,6 +66,28 @@ def test_envelope_step_in_both_orders(first, last, expected):
     out = amplitude * np.cos(2 * math.pi * F0 * time)
     figures = post.env_step({"time": time, "v(rf_out)": out, "v(vdrain)": amplitude})
     assert figures["restored_db"] == pytest.approx(expected, abs=0.02)
+
+
+@pytest.mark.parametrize("offset", [0.016, -0.016])
+def test_drain_supply_ripple_and_error(offset):
+    record = tone_record([1.0])
+    time = record["time"]
+    # carrier ripple, a second harmonic that must not count, and an envelope that moves with the drain
+    envelope = 0.6 + 0.05 * np.sin(2 * math.pi * 20e6 * time)
+    record["v(env_in)"] = envelope + 0.002 * np.cos(2 * math.pi * F0 * time)
+    record["v(vdrain)"] = (envelope + offset + 0.12 * np.cos(2 * math.pi * F0 * time + 1.1)
+                           + 0.05 * np.cos(4 * math.pi * F0 * time))
+    record["i_feed"] = record["v(vdrain)"] / 35.0
+    figures = measure.pa_figures(record)
+    assert figures["vdrain_ripple_mv"] == pytest.approx(120.0, abs=0.5)
+    assert figures["vdrain_error_mv"] == pytest.approx(1e3 * offset, abs=0.3)
+
+
+def test_missing_envelope_column_fails():
+    record = tone_record([1.0])
+    del record["v(env_in)"]
+    with pytest.raises(measure.RecordError):
+        measure.pa_figures(record)
 
 
 def test_truncated_record_fails():

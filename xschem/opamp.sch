@@ -18,30 +18,30 @@ C {devices/lab_pin.sym} 80 60 0 1 {name=l2 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} 120 90 0 0 {name=l3 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 120 60 0 0 {name=l4 sig_type=std_logic lab=vmod}
 T {80 uA tail, 8 units} 40 110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 420 60 0 0 {name=M1 l=0.5u w=60u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 420 60 0 0 {name=M1 l=1u w=120u ng=12 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 440 30 0 0 {name=l5 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 400 60 0 1 {name=l6 sig_type=std_logic lab=vfb}
 C {devices/lab_pin.sym} 440 90 0 0 {name=l7 sig_type=std_logic lab=mir}
 C {devices/lab_pin.sym} 440 60 0 0 {name=l8 sig_type=std_logic lab=vmod}
-T {gm 0.4 mS at 40 uA} 360 110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 740 60 0 0 {name=M2 l=0.5u w=60u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {gm 0.4 mS at 40 uA, 4x area for offset} 360 110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 740 60 0 0 {name=M2 l=1u w=120u ng=12 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 760 30 0 0 {name=l9 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 720 60 0 1 {name=l10 sig_type=std_logic lab=vset}
 C {devices/lab_pin.sym} 760 90 0 0 {name=l11 sig_type=std_logic lab=stage1}
 C {devices/lab_pin.sym} 760 60 0 0 {name=l12 sig_type=std_logic lab=vmod}
-T {gm 0.4 mS at 40 uA} 680 110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1060 60 0 0 {name=M3 l=1u w=16u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {gm 0.4 mS at 40 uA, 4x area for offset} 680 110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1060 60 0 0 {name=M3 l=2u w=32u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1080 30 0 0 {name=l13 sig_type=std_logic lab=mir}
 C {devices/lab_pin.sym} 1040 60 0 1 {name=l14 sig_type=std_logic lab=mir}
 C {devices/lab_pin.sym} 1080 90 0 0 {name=l15 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1080 60 0 0 {name=l16 sig_type=std_logic lab=vss}
-T {Vgs 0.75 V, pair saturated at 0.04 V} 1000 110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1380 60 0 0 {name=M4 l=1u w=16u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {Vgs 0.75 V, 4x area for offset} 1000 110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1380 60 0 0 {name=M4 l=2u w=32u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1400 30 0 0 {name=l17 sig_type=std_logic lab=stage1}
 C {devices/lab_pin.sym} 1360 60 0 1 {name=l18 sig_type=std_logic lab=mir}
 C {devices/lab_pin.sym} 1400 90 0 0 {name=l19 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1400 60 0 0 {name=l20 sig_type=std_logic lab=vss}
-T {Vgs 0.75 V, pair saturated at 0.04 V} 1320 110 0 0 0.2 0.2 {}
+T {Vgs 0.75 V, 4x area for offset} 1320 110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1700 60 0 0 {name=M6 l=1u w=48u ng=12 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1720 30 0 0 {name=l21 sig_type=std_logic lab=fold}
 C {devices/lab_pin.sym} 1680 60 0 1 {name=l22 sig_type=std_logic lab=stage1}

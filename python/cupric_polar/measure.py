@@ -90,8 +90,8 @@ def supplied_power(window, volts, source_current):
 def pa_figures(record, periods=20, r_out=50.0, frequency=F0, end=None):
     """The class E figures of one settled record.
 
-    Columns: time, v(rf_out), v(vdrain), v(drain), v(x), v(gate), i_feed (coil current into the drain),
-    i_switch (drain current of the switch), i(vvdd) and i(vvmod) with their rails v(vdd) and v(vmod).
+    Columns: time, v(rf_out), v(vdrain), v(env_in), v(drain), v(x), v(gate), i_feed (coil current into the
+    drain), i_switch (drain current of the switch), i(vvdd) and i(vvmod) with their rails v(vdd) and v(vmod).
     """
     window = Window(column(record, "time"), periods, frequency, end)
     fundamental = output_power(window, column(record, "v(rf_out)"), r_out)
@@ -120,6 +120,8 @@ def pa_figures(record, periods=20, r_out=50.0, frequency=F0, end=None):
         "vdd_mw": 1e3 * drive,
         "vmod_mw": 1e3 * modulator,
         "vdrain_v": window.mean(column(record, "v(vdrain)")),
+        "vdrain_ripple_mv": 1e3 * abs(window.phasor(column(record, "v(vdrain)"))),
+        "vdrain_error_mv": 1e3 * (window.mean(column(record, "v(vdrain)")) - window.mean(column(record, "v(env_in)"))),
         "drain_peak_v": window.peak(column(record, "v(drain)")),
         "gate_peak_v": float(np.max(gate)),
         "switch_peak_ma": 1e3 * window.peak(column(record, "i_switch")),

@@ -34,8 +34,15 @@ Each entry is a failure met while the circuit was designed, with its cause and t
 - **Limit cycle once the carrier stopped** (carrier_off, whole circuit, tt). vdrain swung from 0.37 to 1.49 V with a period near 25 ns, in both ranges, for as long as the carrier was absent. The cause was not slewing, because a four times stronger second stage made it worse. With no PA load the loop through the outer Miller capacitor, stage 1, the second stage and the pass device had -2 degrees of margin at tt (98 MHz), since the pass gate's 2.6 pF exceeded the 1.2 pF inner capacitor. The block benches broke the loop only at vfb and read 63 degrees there. Fix: a 4.7 pF inner capacitor, a lag network (10 kohm, 5.6 pF) on stage 1 and a 120 uA second stage. carrier_off at tt now settles at 0.96 V in high range and 0.500 V in low range, and the benches break the loop at both vfb and the pass gate.
 - **Still open: 29 to 35 degrees at the pass-gate break with no PA load** (env_noload). A retuned inner and outer capacitor pair reached about 40 degrees but cut loaded bandwidth to 20 MHz, a pure lag-Miller reached 45 degrees with 15 MHz at ss_hot and 0.1 V, twice the bleed gave 8 degrees more, and a replica gate clamp gave 3 to 13 degrees more at a 1.7% error at 0.1 V. The transient release settles without ringing (env_release, carrier_off).
 - **The 3 mA bleed stays.** At 2 mA the no-load margin at the pass gate falls by about 6 degrees. It costs about 9% of the PA's DC current at 1.0 V, drawn from vpass, which no row counts.
+- **Drain supply 18 mV above env_in with the carrier on** (pa_high, tt, schematic, env_in 1.0 V): vdrain carries 117 mV of 1.95 GHz ripple from the feed coil, and the matched capacitor across the upper arm of the feedback divider passes part of it to the op-amp input. The likely cause is rectification in the input device on vfb, since its source cannot follow at 1.95 GHz, and a square law gives about A^2/(4 Vov), near the error seen once it is multiplied by 2.5 to vdrain. The same amplifier without a carrier reads 6.7 mV below env_in at 1.0 V (env_clamp, tt). Still open: a low-pass between the feedback tap and the op-amp input was not tried yet. A pole near 200 MHz would cost about 8 degrees at a 30 MHz crossover.
 
-## Whole circuit
+## Mismatch
+
+All figures here are on the schematic at tt with the kit's mismatch models, 20 samples with fixed seeds.
+
+- **Op-amp offset of 3.6 mV sigma left the lowest restorable envelope at up to 155 mV** (offset bench), against 100 mV. The closed loop multiplies the offset by 2.5, the inverse of the divider ratio, so 6.7 mV of offset moved vdrain by 17 mV. Runs with mismatch on one group of devices at a time (16 samples each) showed that the op-amp sets nearly all of it, split about evenly between the input pair and the nMOS mirror. Fix: both at four times the area and the same W/L (pair 120/1 um, mirror 32/2 um), so their Vgs and the input range are unchanged. The offset is now 1.52 mV sigma (3-sigma -4.4 to +4.7 mV) and the worst floor 63 mV. Loaded bandwidth and margin barely moved (env_ac: 28.6 MHz and 58.4 degrees at tt, 21.4 MHz and 58.7 degrees at ss_hot, 36.4 MHz and 57.2 degrees at ff_cold), and the no-load margin at the pass gate rose by 3 to 4 degrees (env_noload: 35.1, 38.2 and 33.1 degrees at tt, ss_hot and ff_cold).
+- **Low-range clamp sweep peaks at 0.530 V in one sample** (env_clamp, lo_max_v), against 0.51 V, while the clamp level at env_in 1.0 V stays within 0.492 to 0.505 V. The clamp comparator's offset lets vdrain follow env_in past 0.5 V before it switches to the vref tap. Its pair is 10/0.5 um and its mirror 4/1 um, which gives about 5 mV of offset sigma at the divided node. Open: a larger comparator pair and mirror, to be checked against the low-range step and carrier_off timing.
+
 
 - **Driver rail of 8.3 mW at tt, drive row missed at 9.87 mW** (pa_high, first whole-circuit run), and low-range efficiency 19.8% at tt (pa_low). Each driver's own final stage cost about 0.6 mW, more than the switch gate it drove. Fix: a smaller chain with a weaker pull-up (the switch closes near zero drain voltage, so the rising edge matters less), segment 0 at 300 um with two drivers, and segments 1 to 3 at 140 um. pa_high now reads 8.16 mW and pa_low 21.7% at tt.
 - **A strongly skewed driver** gave 56 to 73% duty at ss, because the delay difference grows about 1.6 times at the slow corners. A small skew was kept.

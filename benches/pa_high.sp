@@ -13,17 +13,19 @@ rcarrier carrier_s rf_in 50
 
 .control
 set num_threads=1
-save v(rf_out) v(xdut.vdrain) v(env_in) v(xdut.drain) v(xdut.xcore.x) v(xdut.xcore.gate1) v(vdd) v(vmod) i(vvdd) i(vvmod) l.xdut.xload.xlf.l1#branch l.xdut.xload.xls.l1#branch
+save v(rf_out) v(xdut.vdrain) v(env_in) v(xdut.drain) v(xdut.xcore.x) v(xdut.xcore.gate1) v(vdd) v(vmod) i(vvdd) i(vvmod) v(xdut.xload.mid) l.xdut.xload.xlf.l1#branch l.xdut.xload.xls.l1#branch l.xdut.xload.xlo.l1#branch
 tran 2p 50n 0 2p
 rusage time
 let i_feed = l.xdut.xload.xlf.l1#branch
-let i_core = l.xdut.xload.xlf.l1#branch - l.xdut.xload.xls.l1#branch
+let i_series = l.xdut.xload.xls.l1#branch
+let i_shunt = l.xdut.xload.xlo.l1#branch
+let v(mid) = v(xdut.xload.mid)
 let v(vdrain) = v(xdut.vdrain)
 let v(drain) = v(xdut.drain)
 let v(x) = v(xdut.xcore.x)
 let v(gate) = v(xdut.xcore.gate1)
 set wr_singlescale
 set wr_vecnames
-wrdata pa_high.dat v(rf_out) v(vdrain) v(env_in) v(drain) v(x) v(gate) i_feed i_core v(vdd) i(vvdd) v(vmod) i(vvmod)
+wrdata pa_high.dat v(rf_out) v(vdrain) v(env_in) v(drain) v(x) v(gate) v(mid) i_feed i_series i_shunt v(vdd) i(vvdd) v(vmod) i(vvmod)
 .endc
 .end

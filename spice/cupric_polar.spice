@@ -5,7 +5,7 @@
 
 xlimiter rf_in carrier vdd vss rf_limiter
 
-xcore carrier seg_en0 seg_en1 seg_en2 seg_en3 drain vdrain vdd vmod vss pa_core
+xcore carrier seg_en0 seg_en1 seg_en2 seg_en3 clamp_lo drain vdrain vdd vmod vss pa_core
 
 xload drain vdrain rf_out vss load_net
 

@@ -1,6 +1,6 @@
 * pa_core: segment pre-drivers, switch core (final stages, cascoded switch, shunt capacitor), cascode bias
 
-.subckt pa_core carrier seg_en0 seg_en1 seg_en2 seg_en3 drain vdrain vdd vmod vss
+.subckt pa_core carrier seg_en0 seg_en1 seg_en2 seg_en3 clamp_lo drain vdrain vdd vmod vss
 
 * PRE-DRIVERS
 * Segment 0 has two final stages, each with its own pre-driver.
@@ -13,6 +13,7 @@ xdrv3 carrier seg_en3 pre3 vdd vss seg_predriver
 * SWITCH CORE
 xsw pre0a pre0b pre1 pre2 pre3 drain x gate0 gate1 gate2 gate3 vcas vdd vss switch_core
 
-xcas vdrain vcas vmod vss cas_bias
+* The low range keeps the tracking law, and the high range holds a higher floor.
+xcas vdrain vcas vmod vss clamp_lo cas_bias
 
 .ends pa_core

@@ -23,8 +23,9 @@ def tone_record(amplitudes, periods=30, phase=0.0, points=200):
         "time": time, "v(rf_out)": out, "v(vdrain)": np.full(count, 1.0), "v(env_in)": np.full(count, 1.0),
         "i_feed": np.full(count, 20e-3),
         "v(drain)": 1.0 + 0.5 * (gate == 0), "v(x)": np.zeros(count), "v(gate)": gate,
-        "i_core": 40e-3 * (gate > 0) - 30e-3 * (gate == 0), "v(vdd)": np.full(count, 1.2), "i(vvdd)": np.full(count, -2e-3),
+        "v(vdd)": np.full(count, 1.2), "i(vvdd)": np.full(count, -2e-3),
         "v(vmod)": np.full(count, 1.8), "i(vvmod)": np.full(count, -0.5e-3),
+        "v(mid)": out.copy(), "i_series": -20e-3 + 60e-3 * (gate == 0), "i_shunt": np.zeros(count),
     }
 
 
@@ -49,6 +50,100 @@ def test_efficiency_and_supply_power():
 def test_low_range_efficiency_counts_the_driver_rail():
     figures = post.pa_low(tone_record([1.0]))
     assert figures["eff_pct"] == pytest.approx(100 * 10 / (20 + 2.4), abs=0.05)
+
+
+def network_record(periods=30, points=200):
+    """A linear class E output network in steady state, built from phasors at f0 and 2 f0.
+
+    Returns the record and each loss term in W, worked out from the element values alone.
+    """
+    count = periods * points + 1
+    jitter = np.random.default_rng(11).uniform(-0.3, 0.3, count)
+    jitter[0] = jitter[-1] = 0
+    time = (np.arange(count) + jitter) / (points * F0)
+    idc, r_feed, vdc = 30e-3, 0.8, 1.0
+    r_series, r_shunt, r_c0 = 0.3, 1.2, 0.05
+    wave = {name: np.zeros(count) for name in ("v(rf_out)", "v(mid)", "v(drain)", "i_feed", "i_series", "i_shunt")}
+    expected = dict.fromkeys(("lf", "ls", "lo", "load_f0", "load_harm", "rest"), 0.0)
+    drains = {}
+
+    for harmonic, vout in ((1, 1.0 * np.exp(0.4j)), (2, 0.15)):
+        z_shunt = r_shunt + 1j * harmonic * 76.0
+        z_series = r_series + 1j * harmonic * 3.7
+        z_c0 = r_c0 - 1j * 24.7 / harmonic
+        z_feed = r_feed + 1j * harmonic * 29.4
+        shunt = vout / z_shunt
+        series = shunt + vout / 50
+        mid = vout + z_series * series
+        drain = mid + z_c0 * series
+        feed = -drain / z_feed  # vdrain carries no ripple
+        drains[harmonic] = drain
+        for name, phasor in (("v(rf_out)", vout), ("v(mid)", mid), ("v(drain)", drain),
+                             ("i_feed", feed), ("i_series", series), ("i_shunt", shunt)):
+            wave[name] += np.real(phasor * np.exp(2j * math.pi * harmonic * F0 * time))
+        expected["lf"] += r_feed * abs(feed) ** 2 / 2
+        expected["ls"] += r_series * abs(series) ** 2 / 2
+        expected["lo"] += r_shunt * abs(shunt) ** 2 / 2
+        expected["load_f0" if harmonic == 1 else "load_harm"] += abs(vout) ** 2 / 100
+        expected["rest"] += r_c0 * abs(series) ** 2 / 2
+
+    wave["v(drain)"] += vdc
+    wave["i_feed"] += idc
+    expected["lf"] += r_feed * idc ** 2
+    vdrain = vdc + r_feed * idc
+    expected["core"] = vdrain * idc - sum(expected.values())
+
+    # switch: lv and hv share the drain current, 0.2 V on the strapped node
+    x = 0.2 + 0.1 * np.cos(2 * math.pi * F0 * time)
+    switch = 50e-3 * (1 + np.cos(2 * math.pi * F0 * time + 0.3))
+    expected["lv"] = 0.2 * 50e-3 + 0.1 * 50e-3 * math.cos(0.3) / 2
+    expected["hv"] = (vdc - 0.2) * 50e-3 + np.real((drains[1] - 0.1) * np.conj(50e-3 * np.exp(0.3j))) / 2
+    gate = 1.2 * (np.sin(2 * math.pi * F0 * time) > 0)
+    record = dict(wave, time=time, **{
+        "v(vdrain)": np.full(count, vdrain), "v(x)": x, "v(gate)": gate, "i_switch": switch, "i_lv": switch,
+        "v(vdd)": np.full(count, 1.2), "i(vvdd)": np.full(count, -2e-3),
+        "v(vmod)": np.full(count, 1.8), "i(vvmod)": np.full(count, -0.5e-3)})
+    return record, expected
+
+
+def test_losses_of_a_known_network():
+    record, expected = network_record()
+    window = measure.Window(record["time"], 20)
+    terms = measure.losses(window, record)
+    for name in ("core", "lf", "ls", "lo", "load_f0", "load_harm", "rest", "lv", "hv"):
+        assert terms[name] == pytest.approx(expected[name], rel=1e-2, abs=5e-6), name
+    assert sum(terms[name] for name in expected if name not in ("lv", "hv")) == pytest.approx(
+        window.mean(record["v(vdrain)"] * record["i_feed"]), rel=1e-9)
+
+
+@pytest.mark.parametrize("name", ["v(mid)", "i_series", "i_shunt"])
+def test_losses_need_the_load_branch(name):
+    record, _ = network_record()
+    del record[name]
+    with pytest.raises(measure.RecordError):
+        measure.pa_figures(record)
+
+
+@pytest.mark.parametrize("rise, fall", [(100e-12, 60e-12), (60e-12, 100e-12)])
+def test_gate_edges_and_drain_at_turn_on(rise, fall):
+    record = tone_record([1.0])
+    time = record["time"]
+    period = 1 / F0
+    phase = np.mod(time - 50e-12, period)
+    high = period / 2
+    record["v(gate)"] = 1.1 * np.interp(phase, [0, rise, high, high + fall, period], [0, 1, 1, 0, 0])
+    record["v(drain)"] = 1.0 + 0.5 * np.cos(2 * math.pi * F0 * time)
+    figures = measure.pa_figures(record)
+    assert figures["gate_rise_ps"] == pytest.approx(0.8e12 * rise, abs=1)
+    assert figures["gate_fall_ps"] == pytest.approx(0.8e12 * fall, abs=1)
+    assert figures["drain_turn_on_v"] == pytest.approx(1 + 0.5 * math.cos(2 * math.pi * F0 * (50e-12 + rise / 2)), abs=5e-3)
+
+
+def test_flat_gate_fails():
+    record = tone_record([1.0])
+    record["v(gate)"] = np.full(len(record["time"]), 1.1)
+    with pytest.raises(measure.RecordError):
+        measure.pa_figures(record)
 
 
 @pytest.mark.parametrize("second, third", [(0.1, 0.05), (0.05, 0.1)])

@@ -90,8 +90,10 @@ def supplied_power(window, volts, source_current):
 def pa_figures(record, periods=20, r_out=50.0, frequency=F0, end=None):
     """The class E figures of one settled record.
 
-    Columns: time, v(rf_out), v(vdrain), v(env_in), v(drain), v(x), v(gate), i_feed (coil current into the drain),
-    i_core (current into the switch core's drain port: feed coil less the C0 arm), i(vvdd) and i(vvmod) with their rails v(vdd) and v(vmod).
+    Columns: time, v(rf_out), v(vdrain), v(env_in), v(drain), v(x), v(gate), v(mid) (between C0 and Ls),
+    i_feed (coil current into the drain), i_series (Ls, towards rf_out), i_shunt (Lo, rf_out to ground),
+    i(vvdd) and i(vvmod) with their rails v(vdd) and v(vmod). A schematic record may add the lv and hv
+    drain currents i_lv and i_switch.
     """
     window = Window(column(record, "time"), periods, frequency, end)
     fundamental = output_power(window, column(record, "v(rf_out)"), r_out)
@@ -124,14 +126,74 @@ def pa_figures(record, periods=20, r_out=50.0, frequency=F0, end=None):
         "vdrain_error_mv": 1e3 * (window.mean(column(record, "v(vdrain)")) - window.mean(column(record, "v(env_in)"))),
         "drain_peak_v": window.peak(column(record, "v(drain)")),
         "gate_peak_v": float(np.max(gate)),
-        "switch_peak_ma": 1e3 * float(np.max(window.sample(column(record, "i_core"))[on])),
+        "switch_peak_ma": 1e3 * float(np.max(window.sample(column(record, "i_feed") - column(record, "i_series"))[on])),
         "hv_vds_on_v": float(np.max(vds[middle])),
         "out_phase_deg": math.degrees(np.angle(window.phasor(column(record, "v(rf_out)")))),
     }
     for harmonic in (2, 3):
         power = output_power(window, column(record, "v(rf_out)"), r_out, harmonic)
         figures[f"harm{harmonic}_dbc"] = 10 * math.log10(max(power, 1e-30) / fundamental)
+    figures.update(gate_timing(window, column(record, "v(gate)"), column(record, "v(drain)")))
+    figures.update({f"{name}_mw": 1e3 * watts for name, watts in losses(window, record, r_out).items()})
     return figures
+
+
+def losses(window, record, r_out=50.0):
+    """Where the drain supply power goes, each term a mean of v times i over the window, in W.
+
+    Only node voltages and coil currents are used, so that an extracted core can be measured too.
+    The rest is what no term claims (C0's series resistance and the integration error).
+    """
+    vdrain, drain = column(record, "v(vdrain)"), column(record, "v(drain)")
+    mid, out = column(record, "v(mid)"), column(record, "v(rf_out)")
+    feed, series, shunt = column(record, "i_feed"), column(record, "i_series"), column(record, "i_shunt")
+
+    terms = {
+        "core": window.mean(drain * (feed - series)),
+        "lf": window.mean((vdrain - drain) * feed),
+        "ls": window.mean((mid - out) * series),
+        "lo": window.mean(out * shunt),
+        "load_f0": output_power(window, out, r_out),
+    }
+    terms["load_harm"] = window.mean(out * out) / r_out - terms["load_f0"]
+    terms["rest"] = window.mean(vdrain * feed) - sum(terms.values())
+
+    # device currents exist only in a schematic run
+    if "i_lv" in record and "i_switch" in record:
+        terms["lv"] = window.mean(column(record, "v(x)") * record["i_lv"])
+        terms["hv"] = window.mean((drain - column(record, "v(x)")) * column(record, "i_switch"))
+    return terms
+
+
+def gate_timing(window, gate, drain):
+    """Gate 10 to 90% edges and the drain voltage where the gate rises through half its swing."""
+    samples = window.sample(gate)
+    low, high = np.min(samples), np.max(samples)
+    if not high - low > 0.5 * high:
+        raise RecordError(f"the gate swings only {low:.3g} to {high:.3g} V")
+    level = low + np.array([0.1, 0.5, 0.9]) * (high - low)
+    rising = [_crossings(window.grid, samples, value, rising=True) for value in level]
+    falling = [_crossings(window.grid, samples, value, rising=False) for value in level[::-1]]
+    rise, fall = _edge(*rising[::2]), _edge(*falling[::2])
+    if rise is None or fall is None or not len(rising[1]):
+        raise RecordError("the gate has no whole edge inside the window")
+    return {"gate_rise_ps": 1e12 * rise, "gate_fall_ps": 1e12 * fall,
+            "drain_turn_on_v": float(np.mean(np.interp(rising[1], window.time, np.asarray(drain, dtype=float))))}
+
+
+def _crossings(time, values, level, rising):
+    """Times where values pass level in one direction, by linear interpolation."""
+    above = values > level
+    index = np.flatnonzero(above[1:] != above[:-1])
+    index = index[above[index + 1]] if rising else index[~above[index + 1]]
+    fraction = (level - values[index]) / (values[index + 1] - values[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def _edge(starts, stops):
+    """Mean time from each start crossing to the next stop crossing."""
+    spans = [stops[stops > start][0] - start for start in starts if np.any(stops > start)]
+    return float(np.mean(spans)) if spans else None
 
 
 def _runs(mask):

@@ -85,8 +85,8 @@ The plan was reviewed before design work by reviewers who had only the requireme
    * - S1
      - The rows that bind on the extracted layout are judged on schematics by a configuration of kind models.
      - serious
-     - The drawn core comes with its own configuration of kind analog and the extracted core in pa_high and pa_low.
-     - Not built yet (open item drawn_core).
+     - The switch core is drawn (``layout/switch_core.tcl``) and has its own configuration of kind analog; its extracted netlist replaces the schematic in every bench of the models configuration.
+     - switch_core configuration (DRC, LVS, row core_on_drop); pa_high and pa_low run the extracted core at every corner (rows hr_pout, hr_drain_eff, lr_eff).
    * - S2
      - One en pin releases the pass device while the op-amp may be unbiased, so vdrain can run to vmod before the switches start.
      - serious
@@ -107,3 +107,39 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - serious
      - 150 kohm dividers with matched cap_cmim across the upper arms.
      - env_ac drives env_in from 1 kohm; rows hr_pout_1k (every corner) and function_1k (tt) run pa_high and env_step from 1 kohm.
+   * - V1
+     - Drain efficiency was 42.8% at tt against a 60% budget, and no bench said where the rest of the drain power went.
+     - serious
+     - pa_high and pa_low print a loss breakdown from node voltages and coil currents alone: switch core, Lf, Ls, Lo, load at f0, load harmonics and the rest, which closes on the drain power. A schematic run adds the lv and hv channels. The core took 11.5 of 22.3 mW at ss_hot (3.7 lv, 6.2 hv), Lf 1.8 mW, and about 4 mW of the core is lost while the gate rises on a drain still near 1.1 V.
+     - pa_high and pa_low at every corner (core_mw, lf_mw, ls_mw, lo_mw, load_f0_mw, load_harm_mw, rest_mw).
+   * - V2
+     - At ss_hot the schematic left 0.15 dB of Pout and 1.9 points of drain efficiency before extraction, and missed the low-range row.
+     - serious
+     - Chosen from V1: the load network retuned with the vdrain bypass in series (Lf 2.9 nH, Lo 8.0 nH, R_load 39.7 ohm), and a cascode-bias law for each range. Schematic at ss_hot 9.42 dBm, 40.4% and 19.7% in low range; extracted 9.60 dBm, 45.6% and 21.8%. A stronger final stage reached 9.64 dBm on the schematic but left 0.2 mW on the drive row, and was not taken.
+     - pa_high and pa_low on the extracted core at every corner (rows hr_pout, hr_drain_eff, lr_eff), and at the crossings (make crossings).
+   * - V3
+     - vdrain carries the carrier (about 0.12 V at tt), a share of it reaches the op-amp input, and vdrain sits about 18 mV above env_in.
+     - serious
+     - Measured, not yet fixed. The probable cause is rectification of the carrier by the input device on vfb; the low-pass after the feedback tap is not built. Listed as open.
+     - pa_high prints vdrain_ripple_mv and vdrain_error_mv at every corner.
+   * - V4
+     - AM/PM read 14 to 21 degrees by hand, and the cascode-bias law also moved Pout and efficiency.
+     - serious
+     - cas_bias takes clamp_lo: in high range a 1 kohm resistor lifts the vcas floor to about 1.47 V, and in low range an lv nMOS shorts it, so the tracking law that sets lr_eff is unchanged. Two decoupling capacitors stay, because four cut the tracking bandwidth to 12.6 MHz.
+     - pa_switch sweeps 0.1 to 1.0 V at every corner (run by hand, recorded in the failure notes); the model bench will print AM/PM and the spread in CI.
+   * - V5
+     - The bleed and the pass device's drop are counted by no row, so Pout over all rails is near 19% at tt.
+     - minor
+     - The datasheet will give Pout over all rails in both ranges with the bleed stated.
+     - Not built yet (open item datasheet).
+   * - V6
+     - Drawn cell by cell, the drain bus, strap and gate feeds would not be extracted.
+     - serious
+     - One leaf, switch_core: four segments mirror-symmetric about the shunt capacitor on one drain bus and strap, the five final stages at their gate feeds, TopMetal1 bands of 10 um for drain, strap and vss.
+     - switch_core configuration (DRC, LVS, core_on_drop) and the planted layout fault gate_line_short (LVS).
+   * - V7
+     - Every whole-circuit bench finds its operating point by a ramped transient.
+     - minor
+     - Accepted, since power_up reaches the same state from cold.
+     - power_up at every corner on the extracted core (rows power_up_vdrain and power_up_drain).
+

@@ -19,6 +19,11 @@ Each entry is a failure met while the circuit was designed, with its cause and t
 - **Low-range efficiency at ss_hot of 22.4% with ideal gate drive.** Fix: the 1.15 V floor on vcas (vcas near 1.3 V at 0.5 V) and a 330 um segment 0.
 - **First floor diode (4/1 um) set a 1.7 V floor.** Replaced with 40/0.5 um and 300 ohm.
 - **AM/PM of 14 to 21 degrees against the 10 degree budget** (pa_switch sweep, 0.1 to 1.0 V). The phase falls at low drain supply wherever vcas is lower there. A fixed vcas of 1.8 V gave 12.7 degrees and 8.6% spread at tt but cut low-range drain efficiency to about 24%. The tracking law stays, because it decides the binding low-range row. Open: a cas_bias that knows the range could have both.
+- **Where the drain power goes** (pa_high loss breakdown, whole circuit, schematic, before the retune). At ss_hot, of 22.3 mW: switch core 11.5, Lf 1.8, Lo 0.4, Ls 0.06, harmonics in the load 0.3, fundamental 8.2, rest 0.01. Inside the core the lv channels take 3.7 mW and the hv channels 6.2 mW. At tt, of 28.5 mW: core 12.3, Lf 2.9, fundamental 12.2. About 4 mW of the core is lost while the gate rises, because the drain is still near 1.1 V then.
+- **The switch bench hid two losses.** Its ideal drain supply shorts the vdrain bypass, and its 40 ps edges were three times faster than the drivers' (143 ps rise and 95 ps fall at ss_hot). A scratch deck with the real drivers and a 23 pF bypass behind 20 ohm came within 0.2 dB and 0.3 points of pa_high at ss_hot and tt. In it, the edges alone cost about 1 dB of Pout at ss_hot (ideal edges of 34, 82 and 129 ps gave 9.96, 9.49 and 8.96 dBm) and almost no efficiency. Pout also rises about 0.25 dB per point of gate duty, which the limiter duty row bounds. pa_switch now drives the real final stages inside switch_core.
+- **Network retuned with the bypass in series.** Lf 2.9 nH and Lo 8.0 nH (R_load 39.7 ohm) gave 40.0% against 36.6% at ss_hot on the scratch deck, with the same Pout. Other Lf (2.6, 3.2, 3.5 nH), C0 (2.8, 4.0 pF), Ls (0.05, 0.6 nH) and shunt capacitors (0.8, 1.25, 1.35 pF) were within 0.5 points or worse. Wider (460 um) or narrower (300 um) hv cascodes and narrower lv switches cost efficiency.
+- **Cascode gate ripple of 0.17 V at 1.95 GHz** cost about 0.3 dB at ss_hot against a quiet vcas. Four 5.6 pF decoupling capacitors in place of two gave +0.13 dB and +0.4 points (eight gave 0.05 dB more), but cut the tracking bandwidth of vcas to 12.6 MHz at 0.5 V (pa_cas_bias, ss_hot) against the 15 MHz it must follow. Not taken: with two capacitors pa_cas_bias reads 23.0 and 36.5 MHz at 0.5 and 0.8 V.
+- **The cascode bias now knows the range.** In high range a 1 kohm resistor under the floor diode lifts the floor to about 1.47 V at ss_hot, and in low range clamp_lo shorts it with an lv nMOS, so the tracking law is unchanged there. With four decoupling capacitors pa_switch at ss_hot read an AM/PM of 11.3 degrees (was 21.3) and a Vout/Vdd spread of 7.1% (was 16.5%), with the same Pout, efficiency and low-range figures. A lower vcas in low range (1.2 V) gained at most 0.1 point of low-range efficiency, and a smaller feed current lowered vcas in both ranges and was not taken.
 
 ## Envelope amplifier
 
@@ -43,6 +48,7 @@ All figures here are on the schematic at tt with the kit's mismatch models, 20 s
 - **Op-amp offset of 3.6 mV sigma left the lowest restorable envelope at up to 155 mV** (offset bench), against 100 mV. The closed loop multiplies the offset by 2.5, the inverse of the divider ratio, so 6.7 mV of offset moved vdrain by 17 mV. Runs with mismatch on one group of devices at a time (16 samples each) showed that the op-amp sets nearly all of it, split about evenly between the input pair and the nMOS mirror. Fix: both at four times the area and the same W/L (pair 120/1 um, mirror 32/2 um), so their Vgs and the input range are unchanged. The offset is now 1.52 mV sigma (3-sigma -4.4 to +4.7 mV) and the worst floor 63 mV. Loaded bandwidth and margin barely moved (env_ac: 28.6 MHz and 58.4 degrees at tt, 21.4 MHz and 58.7 degrees at ss_hot, 36.4 MHz and 57.2 degrees at ff_cold), and the no-load margin at the pass gate rose by 3 to 4 degrees (env_noload: 35.1, 38.2 and 33.1 degrees at tt, ss_hot and ff_cold).
 - **Low-range clamp sweep peaks at 0.530 V in one sample** (env_clamp, lo_max_v), against 0.51 V, while the clamp level at env_in 1.0 V stays within 0.492 to 0.505 V. The clamp comparator's offset lets vdrain follow env_in past 0.5 V before it switches to the vref tap. Its pair is 10/0.5 um and its mirror 4/1 um, which gives about 5 mV of offset sigma at the divided node. Open: a larger comparator pair and mirror, to be checked against the low-range step and carrier_off timing.
 
+## Whole circuit
 
 - **Driver rail of 8.3 mW at tt, drive row missed at 9.87 mW** (pa_high, first whole-circuit run), and low-range efficiency 19.8% at tt (pa_low). Each driver's own final stage cost about 0.6 mW, more than the switch gate it drove. Fix: a smaller chain with a weaker pull-up (the switch closes near zero drain voltage, so the rising edge matters less), segment 0 at 300 um with two drivers, and segments 1 to 3 at 140 um. pa_high now reads 8.16 mW and pa_low 21.7% at tt.
 - **A strongly skewed driver** gave 56 to 73% duty at ss, because the delay difference grows about 1.6 times at the slow corners. A small skew was kept.
@@ -57,6 +63,9 @@ All figures here are on the schematic at tt with the kit's mismatch models, 20 s
 - **env_ac's operating point did not converge at 1.0 V** with the whole circuit still powered in the same deck, although the amplifier copy alone converged. The whole circuit's sources are now set to zero after its transient has given the PA's DC resistance.
 - **env_ac gave no figures at ss_cold in CI.** The whole circuit's operating point failed in gmin and source stepping, and ngspice's transient fallback then stopped with "timestep too small", so the PA's DC resistance was not measured. The bench also went on to print a bandwidth and margin taken with its default load. Fix: the amplifier copy is unpowered while the whole circuit runs, the operating point of every whole-circuit bench is found by a transient with the supplies ramped over 1 us (`optran`), and env_ac prints its figures only when the resistance was measured in that run. A guess for vdrain (`.nodeset`), a larger gmin, a shunt to ground on every node and more source steps were tried first, and none of them converged at ss_cold.
 - **A whole-circuit transient costs about 1.7 CPU seconds per ns at tt**, about twenty times the switch bench, because the device count is about twenty times larger. A longer time step did not help, since the edges set the step. Whole-circuit benches are 30 to 150 ns long. The run from cold (2.56 us) uses a 10 ps step and saves three nodes, and takes about 230 CPU seconds at tt.
+- **Stronger final stage not taken.** n 22 um and p 34 um (pre-driver n 5, p 9 um) gave 121 and 86 ps edges at ss_hot, and with the retuned network 9.64 dBm and 41.0% there (schematic), but 8.80 mW on the drive row at tt with the extracted gate wiring still to come. A split pre-driver saved nothing, and n 24, p 40 um ran over 9 mW at tt.
+- **Margin regained, on the schematic and extracted.** With the retuned network and the range law, pa_high at ss_hot reads 9.42 dBm and 40.4% on the schematic and 9.60 dBm and 45.6% on the extracted core (was 9.15 dBm and 36.9%, schematic). The schematic misses the 9.5 dBm aim by 0.08 dB; the extracted core, which the row binds, clears it.
+- **Low-range efficiency at ss_hot on the schematic is still short of 20%**: 19.7% (pa_low, schematic, was 17.6%), while the extracted core reads 21.8% and meets the row. The driver rail takes about 2 mW against 1.3 mW out, and the two drivers of segment 0 spend about as much on their own devices as on the switch gate. A 360 um segment 0 gave about 0.15 point on the scratch deck, a cascode gate at 1.2 V in low range 0.1 point.
 
 ## Drawn switch core
 

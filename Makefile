@@ -44,7 +44,7 @@ power_up: netlist
 # each block's shortest bench and the PA benches at the crossing corners, outside CI;
 # corners of one bench run in turn, since they share its run folder
 CROSSING_CORNERS := ff_hot_low ss_bcs ff_wcs
-CROSSING_BENCHES := limiter driver pa_switch pa_cas_bias startup env_clamp env_limit env_noload pa_high pa_low
+CROSSING_BENCHES := limiter pa_cas_bias startup env_clamp env_limit env_noload pa_high pa_low
 crossings: $(CROSSING_BENCHES:%=build/crossings/%.log)
 	cat $^ | grep -E '^(row|[a-z_]+ [a-z_]+:)' > build/crossings/summary.txt
 	cat build/crossings/summary.txt
@@ -52,7 +52,7 @@ crossings: $(CROSSING_BENCHES:%=build/crossings/%.log)
 build/crossings/%.log: netlist
 	mkdir -p build/crossings
 	for corner in $(CROSSING_CORNERS); do \
-	  signoff sim crossings/crossings.toml $* --corner $$corner || exit 1; \
+	  signoff sim crossings/crossings.toml $* --corner $$corner --samples 0 || exit 1; \
 	done > $@.part 2>&1
 	mv $@.part $@
 

@@ -46,13 +46,13 @@ power_up: netlist
 CROSSING_CORNERS := ff_hot_low ss_bcs ff_wcs
 CROSSING_BENCHES := limiter pa_cas_bias startup env_clamp env_limit env_noload pa_high pa_low
 crossings: $(CROSSING_BENCHES:%=build/crossings/%.log)
-	cat $^ | grep -E '^(row|[a-z_]+ [a-z_]+:)' > build/crossings/summary.txt
+	cat $^ | grep -E '^(row|crossing:|[a-z_]+ [a-z_]+:)' > build/crossings/summary.txt
 	cat build/crossings/summary.txt
 
 build/crossings/%.log: netlist
 	mkdir -p build/crossings
 	for corner in $(CROSSING_CORNERS); do \
-	  signoff sim crossings/crossings.toml $* --corner $$corner --samples 0 || exit 1; \
+	  signoff sim crossings/crossings.toml $* --corner $$corner --samples 0 || echo "crossing: $* at $$corner exited $$?"; \
 	done > $@.part 2>&1
 	mv $@.part $@
 

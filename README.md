@@ -2,34 +2,31 @@
 
 cupric-polar is a drain-modulated class E power amplifier for the 1.95 GHz UMTS uplink (1920 to 1980 MHz) on IHP SG13G2. It restores the envelope by envelope elimination and restoration: a limiter turns the phase carrier into a square wave that switches a cascoded nMOS, and an envelope amplifier sets the drain supply vdrain from 0.1 V to 1.0 V, since every voltage of the class E load network scales with it. Two ranges are programmable. High range drives all four switch segments, and low range drives segment 0 alone, holds the others off so that the shunt capacitance stays tuned, and caps vdrain at 0.5 V.
 
-This revision is the whole circuit at transistor level, working at the typical corner, with every bench run at all four corners in CI. Nothing is drawn yet, and the model, the range controller and the datasheet are still to come (see the open items below).
+This revision is the whole circuit at transistor level with its switch core drawn in Magic and extracted. Every bench runs at all four corners in CI, and the benches that hold the switch core simulate its extracted netlist. The model, the range controller and the datasheet are still to come (see the open items below).
 
 ## Block diagram
 
 ```
- vdd 1.2 V: rf_limiter, seg_driver                 vmod 1.65-1.95 V: bias, opamp, clamp, cas_bias
+ vdd 1.2 V: rf_limiter, seg_predriver, switch_core final stages     vmod 1.65-1.95 V: bias, opamp, clamp, cas_bias
                                                                                         vpass = vmod
- rf_in --[rf_limiter]--+--[seg_driver x2]--gate0--[switch_seg_wide]--+ x (strapped)          |
- (50 ohm)              +--[seg_driver]-----gate1..3--[switch_seg x3]-+     [pass_stage]--+-- vdrain
- seg_en[3:0] ----------'                                  |drain   env_in --[clamp]--[opamp]   |
-                                         vcas <--[cas_bias]<-- vdrain      vref    [bias]     (Lf)
-                                                          |                                    |
-                                                          +------------------------------------'
-                                                          +--[shunt_cap]--vss
-                                                          '--[C0]--(Ls)--+-- rf_out (50 ohm)
-                                                                        (Lo)
+             +------------------ switch_core (drawn) ------------------+                    |
+ rf_in --[rf_limiter]--+--[seg_predriver x2]--pre0a,b--|--[final x2]--gate0--[seg 0, 300 um]--+ x (strap)  [pass_stage]--+-- vdrain
+ (50 ohm)              +--[seg_predriver x3]--pre1..3--|--[final x3]--gate1..3--[seg 1..3]----+  env_in --[clamp]--[opamp]   |
+ seg_en[3:0] ----------'                               |                 drain --+--[shunt cap]  vref   [bias]            (Lf)
+                                                       +------------------------|----------------+                           |
+                                              vcas <--[cas_bias]<-- vdrain, clamp_lo             +---------------------------'
+                                                                                 '--[C0]--(Ls)--+-- rf_out (50 ohm)
+                                                                                               (Lo)
 ```
-
-The leaves are xschem schematics in `xschem/`, and the levels above them (`pa_core`, `env_amp`, `cupric_polar`) are SPICE in `spice/`. The build netlists each leaf with xschem into `build/netlist/`.
+The leaves are xschem schematics in `xschem/`, switch_core is also drawn by `layout/switch_core.tcl`, and the levels above them (`pa_core`, `env_amp`, `cupric_polar`) are SPICE in `spice/`. The build netlists each leaf with xschem into `build/netlist/`.
 
 | cell | contents |
 |---|---|
 | rf_limiter | 50 ohm rppd termination, cap_cmim coupling, nMOS common-source stage with rppd load and feedback bias, a self-biased slicer with a small pMOS offset current so that the output rests low without a carrier, two inverters |
-| seg_driver | NAND2 of the carrier and seg_en, then inverters n1.5/p3, n4.5/p8 and n16/p24; segment 0 has two in parallel |
-| switch_seg, switch_seg_wide | sg13_lv_nmos (140 um, or 300 um for segment 0, L 0.13 um) under a 380 um sg13_hv_nmos cascode (L 0.45 um); the four cascode sources are strapped |
-| shunt_cap | 1.07 pF cap_cmim completing C1 at the drain |
-| cas_bias | vcas follows 0.9 vdrain plus one hv pMOS threshold, floored near 1.15 V and limited by vmod; pMOS follower to vss, so no current enters vdrain |
-| coil, load_net | Q = 15 coils (ideal L with R = 2 pi 1.95 GHz L / 15), C0 3.3 pF cap_cmim, Ls 0.3 nH, Lo 6.2 nH, feed coil Lf 2.4 nH |
+| seg_predriver | NAND2 of the carrier and seg_en, then inverters n1.5/p3 and n4.5/p8; five of them, two on segment 0 |
+| switch_core (drawn) | the four segments, sg13_lv_nmos (300 um for segment 0, 140 um for 1 to 3, L 0.13 um) under 380 um sg13_hv_nmos cascodes (L 0.45 um) with their sources strapped; the 1.07 pF cap_cmim shunt capacitor on the drain bus; the five final stages (n16/p24) at the gate feeds |
+| cas_bias | vcas follows 0.9 vdrain plus one hv pMOS threshold, limited by vmod, through a pMOS follower to vss, so no current enters vdrain; its floor is about 1.15 V in low range and about 1.47 V in high range (clamp_lo selects) |
+| coil, load_net | Q = 15 coils (ideal L with R = 2 pi 1.95 GHz L / 15), C0 3.3 pF cap_cmim, Ls 0.3 nH, Lo 8.0 nH, feed coil Lf 2.9 nH |
 | bias | rppd constant-gm reference with start-up and power-down, level shifters for en, pass_en and clamp_lo |
 | opamp | two stages of sg13_hv devices, pMOS input pair, nested Miller compensation with a lag network |
 | clamp | comparator and switches that pass the lower of the divided env_in and a vref tap (0.5 or 1.10 of vref) |
@@ -82,32 +79,38 @@ The finite-feed class E constants come from `python/cupric_polar/classe.py`, whi
 
     PYTHONPATH=python python3 -m cupric_polar.classe --q 1.2 --rload 35 --ls 0.3e-9
 
-The real switch does not reach zero-voltage switching: the strapped node and the cascode channel take about 4 pC a cycle at turn-off, and the drain is still near 1.2 V when the switch closes. The network was therefore tuned on the switch bench (`benches/pa_switch.sp`, then the whole circuit) for the best Pout and efficiency at ss_hot.
+The real switch does not reach zero-voltage switching: the strapped node and the cascode channel take about 4 pC a cycle at turn-off, and the drain is still near 1.2 V when the switch closes. The network was therefore tuned on the whole circuit for the best Pout and efficiency at ss_hot, with the vdrain bypass in series with the feed coil, from the loss breakdown that pa_high prints.
 
 | element | design script | tuned on the benches |
 |---|---|---|
-| C1 (shunt_cap plus hv drain and wiring) | 1.14 pF | 1.07 pF cap_cmim plus about 0.9 pF of device and wiring |
-| Lf | 4.05 nH | 2.4 nH |
+| C1 (shunt capacitor plus hv drain and wiring) | 1.14 pF | 1.07 pF cap_cmim plus about 0.9 pF of device and wiring |
+| Lf | 4.05 nH | 2.9 nH |
 | C0 | 7.3 pF (with Ls 0.3 nH) | 3.3 pF |
 | Ls | 0.3 nH | 0.3 nH |
-| Lo | 6.23 nH | 6.2 nH |
+| Lo | 6.23 nH | 8.0 nH (R_load 39.7 ohm) |
 
 ## Use
 
-Tools: ngspice, xschem and the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with NumPy and pytest, and `signoff`, the project's sign-off command, which this project needs and does not carry.
+Tools: ngspice, xschem, Magic, netgen, KLayout and the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with NumPy and pytest, and `signoff`, the project's sign-off command, which this project needs and does not carry.
 
-    make pa_high        # high-range transient at tt: prints pout_dbm and drain_eff_pct
+    make layout         # draws the switch core: build/layout/switch_core.gds
+    make pa_high        # high-range transient at tt on the extracted core: Pout, efficiency, loss breakdown
     make test           # the Python tests
     make sim BENCH=env_ac CORNER=ss_hot
     make power_up       # whole circuit from cold at tt
+    make crossings      # each block's shortest bench at the crossing corners, outside CI (doc/crossings.md)
+
+`signoff sim signoff/cupric_polar.toml pa_high --corner ss_hot --schematic` runs the schematic core instead, which adds the lv and hv channel losses to the breakdown only where the deck saves the device currents.
 
 ## Sign-off
 
-`.ci/run` installs what it uses, netlists the leaves, runs `make test`, then `signoff run` on each configuration in `signoff/`, and prints the open items. The locked corners and rows are in `signoff/cupric_polar.limits.toml`; `signoff/cupric_polar.toml` adds the cells, the benches and rows of the project's own for the design-review cases.
+`.ci/run` installs what it uses, netlists the leaves, draws the switch core, runs `make test`, then `signoff run` on each configuration in `signoff/`, and prints the open items. The locked corners and rows are in `signoff/cupric_polar.limits.toml`; `signoff/cupric_polar.toml` adds the cells, the drawn core's layout key, the benches, rows of the project's own for the design-review cases and mismatch, and a planted circuit fault. `signoff/switch_core.toml` (kind analog) holds the drawn core to DRC, LVS and its own row, core_on_drop, with a planted layout fault.
 
-Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is an open item in `signoff/pending`, which lists every row not yet met with its best figure, and every part not built yet (the drawn core, the model, the range controller, the offset bench, the datasheet and the planted faults).
+Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is an open item in `signoff/pending`, which lists every row not yet met with its best figure, and every part not built yet (the model, the range controller, the datasheet and the planted faults that go with them).
 
 ## Documents
 
 - `doc/design_review.rst`: the faults found in the plan, and the test or run that covers each.
 - `doc/failures.md`: design failures met so far, with cause and fix.
+- `doc/crossings.md`: the crossing runs.
+- `doc/switch_core.png`: the drawn core, made by `tools/layout_png.py`.

@@ -126,7 +126,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - AM/PM read 14 to 21 degrees by hand, and the cascode-bias law also moved Pout and efficiency.
      - serious
      - cas_bias takes clamp_lo: in high range a 1 kohm resistor lifts the vcas floor to about 1.47 V, and in low range an lv nMOS shorts it, so the tracking law that sets lr_eff is unchanged. Two decoupling capacitors stay, because four cut the tracking bandwidth to 12.6 MHz.
-     - pa_switch sweeps 0.1 to 1.0 V at every corner (run by hand, recorded in the failure notes); the model bench will print AM/PM and the spread in CI.
+     - pa_switch sweeps 0.1 to 1.0 V (run by hand; at ss_hot on the extracted core it reads 20.6 degrees of AM/PM and a 2.4% Vout/Vdd spread, so AM/PM is still over its 10 degree budget); the model bench will print both in CI.
    * - V5
      - The bleed and the pass device's drop are counted by no row, so Pout over all rails is near 19% at tt.
      - minor

@@ -24,6 +24,7 @@ Each entry is a failure met while the circuit was designed, with its cause and t
 - **Network retuned with the bypass in series.** Lf 2.9 nH and Lo 8.0 nH (R_load 39.7 ohm) gave 40.0% against 36.6% at ss_hot on the scratch deck, with the same Pout. Other Lf (2.6, 3.2, 3.5 nH), C0 (2.8, 4.0 pF), Ls (0.05, 0.6 nH) and shunt capacitors (0.8, 1.25, 1.35 pF) were within 0.5 points or worse. Wider (460 um) or narrower (300 um) hv cascodes and narrower lv switches cost efficiency.
 - **Cascode gate ripple of 0.17 V at 1.95 GHz** cost about 0.3 dB at ss_hot against a quiet vcas. Four 5.6 pF decoupling capacitors in place of two gave +0.13 dB and +0.4 points (eight gave 0.05 dB more), but cut the tracking bandwidth of vcas to 12.6 MHz at 0.5 V (pa_cas_bias, ss_hot) against the 15 MHz it must follow. Not taken: with two capacitors pa_cas_bias reads 23.0 and 36.5 MHz at 0.5 and 0.8 V.
 - **The cascode bias now knows the range.** In high range a 1 kohm resistor under the floor diode lifts the floor to about 1.47 V at ss_hot, and in low range clamp_lo shorts it with an lv nMOS, so the tracking law is unchanged there. With four decoupling capacitors pa_switch at ss_hot read an AM/PM of 11.3 degrees (was 21.3) and a Vout/Vdd spread of 7.1% (was 16.5%), with the same Pout, efficiency and low-range figures. A lower vcas in low range (1.2 V) gained at most 0.1 point of low-range efficiency, and a smaller feed current lowered vcas in both ranges and was not taken.
+- **Still open: AM/PM of 20.6 degrees at ss_hot** (pa_switch on the extracted core, two decoupling capacitors, high-range law, 0.1 to 1.0 V), against the 10 degree budget, with a Vout/Vdd spread of 2.4%. Most of the phase moves between 0.1 and 0.5 V, where vcas sits on its floor. The other corners were not run, because pa_switch on the extracted core takes about 25 minutes a corner.
 
 ## Envelope amplifier
 

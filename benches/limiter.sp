@@ -44,7 +44,10 @@ xdriver3 carrier en3 pre3 vdd_drv 0 seg_predriver
 xcore pre0a pre0b pre1 pre2 pre3 drain x g0 g1 g2 g3 vcas vdd_drv 0 switch_core
 vswitch sw 0 1.0
 rdrain sw drain 10
-vcasb vcas 0 1.6
+* cascode gates held as cas_bias holds them, through its decoupling
+vcasb vcas_s 0 1.6
+rcas vcas_s vcas 100
+ccas vcas 0 10p
 
 .control
 set num_threads=1

@@ -51,27 +51,42 @@ The leaves are xschem schematics in `xschem/`, switch_core is also drawn by `lay
 
 ## Results
 
-Every figure below comes from the schematic (leaf netlists with the kit's junction areas and estimated wire loads) in the CI run of this revision, `signoff run signoff/cupric_polar.toml`, whose report is `build/signoff/cupric_polar/report.json` with the table `spec/table.md` beside it. Nothing is drawn or extracted yet. The CPU time is ngspice's analysis time on one thread at tt in that run.
+The figures below come from one CI run of this revision (`signoff run signoff/cupric_polar.toml` in `.ci/run`, report `build/signoff/cupric_polar/report.json`, table `spec/table.md`). In that run every bench that holds the switch core simulated its extracted netlist (capacitance only), and the rest of the circuit is schematic with estimated wire loads. signoff's table labels every figure "schematic"; its notes list the cells that were simulated from SPICE, and switch_core is not among them. The "view" column says which applies.
 
-| figure | row | tt | ss_hot | ss_cold | ff_cold | bench | CPU at tt |
+| figure | row | view | tt | ss_hot | ss_cold | ff_cold | bench |
 |---|---|---|---|---|---|---|---|
-| Pout at 1.0 V, high range | at least 9 dBm | 10.87 dBm | 9.15 dBm | 10.40 dBm | 11.56 dBm | pa_high | 58 s |
-| drain efficiency at 1.0 V, coil losses included | at least 35% | 42.8% | 36.9% | 42.8% | 44.8% | pa_high | |
-| driver rail plus op-amp and bias | at most 9 mW at tt | 8.16 mW (vdd 6.40, vmod 1.77) | | | | pa_high | |
-| low range, Pout over drain plus driver power at 0.5 V | at least 20% | 21.7% | 17.6% (missed) | 22.7% | 22.8% | pa_low | 60 s |
-| low-range drain supply with env_in at 1.0 V | 0.49 to 0.51 V | 0.504 V | 0.504 V | 0.507 V | 0.504 V | pa_low | |
-| envelope bandwidth into the PA, worst of 0.1, 0.5, 1.0 V | at least 15 MHz | 27.9 MHz | 18.8 MHz | 23.6 MHz | 36.9 MHz | env_ac | 85 s |
-| envelope loop phase margin, worst | at least 45 deg | 58.9 deg | 59.9 deg | 60.5 deg | 57.3 deg | env_ac | |
-| PA DC resistance measured by env_ac | | 34.8 ohm | 42.4 ohm | 47.5 ohm | 30.7 ohm | env_ac | |
-| output change for an envelope step 0.2 to 1.0 V | 11 to 17 dB | 15.0 dB | 14.7 dB | 14.9 dB | 14.8 dB | env_step | 160 s |
-| bias settling after vmod ramps and en | at most 5 us | 0.19 us | 0.15 us | 0.22 us | 0.16 us | startup | 5 s |
-| drain peak at 1.0 V | at most 3.65 V | 2.10 V | 1.90 V | 2.07 V | 2.18 V | pa_high | |
-| switch gate peak | at most 1.32 V | 1.23 V | 1.09 V | 1.10 V | 1.35 V (missed) | pa_high | |
-| Pout at 1.0 V with env_in from 1 kohm | at least 9 dBm | 10.81 dBm | 9.11 dBm | 10.36 dBm | 11.49 dBm | pa_high | |
-| highest vdrain from cold, pass device released by pass_en | at most 1.15 V | 1.013 V | 1.012 V | 1.012 V | 1.020 V | power_up | 212 s |
-| envelope loop with no PA load, worst break | at least 45 deg | 31.8 deg | 35.2 deg | 33.8 deg | 29.2 deg (missed) | env_noload | 6 s |
+| Pout at 1.0 V, high range | at least 9 dBm | extracted | 11.04 dBm | 9.60 dBm | 10.57 dBm | 11.65 dBm | pa_high |
+| drain efficiency at 1.0 V, coil losses included | at least 35% | extracted | 49.5% | 45.6% | 50.8% | 49.7% | pa_high |
+| driver rail plus op-amp and bias | at most 9 mW at tt | extracted | 8.76 mW | | | | pa_high |
+| low range, Pout over drain plus driver power at 0.5 V | at least 20% | extracted | 24.9% | 21.8% | 26.5% | 25.2% | pa_low |
+| low-range drain supply with env_in at 1.0 V | 0.49 to 0.51 V | extracted | 0.505 V | 0.505 V | 0.507 V | 0.505 V | pa_low |
+| envelope bandwidth into the PA, worst of 0.1, 0.5, 1.0 V | at least 15 MHz | schematic amplifier, extracted PA load | 29.1 MHz | 21.7 MHz | 25.0 MHz | 36.9 MHz | env_ac |
+| envelope loop phase margin, worst | at least 45 deg | as above | 57.8 deg | 58.1 deg | 58.9 deg | 56.8 deg | env_ac |
+| output change for an envelope step 0.2 to 1.0 V | 11 to 17 dB | extracted | 14.3 dB | 13.9 dB | 14.1 dB | 14.3 dB | env_step |
+| bias settling after vmod ramps and en | at most 5 us | schematic | 0.19 us | 0.15 us | 0.22 us | 0.16 us | startup |
+| drain peak at 1.0 V | at most 3.65 V | extracted | 2.05 V | 1.86 V | 1.99 V | 2.17 V | pa_high |
+| switch gate peak | at most 1.32 V | extracted | 1.22 V | 1.05 V | 1.08 V | 1.35 V (missed) | pa_high |
+| Pout at 1.0 V with env_in from 1 kohm | at least 9 dBm | extracted | 10.98 dBm | 9.55 dBm | 10.52 dBm | 11.59 dBm | pa_high |
+| highest vdrain from cold, pass device released by pass_en | at most 1.15 V | extracted | 1.026 V | 1.024 V | 1.026 V | 1.029 V | power_up |
+| envelope loop with no PA load, worst break | at least 45 deg | schematic | 35.1 deg | 38.2 deg | 35.7 deg | 33.1 deg (missed) | env_noload |
+| low-range clamp sweep, highest vdrain | at most 0.51 V | schematic | 0.500 V | 0.500 V | 0.500 V | 0.500 V | env_clamp |
 
-At 1.0 V in high range pa_high also prints a switch peak current of 73.6 mA at tt and 58.1 mA at ss_hot, with 0.16 V and 0.23 V across the cascode while it is on, and harmonics at -16.6 and -19.0 dBc at tt (2nd and 3rd, at rf_out). Each missed row is listed with its reason in `signoff/pending`. The whole CI run took 510 s on 8 cores.
+Mismatch rows run at tt with fixed seeds: the op-amp's untrimmed input offset is 4.4 to 4.7 mV (3 sigma of 20 samples), the lowest restorable envelope at most 63 mV (20 samples, limit 100 mV), the low-range clamp 0.492 to 0.505 V (20 samples), and the limiter's duty and rest level hold in 10 samples. The planted circuit fault (the clamp's low-range tap one unit up the string) is caught by lr_clamp_sweep, and the planted layout fault (final-stage lines stopped short of the switch gates) by LVS.
+
+The PA rows on the schematic core and on the extracted core, from `signoff sim` runs of this revision (the schematic with `--schematic`):
+
+| figure | schematic tt | extracted tt | schematic ss_hot | extracted ss_hot |
+|---|---|---|---|---|
+| Pout at 1.0 V | 10.67 dBm | 11.04 dBm | 9.42 dBm | 9.60 dBm |
+| drain efficiency | 44.2% | 49.5% | 40.4% | 45.6% |
+| driver rail plus op-amp | 7.82 mW | 8.76 mW | 5.80 mW | 6.47 mW |
+| low range | 22.4% | 24.9% | 19.7% | 21.8% |
+
+The extracted core is more efficient than its schematic, although it adds capacitance. The kit's model gives one 380 um cascode written with ng=76 about 36 ohm of gate resistance at 1.95 GHz, against 0.76 ohm when the 76 fingers are simulated apart, as the extraction writes them (doc/failures.md, drawn switch core). The extracted gate wiring adds about 0.9 mW to the driver rail at tt, so the drive row keeps 0.24 mW of margin.
+
+pa_high also prints where the drain power goes. At ss_hot on the extracted core, of 20.0 mW: switch core 8.6 mW, Lf 1.8 mW, Lo 0.3 mW, Ls 0.06 mW, fundamental in the load 9.1 mW, harmonics 0.12 mW, and 0.01 mW unclaimed. The drain is still at 1.36 V when the gate rises (150 ps edge), and vdrain carries 79 mV of carrier and sits 14 mV above env_in (design review V3, open).
+
+CPU time. The extracted core has 642 devices against 19 in its schematic, so the whole-circuit benches cost several times more than before, and this CI run took 3665 s on 8 cores, above the 30 minute aim. ngspice analysis time at tt in that run, with all cores loaded: env_step 1372 s a run (five runs), power_up 1198 s, pa_high 691 s (eight runs, two source resistances), pa_low 684 s, env_ac 631 s, carrier_off 553 s, limiter 245 s a run (four corners and ten mismatch samples), and every other bench under 10 s. The whole-circuit runs take about half these times on an idle machine (pa_high 301 s at ss_hot). Listed in the open items.
 
 ## Class E design
 

@@ -49,7 +49,7 @@ crossings: $(CROSSING_BENCHES:%=build/crossings/%.log)
 	cat $^ | grep -E '^(row|crossing:|[a-z_]+ [a-z_]+:)' > build/crossings/summary.txt
 	cat build/crossings/summary.txt
 
-build/crossings/%.log: netlist
+build/crossings/%.log: $(NETLISTS) build/layout/switch_core.gds
 	mkdir -p build/crossings
 	for corner in $(CROSSING_CORNERS); do \
 	  signoff sim crossings/crossings.toml $* --corner $$corner --samples 0 || echo "crossing: $* at $$corner exited $$?"; \

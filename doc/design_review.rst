@@ -110,7 +110,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
    * - V1
      - Drain efficiency was 42.8% at tt against a 60% budget, and no bench said where the rest of the drain power went.
      - serious
-     - pa_high and pa_low print a loss breakdown from node voltages and coil currents alone: switch core, Lf, Ls, Lo, load at f0, load harmonics and the rest, which closes on the drain power. A schematic run adds the lv and hv channels. The core took 11.5 of 22.3 mW at ss_hot (3.7 lv, 6.2 hv), Lf 1.8 mW, and about 4 mW of the core is lost while the gate rises on a drain still near 1.1 V.
+     - pa_high and pa_low print a loss breakdown from node voltages and coil currents alone: switch core, Lf, Ls, Lo, load at f0, load harmonics and the rest, which closes on the drain power. The core took 11.5 of 22.3 mW at ss_hot on the schematic before the retune (3.7 mW in the lv and 6.2 mW in the hv channels, from a schematic deck that saved the device currents), Lf 1.8 mW, and about 4 mW of the core is lost while the gate rises on a drain still near 1.1 V.
      - pa_high and pa_low at every corner (core_mw, lf_mw, ls_mw, lo_mw, load_f0_mw, load_harm_mw, rest_mw).
    * - V2
      - At ss_hot the schematic left 0.15 dB of Pout and 1.9 points of drain efficiency before extraction, and missed the low-range row.

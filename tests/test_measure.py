@@ -65,7 +65,6 @@ def network_record(periods=30, points=200):
     r_series, r_shunt, r_c0 = 0.3, 1.2, 0.05
     wave = {name: np.zeros(count) for name in ("v(rf_out)", "v(mid)", "v(drain)", "i_feed", "i_series", "i_shunt")}
     expected = dict.fromkeys(("lf", "ls", "lo", "load_f0", "load_harm", "rest"), 0.0)
-    drains = {}
 
     for harmonic, vout in ((1, 1.0 * np.exp(0.4j)), (2, 0.15)):
         z_shunt = r_shunt + 1j * harmonic * 76.0
@@ -77,7 +76,6 @@ def network_record(periods=30, points=200):
         mid = vout + z_series * series
         drain = mid + z_c0 * series
         feed = -drain / z_feed  # vdrain carries no ripple
-        drains[harmonic] = drain
         for name, phasor in (("v(rf_out)", vout), ("v(mid)", mid), ("v(drain)", drain),
                              ("i_feed", feed), ("i_series", series), ("i_shunt", shunt)):
             wave[name] += np.real(phasor * np.exp(2j * math.pi * harmonic * F0 * time))
@@ -93,14 +91,10 @@ def network_record(periods=30, points=200):
     vdrain = vdc + r_feed * idc
     expected["core"] = vdrain * idc - sum(expected.values())
 
-    # switch: lv and hv share the drain current, 0.2 V on the strapped node
     x = 0.2 + 0.1 * np.cos(2 * math.pi * F0 * time)
-    switch = 50e-3 * (1 + np.cos(2 * math.pi * F0 * time + 0.3))
-    expected["lv"] = 0.2 * 50e-3 + 0.1 * 50e-3 * math.cos(0.3) / 2
-    expected["hv"] = (vdc - 0.2) * 50e-3 + np.real((drains[1] - 0.1) * np.conj(50e-3 * np.exp(0.3j))) / 2
     gate = 1.2 * (np.sin(2 * math.pi * F0 * time) > 0)
     record = dict(wave, time=time, **{
-        "v(vdrain)": np.full(count, vdrain), "v(x)": x, "v(gate)": gate, "i_switch": switch, "i_lv": switch,
+        "v(vdrain)": np.full(count, vdrain), "v(x)": x, "v(gate)": gate,
         "v(vdd)": np.full(count, 1.2), "i(vvdd)": np.full(count, -2e-3),
         "v(vmod)": np.full(count, 1.8), "i(vvmod)": np.full(count, -0.5e-3)})
     return record, expected
@@ -110,9 +104,9 @@ def test_losses_of_a_known_network():
     record, expected = network_record()
     window = measure.Window(record["time"], 20)
     terms = measure.losses(window, record)
-    for name in ("core", "lf", "ls", "lo", "load_f0", "load_harm", "rest", "lv", "hv"):
+    for name in ("core", "lf", "ls", "lo", "load_f0", "load_harm", "rest"):
         assert terms[name] == pytest.approx(expected[name], rel=1e-2, abs=5e-6), name
-    assert sum(terms[name] for name in expected if name not in ("lv", "hv")) == pytest.approx(
+    assert sum(terms.values()) == pytest.approx(
         window.mean(record["v(vdrain)"] * record["i_feed"]), rel=1e-9)
 
 

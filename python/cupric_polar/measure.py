@@ -92,8 +92,7 @@ def pa_figures(record, periods=20, r_out=50.0, frequency=F0, end=None):
 
     Columns: time, v(rf_out), v(vdrain), v(env_in), v(drain), v(x), v(gate), v(mid) (between C0 and Ls),
     i_feed (coil current into the drain), i_series (Ls, towards rf_out), i_shunt (Lo, rf_out to ground),
-    i(vvdd) and i(vvmod) with their rails v(vdd) and v(vmod). A schematic record may add the lv and hv
-    drain currents i_lv and i_switch.
+    i(vvdd) and i(vvmod) with their rails v(vdd) and v(vmod).
     """
     window = Window(column(record, "time"), periods, frequency, end)
     fundamental = output_power(window, column(record, "v(rf_out)"), r_out)
@@ -157,11 +156,6 @@ def losses(window, record, r_out=50.0):
     }
     terms["load_harm"] = window.mean(out * out) / r_out - terms["load_f0"]
     terms["rest"] = window.mean(vdrain * feed) - sum(terms.values())
-
-    # device currents exist only in a schematic run
-    if "i_lv" in record and "i_switch" in record:
-        terms["lv"] = window.mean(column(record, "v(x)") * record["i_lv"])
-        terms["hv"] = window.mean((drain - column(record, "v(x)")) * column(record, "i_switch"))
     return terms
 
 

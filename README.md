@@ -115,7 +115,7 @@ Tools: ngspice, xschem, Magic, netgen, KLayout and the IHP SG13G2 kit under `$PD
     make power_up       # whole circuit from cold at tt
     make crossings      # each block's shortest bench at the crossing corners, outside CI (doc/crossings.md)
 
-`signoff sim signoff/cupric_polar.toml pa_high --corner ss_hot --schematic` runs the schematic core instead, which adds the lv and hv channel losses to the breakdown only where the deck saves the device currents.
+`signoff sim signoff/cupric_polar.toml pa_high --corner ss_hot --schematic` runs the schematic core instead of the extracted one.
 
 ## Sign-off
 

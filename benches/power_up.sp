@@ -15,7 +15,7 @@ power_up: whole circuit from cold, bias then pass device then carrier
 .include ../build/netlist/pass_stage.spice
 .include ../spice/pa_core.spice
 .include ../spice/env_amp.spice
-.include ../spice/cupric_polar.spice
+.include ../spice/polar_analog.spice
 .options method=gear reltol=1e-4
 
 * SEQUENCE
@@ -42,7 +42,7 @@ rvref vref_s vref 100
 vcarrier carrier_s 0 sin(0 0.6325 1.95g 2.5u)
 rcarrier carrier_s rf_in 50
 
-xdut rf_in env_in vref rf_out seg_en0 seg_en1 seg_en2 seg_en3 clamp_lo en pass_en vdd vmod vpass 0 cupric_polar
+xdut rf_in env_in vref rf_out seg_en0 seg_en1 seg_en2 seg_en3 clamp_lo en pass_en vdd vmod vpass 0 polar_analog
 rload rf_out 0 50
 
 .control

@@ -11,7 +11,7 @@
 .include ../build/netlist/pass_stage.spice
 .include ../spice/pa_core.spice
 .include ../spice/env_amp.spice
-.include ../spice/cupric_polar.spice
+.include ../spice/polar_analog.spice
 
 * SUPPLIES
 vvdd vdd 0 {vdd}
@@ -37,7 +37,7 @@ rclamp clamp_s clamp_lo 1k
 ren logic en 1k
 rpass logic pass_en 1k
 
-xdut rf_in env_in vref rf_out seg_en0 seg_en1 seg_en2 seg_en3 clamp_lo en pass_en vdd vmod vpass 0 cupric_polar
+xdut rf_in env_in vref rf_out seg_en0 seg_en1 seg_en2 seg_en3 clamp_lo en pass_en vdd vmod vpass 0 polar_analog
 rload rf_out 0 50
 
 * OPERATING POINT

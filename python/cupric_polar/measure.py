@@ -166,8 +166,8 @@ def gate_timing(window, gate, drain):
     if not high - low > 0.5 * high:
         raise RecordError(f"the gate swings only {low:.3g} to {high:.3g} V")
     level = low + np.array([0.1, 0.5, 0.9]) * (high - low)
-    rising = [_crossings(window.grid, samples, value, rising=True) for value in level]
-    falling = [_crossings(window.grid, samples, value, rising=False) for value in level[::-1]]
+    rising = [crossings(window.grid, samples, value, rising=True) for value in level]
+    falling = [crossings(window.grid, samples, value, rising=False) for value in level[::-1]]
     rise, fall = _edge(*rising[::2]), _edge(*falling[::2])
     if rise is None or fall is None or not len(rising[1]):
         raise RecordError("the gate has no whole edge inside the window")
@@ -175,7 +175,7 @@ def gate_timing(window, gate, drain):
             "drain_turn_on_v": float(np.mean(np.interp(rising[1], window.time, np.asarray(drain, dtype=float))))}
 
 
-def _crossings(time, values, level, rising):
+def crossings(time, values, level, rising):
     """Times where values pass level in one direction, by linear interpolation."""
     above = values > level
     index = np.flatnonzero(above[1:] != above[:-1])

@@ -33,7 +33,22 @@ def env_step(record):
             "vdrain_after_v": after.mean(measure.column(record, "v(vdrain)"))}
 
 
-BENCHES = {"pa_high": pa_high, "pa_low": pa_low, "env_step": env_step}
+def range_change(record):
+    """Output power settled in low range, just before segments 1 to 3 come back, and in high range at the end."""
+    time, out = measure.column(record, "time"), measure.column(record, "v(rf_out)")
+    segments = measure.column(record, "v(xdut.seg_en1)")
+    low_at = measure.crossings(time, segments, 0.6, rising=False)
+    high_at = measure.crossings(time, segments, 0.6, rising=True)
+    if not len(low_at) or not len(high_at) or high_at[-1] < low_at[0]:
+        raise measure.RecordError("segments 1 to 3 do not go off and come back in the record")
+    low = measure.Window(time, WINDOW_PERIODS, end=high_at[-1])
+    high = measure.Window(time, WINDOW_PERIODS)
+    return {"pout_low_dbm": measure.dbm(measure.output_power(low, out)),
+            "pout_high_dbm": measure.dbm(measure.output_power(high, out)),
+            "lo_vdrain_v": low.mean(measure.column(record, "v(xdut.xanalog.vdrain)"))}
+
+
+BENCHES = {"pa_high": pa_high, "pa_low": pa_low, "env_step": env_step, "range_change": range_change}
 
 
 def main(argv):

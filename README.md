@@ -12,13 +12,15 @@ This revision is the whole circuit at transistor level with its switch core draw
              +------------------ switch_core (drawn) ------------------+                    |
  rf_in --[rf_limiter]--+--[seg_predriver x2]--pre0a,b--|--[final x2]--gate0--[seg 0, 300 um]--+ x (strap)  [pass_stage]--+-- vdrain
  (50 ohm)              +--[seg_predriver x3]--pre1..3--|--[final x3]--gate1..3--[seg 1..3]----+  env_in --[clamp]--[opamp]   |
- seg_en[3:0] ----------'                               |                 drain --+--[shunt cap]  vref   [bias]            (Lf)
+ [range_ctrl]--seg_en--'                               |                 drain --+--[shunt cap]  vref   [bias]            (Lf)
                                                        +------------------------|----------------+                           |
                                               vcas <--[cas_bias]<-- vdrain, clamp_lo             +---------------------------'
                                                                                  '--[C0]--(Ls)--+-- rf_out (50 ohm)
                                                                                                (Lo)
 ```
-The leaves are xschem schematics in `xschem/`, switch_core is also drawn by `layout/switch_core.tcl`, and the levels above them (`pa_core`, `env_amp`, `cupric_polar`) are SPICE in `spice/`. The build netlists each leaf with xschem into `build/netlist/`.
+The range controller `range_ctrl` takes range_hi, en_req, clk and rst_n from the host and drives seg_en[3:0] into the pre-drivers' NAND gates, and clamp_lo, en and pass_en into the bias block, which shifts them to vmod for the clamp, the cascode bias and the pass device.
+
+The leaves are xschem schematics in `xschem/`, switch_core is also drawn by `layout/switch_core.tcl`, and the levels above them (`pa_core`, `env_amp`, `polar_analog`, `cupric_polar`) are SPICE in `spice/`. The build netlists each leaf with xschem into `build/netlist/`.
 
 | cell | contents |
 |---|---|
@@ -40,14 +42,25 @@ The leaves are xschem schematics in `xschem/`, switch_core is also drawn by `lay
 | env_in | in | drain supply target, 0.1 to 1.0 V, unity transfer, source up to 1 kohm |
 | vref | in | 1.00 V from the host's bandgap, sets the clamp levels |
 | rf_out | out | RF output into 50 ohm |
-| seg_en0 to seg_en3 | in | segment enables, 1111 in high range and 0001 in low range |
-| clamp_lo | in | caps vdrain at 0.5 V |
-| en | in | bias on |
-| pass_en | in | releases the pass device once the bias has settled; until then its gate is held at vpass |
-| vdd | supply | 1.2 V +-10%, limiter and drivers |
+| range_hi | in | vdd logic, high range when set, low range when clear |
+| en_req | in | vdd logic, powers the amplifier up in order when set and down when clear |
+| clk | in | 30.72 MHz (eight times the chip rate), vdd logic, times the range controller's waits |
+| rst_n | in | vdd logic, active low, leaves the amplifier off with its segments off and the clamp on |
+| vdd | supply | 1.2 V +-10%, limiter, drivers and range controller |
 | vmod | supply | 1.65 to 1.95 V, op-amp, bias, clamp, cascode bias |
 | vpass | supply | equal to vmod, pass-device source only |
 | vss | ground | |
+
+`cupric_polar` holds the range controller `range_ctrl` (standard cells on vdd) and `polar_analog`, the amplifier below it, whose ports carry the controller's outputs in place of the four range pins:
+
+| port of polar_analog | driven by range_ctrl | function |
+|---|---|---|
+| seg_en0 to seg_en3 | seg_en[0] to seg_en[3] | segment enables, 1111 in high range and 0001 in low range |
+| clamp_lo | clamp_lo | caps vdrain at 0.5 V |
+| en | en | bias on |
+| pass_en | pass_en | releases the pass device once the bias has settled; until then its gate is held at vpass |
+
+The block benches drive `polar_analog` with static control levels through 1 kohm, so that each runs only the sequence it needs. The range_change bench runs the whole `cupric_polar` with the controller as its gate netlist on the kit's standard cells.
 
 ## Results
 

@@ -58,3 +58,13 @@ build/crossings/%.log: $(NETLISTS) build/layout/switch_core.gds
 
 clean:
 	rm -rf build
+
+# DATASHEET
+# plots and doc/datasheet.md from a whole signoff run; the datasheet is still written when a plot
+# lacks its data, so that it says which are missing, and the target then fails
+SIGNOFF_RUN ?= build/signoff/cupric_polar
+
+.PHONY: datasheet
+
+datasheet:
+	$(PYTHON) tools/plots.py $(SIGNOFF_RUN); plots=$$?; $(PYTHON) tools/datasheet.py $(SIGNOFF_RUN) && exit $$plots

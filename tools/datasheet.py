@@ -1,0 +1,532 @@
+#!/usr/bin/env python3
+"""Write doc/datasheet.md from the records of a whole signoff run."""
+
+import argparse
+import csv
+import math
+import re
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "python"))
+
+from cupric_polar.acpr import efficiency_pct  # noqa: E402
+
+VALUE_FIELDS = ["row", "where", "value", "unit", "netlist"]
+FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+NOT_RUN = "not run"
+BLEED_MA = 3.0
+
+# model bench figures that come from transistors rather than from the model
+MODEL_FIGURE_VIEWS = {"pout_err_db": "model against extracted", "phase_err_deg": "model against extracted",
+                      "k_spread_pct": "extracted", "am_pm_deg": "extracted"}
+
+DATA_COLUMNS = {
+    "pa_sweep": ["range", "vdrain_v", "pout_dbm", "drain_eff_pct", "amp_v", "phase_deg"],
+    "env_response": ["level_v", "freq_hz", "gain_db", "phase_deg"],
+    "spectrum": ["freq_hz", "psd_db"],
+    "staircase": ["range", "env_in_v", "vdrain_v", "pout_dbm", "phase_deg", "model_pout_dbm", "model_phase_deg",
+                  "p_vdrain_mw", "p_vdd_mw", "p_vmod_mw", "p_vpass_mw"],
+}
+TEXT_COLUMNS = {"range"}
+
+PINS = [
+    ("rf_in", "in", "phase carrier at 1920 to 1980 MHz, -3 to +3 dBm available from 50 ohm"),
+    ("env_in", "in", "drain supply target, 0.1 to 1.0 V, unity transfer, source up to 1 kohm"),
+    ("vref", "in", "clamp reference, 1.00 V +-1% from the host's bandgap"),
+    ("rf_out", "out", "RF output into 50 ohm"),
+    ("range_hi", "in", "high range when asserted, low range otherwise (vdd logic)"),
+    ("en_req", "in", "enable request, starts the power-up sequence (vdd logic)"),
+    ("clk", "in", "30.72 MHz, eight times the chip rate (vdd logic)"),
+    ("rst_n", "in", "reset of the range controller, active low (vdd logic)"),
+    ("vdd", "supply", "1.2 V +-10%, limiter, drivers and range controller"),
+    ("vmod", "supply", "1.65 to 1.95 V, op-amp, bias, clamp and cascode bias"),
+    ("vpass", "supply", "equal to vmod, source of the pass device alone"),
+    ("vss", "ground", ""),
+]
+
+CONDITIONS = [
+    ("carrier frequency", "1920 to 1980 MHz"),
+    ("carrier level at rf_in", "-3 to +3 dBm from 50 ohm"),
+    ("drain supply (vdrain)", "0.1 to 1.0 V in high range, at most 0.5 V in low range"),
+    ("driver rail vdd", "1.08 to 1.32 V"),
+    ("modulator rail vmod, vpass", "1.65 to 1.95 V"),
+    ("vref", "0.99 to 1.01 V"),
+    ("temperature", "-20 to 85 C"),
+    ("load", "50 ohm"),
+]
+
+
+class DatasheetError(Exception):
+    pass
+
+
+# READERS
+
+def read_config(path):
+    """Corners, rows (in file order, included file first), drawn cells and command benches of a configuration."""
+    if not path.is_file():
+        raise DatasheetError(f"{path}: no such configuration")
+    with path.open("rb") as handle:
+        config = tomllib.load(handle)
+    parts = [config]
+    if "include" in config:
+        parts.insert(0, read_config(ROOT / config["include"])["raw"])
+    corners, rows, benches, drawn = [], {}, {}, set()
+    for part in parts:
+        corners += [corner["name"] for corner in part.get("corner", [])]
+        for spec in part.get("spec", []):
+            rows[spec["name"]] = spec
+        for bench in part.get("bench", []):
+            benches[bench["name"]] = bench
+        drawn |= {cell["name"] for cell in part.get("cell", []) if "layout" in cell}
+    return {"raw": config, "corners": corners, "rows": rows, "benches": benches, "drawn": drawn}
+
+
+def read_values(path):
+    """values.csv as {row: [(where, value, unit, netlist)]}."""
+    if not path.is_file():
+        raise DatasheetError(f"{path}: no such file; a whole signoff run writes it")
+    with path.open(newline="") as handle:
+        lines = list(csv.reader(handle))
+    if not lines or lines[0] != VALUE_FIELDS:
+        raise DatasheetError(f"{path}: header {lines[0] if lines else 'missing'}, expected {','.join(VALUE_FIELDS)}")
+    values = {}
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != len(VALUE_FIELDS):
+            raise DatasheetError(f"{path}:{number}: {len(fields)} fields, expected {len(VALUE_FIELDS)}")
+        row, where, value, unit, netlist = fields
+        try:
+            number_value = float(value)
+        except ValueError:
+            raise DatasheetError(f"{path}:{number}: value {value!r} of row {row} is not a number") from None
+        if not row or not where or not math.isfinite(number_value):
+            raise DatasheetError(f"{path}:{number}: row {row!r} at {where!r} has no finite value")
+        values.setdefault(row, []).append((where, number_value, unit, netlist))
+    if not values:
+        raise DatasheetError(f"{path}: no rows")
+    return values
+
+
+def read_table(path, rows):
+    """Status of each row from signoff's table.md, matched by its about text (or its name) in file order."""
+    if not path.is_file():
+        raise DatasheetError(f"{path}: no such file; signoff writes it beside values.csv")
+    entries = {}
+    for line in path.read_text().splitlines()[2:]:
+        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        if len(cells) < 8:
+            raise DatasheetError(f"{path}: line {line!r} does not have the table's eight columns")
+        entries.setdefault(cells[0], []).append(cells[-1])
+    status = {}
+    for name, spec in rows.items():
+        found = entries.get(spec.get("about", name)) or entries.get(name)
+        if found:
+            status[name] = found.pop(0)
+    return status
+
+
+def read_pending(path):
+    pending = {}
+    if path.is_file():
+        for line in path.read_text().splitlines():
+            if line.strip() and not line.startswith("#"):
+                key, _, reason = line.partition(" ")
+                pending[key] = reason.strip()
+    return pending
+
+
+def read_figures(folder):
+    """name = number lines of a run's post.log and run.log, the later file winning."""
+    figures = {}
+    for name in ("run.log", "post.log"):
+        path = folder / name
+        if path.is_file():
+            for line in path.read_text(errors="replace").splitlines():
+                match = FIGURE_LINE.match(line)
+                if match:
+                    try:
+                        figures[match.group(1)] = float(match.group(2))
+                    except ValueError:
+                        pass
+    return figures
+
+
+def read_data(run, corner, name):
+    """One data file of the model bench as (comment line, {column: list}), or None if the run left none."""
+    path = run / "spec" / "model" / corner / f"{name}.csv"
+    if not path.is_file():
+        return None
+    lines = path.read_text().splitlines()
+    if not lines or not lines[0].startswith("#"):
+        raise DatasheetError(f"{path}: the first line must be a comment naming the corner")
+    comment = lines[0].lstrip("#").strip()
+    if not re.search(rf"\b{re.escape(corner)}\b", comment):
+        raise DatasheetError(f"{path}: first line {lines[0]!r} does not name corner {corner}")
+    reader = csv.reader(line for line in lines[1:] if line.strip() and not line.startswith("#"))
+    header = [field.strip() for field in next(reader, [])]
+    if header != DATA_COLUMNS[name]:
+        raise DatasheetError(f"{path}: columns {header}, expected {DATA_COLUMNS[name]}")
+    columns = {field: [] for field in header}
+    for fields in reader:
+        if len(fields) != len(header):
+            raise DatasheetError(f"{path}: line {fields} does not match the header")
+        for field, text in zip(header, fields):
+            if field in TEXT_COLUMNS:
+                columns[field].append(text.strip())
+                continue
+            try:
+                value = float(text)
+            except ValueError:
+                raise DatasheetError(f"{path}: {field} {text!r} is not a number") from None
+            if not math.isfinite(value):
+                raise DatasheetError(f"{path}: {field} is not finite")
+            columns[field].append(value)
+    if not columns[header[0]]:
+        raise DatasheetError(f"{path}: no data lines")
+    return comment, columns
+
+
+def model_corners(run, corners):
+    return [corner for corner in corners if (run / "spec" / "model" / corner).is_dir()]
+
+
+# VIEWS
+
+def deck_text(path, seen=None):
+    """A deck with every file that it includes from the project."""
+    seen = set() if seen is None else seen
+    if path in seen or not path.is_file():
+        return ""
+    seen.add(path)
+    text = path.read_text(errors="replace")
+    for include in re.findall(r"(?im)^\s*\.inc(?:lude)?\s+\"?([^\s\"]+)", text):
+        text += deck_text((path.parent / include).resolve(), seen)
+    return text
+
+
+def bench_view(config, bench):
+    """extracted where a bench holds a drawn cell, schematic otherwise; the model bench is the model."""
+    entry = config["benches"].get(bench)
+    if bench == "model":
+        return "model"
+    if entry is None:
+        return "unknown bench"
+    if "deck" in entry:
+        text = deck_text((ROOT / entry["deck"]).resolve())
+        holds = any(re.search(rf"\b{cell}\b", text) for cell in config["drawn"])
+    else:
+        cells = entry.get("cell", [])
+        holds = bool(set([cells] if isinstance(cells, str) else cells) & config["drawn"])
+    return "extracted" if holds else "schematic"
+
+
+def row_view(config, name, entries):
+    bench, _, figure = config["rows"][name]["figure"].partition(".")
+    if bench == "model":
+        return MODEL_FIGURE_VIEWS.get(figure, "model")
+    netlists = {netlist for _, _, _, netlist in entries if netlist and netlist != "schematic"}
+    return ", ".join(sorted(netlists)) if netlists else bench_view(config, bench)
+
+
+# FORMATTING
+
+def number(value, digits=4):
+    if value is None:
+        return NOT_RUN
+    text = f"{value:.{digits}g}"
+    return text if "e" not in text else f"{value:.3e}"
+
+
+def limit_text(spec):
+    unit = spec.get("unit", "")
+    low, high = spec.get("min"), spec.get("max")
+    if low is not None and high is not None:
+        text = f"{number(low)} to {number(high)} {unit}"
+    elif low is not None:
+        text = f"at least {number(low)} {unit}"
+    elif high is not None:
+        text = f"at most {number(high)} {unit}"
+    else:
+        text = "reported"
+    if spec.get("statistic"):
+        text += f" ({spec['statistic']} of {spec.get('samples', '?')} samples)"
+    elif spec.get("samples"):
+        text += f" (every one of {spec['samples']} samples)"
+    return text.strip() + (", stretch" if spec.get("stretch") else "")
+
+
+def shortfall(spec, value):
+    """How far a value lies outside the row's bounds, 0 inside."""
+    low, high = spec.get("min", -math.inf), spec.get("max", math.inf)
+    return max(low - value, value - high, 0.0)
+
+
+def row_corners(spec, corners):
+    """Corners that a row is judged at: its own list, the typical corner for mismatch rows, else all."""
+    if "corners" in spec:
+        return spec["corners"]
+    return ["tt"] if spec.get("samples") else corners
+
+
+def corner_cells(entries, corners, spec):
+    """One cell a corner; where a corner has several values (samples or sweeps) the farthest from its bounds.
+
+    A corner that the row is judged at but that has no value reads "not run"; one that the row leaves out reads "-".
+    """
+    cells, other = {}, []
+    for where, value, _, _ in entries:
+        corner = next((corner for corner in corners if where == corner or re.match(rf"{corner}\b", where)), None)
+        if corner is None:
+            other.append(f"{where}: {number(value)}")
+        else:
+            cells.setdefault(corner, []).append(value)
+    texts = []
+    for corner in corners:
+        found = cells.get(corner)
+        if not found:
+            texts.append(NOT_RUN if corner in row_corners(spec, corners) else "-")
+        elif len(found) == 1:
+            texts.append(number(found[0]))
+        else:
+            worst = max(found, key=lambda value: (shortfall(spec, value), -value if "min" in spec else value))
+            texts.append(f"{number(worst)} (worst of {len(found)})")
+    return texts, other
+
+
+def table(header, lines):
+    out = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+    out += ["| " + " | ".join(str(cell) for cell in line) + " |" for line in lines]
+    return out
+
+
+# SECTIONS
+
+def rows_section(config, values, status, corners):
+    lines = []
+    notes = []
+    for name, spec in config["rows"].items():
+        entries = values.get(name, [])
+        cells, other = corner_cells(entries, corners, spec)
+        if not entries:
+            lines.append([name, spec.get("about", ""), limit_text(spec)] + cells + ["-", NOT_RUN])
+            continue
+        if other:
+            notes.append(f"- {name} also has values at {', '.join(other)}.")
+        lines.append([name, spec.get("about", ""), limit_text(spec)] + cells
+                     + [row_view(config, name, entries), status.get(name, "not in table.md")])
+    unknown = sorted(set(values) - set(config["rows"]))
+    notes += [f"- values.csv holds row {name}, which the configuration does not define." for name in unknown]
+    return table(["row", "condition", "limit"] + corners + ["view", "status"], lines) + ([""] + notes if notes else [])
+
+
+def rails_section(run, corners):
+    found = [(corner, read_data(run, corner, "staircase")) for corner in model_corners(run, corners)]
+    found = [(corner, data) for corner, data in found if data]
+    if not found:
+        return [f"Output power over all rails: {NOT_RUN} (the model bench left no staircase.csv)."]
+    out = []
+    for corner, (comment, data) in found:
+        lines = []
+        for range_name in ("high", "low"):
+            for level in (1.0, 0.5, 0.2):
+                index = next((i for i, (r, v) in enumerate(zip(data["range"], data["env_in_v"]))
+                              if r == range_name and abs(v - level) < 1e-6), None)
+                if index is None:
+                    lines.append([range_name, f"{level:.1f}"] + [NOT_RUN] * 8)
+                    continue
+                rails = {rail: data[f"p_{rail}_mw"][index] for rail in ("vdd", "vmod", "vpass")}
+                pout = data["pout_dbm"][index]
+                drain = data["p_vdrain_mw"][index]
+                lines.append([range_name, f"{level:.1f}", number(data["vdrain_v"][index]), f"{pout:.2f}",
+                              number(drain), number(rails["vdd"]), number(rails["vmod"]), number(rails["vpass"]),
+                              f"{100 * 10 ** (pout / 10) / drain:.1f}" if drain > 0 else "-",
+                              f"{efficiency_pct(pout, rails):.1f}"])
+        out += [f"At {corner} ({comment}):", ""]
+        out += table(["range", "env_in (V)", "vdrain (V)", "Pout (dBm)", "vdrain power (mW)", "vdd (mW)",
+                      "vmod (mW)", "vpass (mW)", "drain eff. (%)", "over all rails (%)"], lines)
+        out.append("")
+    return out
+
+
+def bench_table(config, run, bench, figures, corners):
+    """One line a figure, one column a corner, from the bench's own run folders."""
+    found = {corner: read_figures(run / "spec" / bench / corner) for corner in corners}
+    lines = [[label] + [number(found[corner].get(name)) for corner in corners] for name, label in figures]
+    return table(["figure"] + corners, lines), any(found[corner] for corner in corners)
+
+
+def figure_from_rows(config, values, figure):
+    """Values of a figure that some row reads, as {where: value}."""
+    for name, spec in config["rows"].items():
+        if spec["figure"] == figure and name in values:
+            return {where: value for where, value, _, _ in values[name]}
+    return {}
+
+
+def unmet_section(config, values, status, pending, corners):
+    lines = []
+    for name, spec in config["rows"].items():
+        key = next((key for key in pending if key.endswith(f":spec:{name}")), None)
+        state = status.get(name, NOT_RUN if name not in values else "not in table.md")
+        entries = values.get(name, [])
+        cells, _ = corner_cells(entries, corners, spec)
+        missing = [corner for corner, cell in zip(corners, cells) if cell == NOT_RUN]
+        if entries and missing:
+            state += f"; {NOT_RUN} at {', '.join(missing)}"
+        if state.startswith("met") and not missing and key is None:
+            continue
+        if entries:
+            where, value, unit, _ = min(entries, key=lambda entry: shortfall(spec, entry[1]))
+            best = f"{number(value)} {unit} at {where}"
+        else:
+            best = NOT_RUN
+        kind = "stretch" if spec.get("stretch") else "gating"
+        lines.append([name, kind, limit_text(spec), best, row_view(config, name, entries) if entries else "-",
+                      state, pending.get(key, "not listed as open") if key else "not listed as open"])
+    if not lines:
+        return ["Every row was met in this run."]
+    return table(["row", "kind", "limit", "best figure", "view", "status", "open item"], lines)
+
+
+def plots_section(doc):
+    plots = [("pout_eff.png", "Pout and drain efficiency against drain supply"),
+             ("am_pm.png", "AM/AM and AM/PM"),
+             ("env_response.png", "envelope amplifier response"),
+             ("spectrum.png", "output spectrum with the ACPR bands"),
+             ("switch_core.png", "drawn switch core")]
+    out = []
+    for name, caption in plots:
+        if (doc / name).is_file():
+            out += [f"![{caption}]({name})", ""]
+        else:
+            out += [f"- {caption}: no plot, as {name} was not made from this run.", ""]
+    return out
+
+
+def run_name(run):
+    try:
+        commit = subprocess.run(["git", "-C", str(ROOT), "rev-parse", "--short", "HEAD"], capture_output=True,
+                                text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        commit = "unknown commit"
+    try:
+        shown = run.resolve().relative_to(ROOT)
+    except ValueError:
+        shown = run
+    return f"the signoff run in {shown} at commit {commit}"
+
+
+def datasheet(run, config_path, pending_path, doc):
+    config = read_config(config_path)
+    values = read_values(run / "spec" / "values.csv")
+    status = read_table(run / "spec" / "table.md", config["rows"])
+    pending = read_pending(pending_path)
+    corners = config["corners"]
+    source = run_name(run)
+
+    out = ["# cupric-polar datasheet", "",
+           f"Generated by tools/datasheet.py from {source}. Rerun `make datasheet` after a whole run rather than "
+           "editing this file.", ""]
+
+    out += ["## Design", "",
+            "cupric-polar is a drain-modulated class E power amplifier for the 1.95 GHz UMTS uplink on IHP SG13G2. "
+            "It works by envelope elimination and restoration. A limiter turns the phase carrier into a square wave "
+            "that switches a cascoded nMOS in four segments, and an envelope amplifier (a two-stage Miller op-amp "
+            "driving an sg13_hv pMOS pass device) sets the drain supply from 0.1 V to 1.0 V, because every voltage "
+            "of the class E load network scales with it. High range drives all four segments. Low range drives "
+            "segment 0 alone, holds the others off so that the shunt capacitance stays tuned, and caps the drain "
+            "supply at 0.5 V. A range controller sequences the segments, the clamp and the pass device from "
+            "range_hi and en_req.", "",
+            "Every figure below names its view. Extracted means the drawn switch core's extracted netlist "
+            "(capacitance only) with the rest of the circuit schematic, schematic means schematic transistors "
+            "throughout, and model means the real-number SystemVerilog model fitted from corner simulations.", ""]
+
+    out += ["## Pins", ""] + table(["pin", "direction", "function"], PINS) + [""]
+    out += ["## Operating conditions", ""] + table(["condition", "range"], CONDITIONS) + [""]
+
+    out += ["## Specification rows", "",
+            f"Every row of the configuration at each corner, from {source}. A row that the run did not reach is "
+            f"marked {NOT_RUN}.", ""]
+    out += rows_section(config, values, status, corners) + [""]
+
+    out += ["## Output power over all rails", "",
+            f"Pout is set against the sum of the vdd, vmod and vpass rails, which is what a system sees. The vpass "
+            f"rail includes the pass device's drop and the {BLEED_MA:.0f} mA bleed from vdrain to vss, which keeps "
+            "the pass device's gain up without a PA load and is drawn at every envelope level. The figures come "
+            "from the whole-circuit staircase run of the model bench (extracted).", ""]
+    out += rails_section(run, corners) + [""]
+
+    out += ["## Harmonics at rf_out", "",
+            f"From pa_high at 1.0 V in high range ({bench_view(config, 'pa_high')}). The L-match is high-pass, so the "
+            "second and third harmonics are left to the duplexer.", ""]
+    lines, found = bench_table(config, run, "pa_high", [("harm2_dbc", "second harmonic (dBc)"),
+                                                       ("harm3_dbc", "third harmonic (dBc)")], corners)
+    out += (lines if found else [f"pa_high: {NOT_RUN}."]) + [""]
+
+    out += ["## Stress", "",
+            f"From pa_high at 1.0 V in high range ({bench_view(config, 'pa_high')}). The cascode is rated for "
+            "3.65 V at its drain and the lv switch for 1.32 V at its gate.", ""]
+    lines, found = bench_table(config, run, "pa_high", [("drain_peak_v", "drain peak (V)"),
+                                                       ("gate_peak_v", "switch gate peak (V)"),
+                                                       ("hv_vds_on_v", "hv Vds while on (V)"),
+                                                       ("switch_peak_ma", "switch peak current (mA)")], corners)
+    out += (lines if found else [f"pa_high: {NOT_RUN}."]) + [""]
+
+    out += ["## Range change", "",
+            "Going to low range, the controller asserts the clamp and waits a counted 300 ns or more before it "
+            "turns segments 1 to 3 off. Going to high range it turns the segments on before it releases the clamp.",
+            ""]
+    change = [("lo_vdrain_max_v", "highest vdrain once low range is set (V)"),
+              ("drain_peak_v", "drain peak during the change (V)"),
+              ("pout_high_dbm", "Pout in high range (dBm)"), ("pout_low_dbm", "Pout in low range (dBm)")]
+    from_rows = {name: figure_from_rows(config, values, f"range_change.{name}") for name, _ in change}
+    lines, found = bench_table(config, run, "range_change", change, corners)
+    if any(from_rows.values()):
+        lines = table(["figure"] + corners, [[label] + [number(from_rows[name].get(corner)) for corner in corners]
+                                             for name, label in change])
+        found = True
+    out += ((lines + ["", f"View: {bench_view(config, 'range_change')}."]) if found
+            else [f"range_change: {NOT_RUN}."]) + [""]
+
+    out += ["## Offset and envelope floor", "",
+            "The op-amp's input offset is untrimmed, and it sets the lowest envelope that the drain supply can "
+            "restore (drain error within 1 dB). Both come from mismatch samples at fixed seeds.", ""]
+    lines = []
+    for figure, label in (("offset.vos_mv", "op-amp input offset (mV)"), ("offset.floor_mv", "envelope floor (mV)")):
+        found = figure_from_rows(config, values, figure)
+        row = next((name for name, spec in config["rows"].items() if spec["figure"] == figure), None)
+        text = "; ".join(f"{number(value)} at {where}" for where, value in found.items()) or NOT_RUN
+        lines.append([label, text, limit_text(config["rows"][row]) if row else "-"])
+    out += table(["figure", "value", "row"], lines) + [""]
+
+    out += ["## Unmet rows", "",
+            "Every row that this run did not meet or did not reach, or that stands open, with its best figure over "
+            "the corners.", ""]
+    out += unmet_section(config, values, status, pending, corners) + [""]
+
+    out += ["## Plots", ""] + plots_section(doc)
+    return "\n".join(out).rstrip() + "\n"
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("run", type=Path, help="folder of a whole signoff run, such as build/signoff/cupric_polar")
+    parser.add_argument("--config", type=Path, default=ROOT / "signoff/cupric_polar.toml")
+    parser.add_argument("--pending", type=Path, default=ROOT / "signoff/pending")
+    parser.add_argument("--out", type=Path, default=ROOT / "doc/datasheet.md")
+    args = parser.parse_args()
+    try:
+        text = datasheet(args.run, args.config, args.pending, args.out.parent)
+    except (DatasheetError, ValueError, tomllib.TOMLDecodeError, KeyError) as error:
+        sys.exit(f"datasheet: {error}")
+    args.out.parent.mkdir(parents=True, exist_ok=True)
+    args.out.write_text(text)
+    print(f"wrote {args.out}", file=sys.stderr)
+
+
+if __name__ == "__main__":
+    main()

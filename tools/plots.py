@@ -1,0 +1,176 @@
+#!/usr/bin/env python3
+"""Datasheet plots from the model bench's data files of a whole signoff run."""
+
+import argparse
+import sys
+from pathlib import Path
+
+import matplotlib
+import numpy as np
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from datasheet import (ROOT, DatasheetError, NOT_RUN, model_corners, read_config, read_data,  # noqa: E402
+                       read_figures, run_name)
+from cupric_polar.acpr import BANDWIDTH, OFFSETS  # noqa: E402
+
+SIZE = (5.6, 3.6)
+DPI = 90
+COLOURS = {"tt": "tab:blue", "ss_hot": "tab:red", "ss_cold": "tab:purple", "ff_cold": "tab:green"}
+PLOTS = ["pout_eff.png", "am_pm.png", "env_response.png", "spectrum.png"]
+
+
+def gather(run, corners, name):
+    found = {}
+    for corner in corners:
+        data = read_data(run, corner, name)
+        if data:
+            found[corner] = data[1]
+    return found
+
+
+def save(figure, path, title, caption):
+    figure.suptitle(title, fontsize=9)
+    figure.text(0.01, 0.01, caption, fontsize=6, color="0.3")
+    figure.tight_layout(rect=(0, 0.04, 1, 0.94))
+    figure.savefig(path, dpi=DPI)
+    plt.close(figure)
+    print(f"wrote {path} ({path.stat().st_size // 1024} kB)", file=sys.stderr)
+
+
+def by_range(data, x_name, y_name, range_name):
+    pairs = sorted((x, y) for r, x, y in zip(data["range"], data[x_name], data[y_name]) if r == range_name)
+    return [x for x, _ in pairs], [y for _, y in pairs]
+
+
+# PA SWEEP
+
+def pout_eff(sweeps, path, source):
+    figure, (power, efficiency) = plt.subplots(1, 2, figsize=SIZE)
+    for corner, data in sweeps.items():
+        for range_name, style in (("high", "-"), ("low", "--")):
+            x, y = by_range(data, "vdrain_v", "pout_dbm", range_name)
+            power.plot(x, y, style, color=COLOURS.get(corner), marker=".", label=f"{corner} {range_name}")
+            x, y = by_range(data, "vdrain_v", "drain_eff_pct", range_name)
+            efficiency.plot(x, y, style, color=COLOURS.get(corner), marker=".")
+    power.set(xlabel="vdrain (V)", ylabel="Pout (dBm)")
+    efficiency.set(xlabel="vdrain (V)", ylabel="drain efficiency (%)")
+    for axes in (power, efficiency):
+        axes.grid(alpha=0.3)
+    power.legend(fontsize=6)
+    save(figure, path, "Pout and drain efficiency, high (solid) and low (dashed) range\n"
+         "PA core sweep, extracted switch core", f"model bench pa_sweep.csv, {source}")
+
+
+def am_pm(sweeps, path, source):
+    figure, (amplitude, phase) = plt.subplots(1, 2, figsize=SIZE)
+    for corner, data in sweeps.items():
+        for range_name, style in (("high", "-"), ("low", "--")):
+            x, y = by_range(data, "vdrain_v", "amp_v", range_name)
+            amplitude.plot(x, y, style, color=COLOURS.get(corner), marker=".", label=f"{corner} {range_name}")
+            x, y = by_range(data, "vdrain_v", "phase_deg", range_name)
+            phase.plot(x, y, style, color=COLOURS.get(corner), marker=".")
+    amplitude.set(xlabel="vdrain (V)", ylabel="rf_out amplitude (V peak)")
+    phase.set(xlabel="vdrain (V)", ylabel="rf_out phase (deg)")
+    for axes in (amplitude, phase):
+        axes.grid(alpha=0.3)
+    amplitude.legend(fontsize=6)
+    save(figure, path, "AM/AM and AM/PM against drain supply\nPA core sweep, extracted switch core",
+         f"model bench pa_sweep.csv, {source}")
+
+
+# ENVELOPE AMPLIFIER
+
+def env_response(responses, path, source):
+    figure, (gain, phase) = plt.subplots(2, 1, figsize=(SIZE[0], SIZE[1] * 1.2), sharex=True)
+    styles = ["-", "--", ":", "-."]
+    for corner, data in responses.items():
+        for index, level in enumerate(sorted(set(data["level_v"]))):
+            rows = sorted((f, g, p) for l, f, g, p in zip(data["level_v"], data["freq_hz"], data["gain_db"],
+                                                           data["phase_deg"]) if l == level)
+            frequency = [f / 1e6 for f, _, _ in rows]
+            style = styles[index % len(styles)]
+            gain.semilogx(frequency, [g for _, g, _ in rows], style, color=COLOURS.get(corner),
+                          label=f"{corner}, {level:g} V")
+            unwrapped = np.degrees(np.unwrap(np.radians([p for _, _, p in rows])))
+            phase.semilogx(frequency, unwrapped, style, color=COLOURS.get(corner))
+    gain.axhline(-3, color="0.5", linewidth=0.6)
+    gain.set(ylabel="vdrain / env_in (dB)")
+    phase.set(xlabel="frequency (MHz)", ylabel="phase (deg)")
+    for axes in (gain, phase):
+        axes.grid(alpha=0.3, which="both")
+    gain.legend(fontsize=6)
+    save(figure, path, "Envelope amplifier response\nschematic amplifier into the model bench's PA load",
+         f"model bench env_response.csv, {source}")
+
+
+# SPECTRUM
+
+def spectrum(spectra, figures, path, source):
+    figure, axes = plt.subplots(figsize=SIZE)
+    for corner, data in spectra.items():
+        axes.plot([f / 1e6 for f in data["freq_hz"]], data["psd_db"], color=COLOURS.get(corner), linewidth=0.8,
+                  label=corner)
+    for centre in [0.0] + [sign * offset for offset in OFFSETS.values() for sign in (-1, 1)]:
+        axes.axvspan((centre - BANDWIDTH / 2) / 1e6, (centre + BANDWIDTH / 2) / 1e6,
+                     color="0.5" if centre == 0 else "tab:orange", alpha=0.12)
+    notes = []
+    for corner in spectra:
+        found = figures.get(corner, {})
+        text = ", ".join(f"{name} {found[name + '_dbc']:.1f} dBc" if name + "_dbc" in found else f"{name} {NOT_RUN}"
+                         for name in OFFSETS)
+        notes.append(f"{corner}: {text}")
+    axes.text(0.02, 0.04, "\n".join(notes), transform=axes.transAxes, fontsize=6)
+    axes.set(xlabel="offset from carrier (MHz)", ylabel="PSD relative to main channel (dB)")
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize=6, loc="upper right")
+    save(figure, path, "Output spectrum, QPSK 3.84 Mcps RRC 0.22, with the ACPR bands\nmodel",
+         f"model bench spectrum.csv, {source}")
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("run", type=Path, help="folder of a whole signoff run, such as build/signoff/cupric_polar")
+    parser.add_argument("--config", type=Path, default=ROOT / "signoff/cupric_polar.toml")
+    parser.add_argument("--doc", type=Path, default=ROOT / "doc")
+    args = parser.parse_args()
+
+    # stale plots would pass for this run's, so they go first
+    for name in PLOTS:
+        (args.doc / name).unlink(missing_ok=True)
+
+    missing = []
+    try:
+        corners = model_corners(args.run, read_config(args.config)["corners"])
+        source = run_name(args.run)
+        sweeps = gather(args.run, corners, "pa_sweep")
+        responses = gather(args.run, corners, "env_response")
+        spectra = gather(args.run, corners, "spectrum")
+        figures = {corner: read_figures(args.run / "spec" / "model" / corner) for corner in corners}
+    except DatasheetError as error:
+        sys.exit(f"plots: {error}")
+
+    args.doc.mkdir(parents=True, exist_ok=True)
+    if sweeps:
+        pout_eff(sweeps, args.doc / "pout_eff.png", source)
+        am_pm(sweeps, args.doc / "am_pm.png", source)
+    else:
+        missing.append("pa_sweep.csv")
+    if responses:
+        env_response(responses, args.doc / "env_response.png", source)
+    else:
+        missing.append("env_response.csv")
+    if spectra:
+        spectrum(spectra, figures, args.doc / "spectrum.png", source)
+    else:
+        missing.append("spectrum.csv")
+
+    if missing:
+        sys.exit(f"plots: no {', '.join(missing)} under {args.run}/spec/model at any corner")
+
+
+if __name__ == "__main__":
+    main()

@@ -13,6 +13,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "python"))
 
+from cupric_polar import acpr  # noqa: E402
 from cupric_polar.acpr import efficiency_pct  # noqa: E402
 
 VALUE_FIELDS = ["row", "where", "value", "unit", "netlist"]
@@ -452,6 +453,21 @@ def datasheet(run, config_path, pending_path, doc):
             f"Every row of the configuration at each corner, from {source}. A row that the run did not reach is "
             f"marked {NOT_RUN}.", ""]
     out += rows_section(config, values, status, corners) + [""]
+
+    out += ["## Test signal and ACPR", "",
+            "The ACPR rows are taken on the model, driven by a test signal that the model bench generates itself:",
+            "",
+            f"- QPSK chips at {acpr.CHIP_RATE / 1e6:.2f} Mcps from a seeded generator, root-raised-cosine pulse of "
+            f"roll-off 0.22 over {acpr.SPAN_CHIPS} chips, 64 samples a chip, scaled to a peak envelope of 1.0 V.",
+            "- The envelope is clamped at 0.1 V and advanced by the typical group delay of the envelope amplifier.",
+            "- Crest factor is the peak of the envelope over its rms value, over the whole record.",
+            f"- ACPR is the power in {acpr.BANDWIDTH / 1e6:.2f} MHz at 5 MHz and 10 MHz offsets on each side against "
+            "the main channel, from an averaged periodogram (4-term Blackman-Harris window, 50% overlap, segments "
+            f"of a power of two with bins of at most {acpr.RESOLUTION / 1e3:.0f} kHz), and the worse side is given.",
+            ""]
+    figures = {corner: read_figures(run / "spec" / "model" / corner) for corner in corners}
+    out += table(["figure"] + corners, [["crest factor (dB)"] + [number(figures[corner].get("crest_factor_db"))
+                                                              for corner in corners]]) + [""]
 
     out += ["## Output power over all rails", "",
             f"Pout is set against the sum of the vdd, vmod and vpass rails, which is what a system sees. The vpass "

@@ -335,7 +335,7 @@ def rails_section(run, corners):
         for range_name in ("high", "low"):
             for level in (1.0, 0.5, 0.2):
                 index = next((i for i, (r, v) in enumerate(zip(data["range"], data["env_in_v"]))
-                              if r == range_name and abs(v - level) < 1e-6), None)
+                              if r == range_name and abs(v - level) < 1e-3), None)
                 if index is None:
                     lines.append([range_name, f"{level:.1f}"] + [NOT_RUN] * 8)
                     continue

@@ -4,7 +4,7 @@ LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 CORNER ?= tt
 
-.PHONY: all netlist test pa_high sim signoff power_up layout crossings clean
+.PHONY: all netlist test pa_high sim signoff power_up layout crossings clean flow gates logic_tb gate_sim
 
 all: netlist layout
 
@@ -55,6 +55,46 @@ build/crossings/%.log: $(NETLISTS) build/layout/switch_core.gds
 	  signoff sim crossings/crossings.toml $* --corner $$corner --samples 0 || echo "crossing: $* at $$corner exited $$?"; \
 	done > $@.part 2>&1
 	mv $@.part $@
+
+# RANGE CONTROLLER
+# stock OpenROAD flow, run in place from FLOW_HOME with every output under build/flow
+FLOW_HOME ?= /opt/orfs/flow
+FLOW_ARGS := DESIGN_CONFIG=$(CURDIR)/flow/range_ctrl/config.mk WORK_HOME=$(CURDIR)/build/flow \
+  PROJECT_ROOT=$(CURDIR) NUM_CORES=4
+FLOW_RESULTS := build/flow/results/ihp-sg13g2/range_ctrl/base
+STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+
+logic_tb:
+	SIGNOFF_DIR=build/logic tools/logic_tb.sh
+
+# The kit's deck also holds the chip's global density rules (Activ, GatPoly and metal
+# coverage over the die and over 800 um tiles), which only the chip's own fill can meet.
+# The block is judged with them off, and a second run with them on is kept for the record.
+FLOW_REPORTS := build/flow/reports/ihp-sg13g2/range_ctrl/base
+
+flow:
+	mkdir -p build/flow
+	$(MAKE) -C $(FLOW_HOME) $(FLOW_ARGS) finish
+	$(MAKE) -C $(FLOW_HOME) $(FLOW_ARGS) KLAYOUT_CMD="klayout -rd densityRules=false" drc
+	$(MAKE) $(FLOW_REPORTS)/6_drc_density.lyrdb
+
+$(FLOW_REPORTS)/6_drc_density.lyrdb: $(FLOW_RESULTS)/6_final.gds
+	klayout -zz -rd in_gds=$< -rd report_file=$(CURDIR)/$@ \
+	  -r $(FLOW_HOME)/platforms/ihp-sg13g2/drc/sg13g2_minimal.lydrc > build/flow/drc_density.log 2>&1
+
+# the routed gate netlist as SPICE instances of the kit's cells
+gates: build/logic/range_ctrl.spice
+
+build/logic/range_ctrl.spice: $(FLOW_RESULTS)/6_final.v tools/gates_spice.tcl
+	mkdir -p build/logic
+	yosys -q -c tools/gates_spice.tcl -- $< $@ > build/logic/gates_spice.log 2>&1
+
+$(FLOW_RESULTS)/6_final.v: rtl/range_ctrl.sv $(wildcard flow/range_ctrl/*)
+	$(MAKE) flow
+
+# logic_tb's reset test on the routed gate netlist
+gate_sim: $(FLOW_RESULTS)/6_final.v
+	SIGNOFF_DIR=build/logic_gates tools/logic_tb.sh $<
 
 clean:
 	rm -rf build

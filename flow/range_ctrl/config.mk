@@ -1,0 +1,32 @@
+export DESIGN_NAME = range_ctrl
+export PLATFORM    = ihp-sg13g2
+
+export VERILOG_FILES      = $(PROJECT_ROOT)/rtl/range_ctrl.sv
+export SDC_FILE           = $(PROJECT_ROOT)/flow/range_ctrl/constraint.sdc
+export SYNTH_HDL_FRONTEND = slang
+
+# TIMING CORNERS
+export CORNERS        = slow fast
+export SLOW_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
+export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
+export HOLD_SLACK_MARGIN  = 0.1
+export SETUP_SLACK_MARGIN = 0.1
+
+# FLOORPLAN AND PLACEMENT
+export CORE_UTILIZATION = 25
+export PLACE_DENSITY    = 0.6
+
+# The platform's tracks miss the cell grid, so they are remade at the cells' pitches.
+export MAKE_TRACKS   = $(PROJECT_ROOT)/flow/range_ctrl/make_tracks.tcl
+export FASTROUTE_TCL = $(PROJECT_ROOT)/flow/range_ctrl/fastroute.tcl
+
+# CLOCK TREE
+# Liberty limits every net to a fanout of 8, the clock tree included.
+export CTS_CLUSTER_SIZE = 8
+export CTS_BUF_DISTANCE = 100
+
+# Decap cells placed before detailed routing break it, so filler only.
+export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
+
+# metal density fill, so the density rules hold on a block this small
+export USE_FILL = 1

@@ -47,7 +47,7 @@ module cupric_polar_model #(
   task automatic read_tables(input string path);
     int fd, count, line_number, range_index, k;
     string line;
-    reg [8*16-1:0] key, word;   // Icarus scans words into vectors, not strings
+    reg [8*16-1:0] key, word, extra;   // Icarus scans words into vectors, not strings
     real first, second, third;
     bit finished;
     bit [7:0] seen;
@@ -74,7 +74,7 @@ module cupric_polar_model #(
 
       case (key)
         "clamp_low", "clamp_high", "floor_v", "env_gain", "env_offset_v", "env_delay_ns", "off_tau_ns": begin
-          if ($sscanf(line, "%s %f", key, first) != 2)
+          if ($sscanf(line, "%s %f %s", key, first, extra) != 2)
             fail(path, line_number, "expected a name and one number");
           case (key)
             "clamp_low":    begin clamp_low_ratio = first;  seen[0] = 1; end
@@ -90,10 +90,10 @@ module cupric_polar_model #(
           if (sections == MAX_SECTIONS)
             fail(path, line_number, "too many poles");
           word = 0;
-          if ($sscanf(line, "%s %s %f %f", key, word, first, second) == 4 && word == "pair") begin
+          if ($sscanf(line, "%s %s %f %f %s", key, word, first, second, extra) == 4 && word == "pair") begin
             section_freq[sections] = first;
             section_q[sections] = second;
-          end else if ($sscanf(line, "%s %s %f", key, word, first) == 3 && word == "real") begin
+          end else if ($sscanf(line, "%s %s %f %s", key, word, first, extra) == 3 && word == "real") begin
             section_freq[sections] = first;
             section_q[sections] = 0.0;
           end else
@@ -104,7 +104,7 @@ module cupric_polar_model #(
         end
         "pa": begin
           word = 0;
-          if ($sscanf(line, "%s %s %f %f %f", key, word, first, second, third) != 5)
+          if ($sscanf(line, "%s %s %f %f %f %s", key, word, first, second, third, extra) != 5)
             fail(path, line_number, "expected pa RANGE VDRAIN AMPLITUDE PHASE");
           if (word == "low")
             range_index = 0;

@@ -9,6 +9,8 @@ import numpy as np
 CLAMP_LOW = 0.5  # of vref, low range
 CLAMP_HIGH = 1.15  # of vref, high range
 FIT_LIMIT_HZ = 100e6
+BYPASS_F = 20e-12  # envelope amplifier bypass on vdrain
+FIT_LEVEL = 0.5  # V, the AC level whose response sets the poles; near the test signal's rms envelope
 SCALARS = ("clamp_low", "clamp_high", "floor_v", "env_gain", "env_offset_v", "env_delay_ns", "off_tau_ns")
 
 
@@ -89,6 +91,37 @@ def _simplex(cost, start, scale, iterations=4000):
     return points[best], values[best]
 
 
+def _levenberg(residual, start, iterations=100):
+    """Least-squares polish of start by Levenberg-Marquardt with a difference Jacobian."""
+    point = np.asarray(start, dtype=float)
+    error = residual(point)
+    cost = float(error @ error)
+    damping = 1e-3
+    for _ in range(iterations):
+        jacobian = np.empty((len(error), len(point)))
+        for k in range(len(point)):
+            shifted = point.copy()
+            shifted[k] += 1e-7
+            jacobian[:, k] = (residual(shifted) - error) / 1e-7
+        normal = jacobian.T @ jacobian
+        gradient = jacobian.T @ error
+        while damping < 1e9:
+            step = np.linalg.solve(normal + damping * np.diag(np.diag(normal) + 1e-12), -gradient)
+            trial = point + step
+            trial_error = residual(trial)
+            trial_cost = float(trial_error @ trial_error)
+            if trial_cost < cost:
+                point, error, cost = trial, trial_error, trial_cost
+                damping = max(damping / 3, 1e-12)
+                break
+            damping *= 4
+        else:
+            break
+        if np.max(np.abs(step)) < 1e-10:
+            break
+    return point
+
+
 def _unpack(form, parameters):
     """Poles and delay from fit parameters: log10 of frequencies and Q, and the delay in ns."""
     poles, k = [], 0
@@ -105,30 +138,37 @@ def _unpack(form, parameters):
 FORMS = (("real",), ("pair",), ("real", "pair"))
 
 
-def fit_response(frequency, measured, limit=FIT_LIMIT_HZ):
-    """Poles and a pure delay fitted to a measured response up to limit, normalised to its first point.
+def fit_response(responses, limit=FIT_LIMIT_HZ):
+    """One set of poles and a pure delay fitted to measured responses up to limit.
 
+    responses is a list of (frequency, complex response); each is normalised to its first point's magnitude.
     Every form in FORMS is tried and the one with the least worst-case error kept, unless a simpler
-    form comes within 0.05 dB of it. Returns (poles, delay_s, gain, worst magnitude error in dB,
-    worst phase error in degrees).
+    form comes within 0.05 dB of it. Returns (poles, delay_s, worst magnitude error in dB, worst
+    phase error in degrees), the errors over every response.
     """
-    frequency = np.asarray(frequency, dtype=float)
-    measured = np.asarray(measured, dtype=complex)
-    if frequency.ndim != 1 or len(frequency) < 10 or measured.shape != frequency.shape:
-        raise TableError("a response needs at least ten points with one value each")
-    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(measured))) or np.any(measured == 0):
-        raise TableError("the response holds a value that is not a finite, nonzero number")
-    inside = frequency <= limit
-    if np.count_nonzero(inside) < 10:
-        raise TableError(f"fewer than ten points up to {limit / 1e6:g} MHz")
-    frequency, measured = frequency[inside], measured[inside]
-    gain = measured[0]
-    target = measured / gain
+    frequencies, targets = [], []
+    for frequency, measured in responses:
+        frequency = np.asarray(frequency, dtype=float)
+        measured = np.asarray(measured, dtype=complex)
+        if frequency.ndim != 1 or len(frequency) < 10 or measured.shape != frequency.shape:
+            raise TableError("a response needs at least ten points with one value each")
+        if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(measured))) or np.any(measured == 0):
+            raise TableError("the response holds a value that is not a finite, nonzero number")
+        inside = frequency <= limit
+        if np.count_nonzero(inside) < 10:
+            raise TableError(f"fewer than ten points up to {limit / 1e6:g} MHz")
+        frequencies.append(frequency[inside])
+        # magnitude only, since the first point already carries some of the delay's phase
+        targets.append(measured[inside] / (abs(measured[0]) * np.sign(measured[0].real)))
+    if not frequencies:
+        raise TableError("no response to fit")
+    frequency, target = np.concatenate(frequencies), np.concatenate(targets)
 
-    # first guesses from the -3 dB point and the phase at it
-    magnitude = np.abs(target)
-    corner = frequency[np.argmin(np.abs(magnitude - 0.7079))]
-    phase_slope = -np.unwrap(np.angle(target))
+    # first guesses from the -3 dB point and the phase a decade below it
+    first_frequency, first_target = frequencies[0], targets[0]
+    corner = first_frequency[np.argmin(np.abs(np.abs(first_target) - 0.7079))]
+    low = np.argmin(np.abs(first_frequency - corner / 10))
+    slope = -np.unwrap(np.angle(first_target))[low] / (2 * math.pi * first_frequency[low])
 
     results = []
     for form in FORMS:
@@ -139,32 +179,33 @@ def fit_response(frequency, measured, limit=FIT_LIMIT_HZ):
             if kind == "pair":
                 start += [math.log10(0.7)]
                 scale += [0.15]
-        start += [max(0.0, 1e9 * (phase_slope[len(phase_slope) // 4] / (2 * math.pi * frequency[len(frequency) // 4])
-                                  - 1 / (2 * math.pi * corner)))]
+        start += [max(0.0, 1e9 * (slope - 1 / (2 * math.pi * corner)))]
         scale += [0.5]
+
+        def residual(parameters, form=form):
+            poles, delay = _unpack(form, parameters)
+            error = np.log(response(frequency, poles, delay) / target)
+            return np.concatenate([error.real, error.imag])
 
         def cost(parameters, form=form):
             poles, delay = _unpack(form, parameters)
             if delay < 0 or any(q > 20 for _, q in poles):
                 return 1e9
-            error = np.log(response(frequency, poles, delay) / target)
-            return float(np.mean(error.real ** 2 + error.imag ** 2))
+            error = residual(parameters)
+            return float(error @ error)
 
         best, _ = _simplex(cost, start, scale)
-        best, _ = _simplex(cost, best, [step / 10 for step in scale])
+        best = _levenberg(residual, best)
         poles, delay = _unpack(form, best)
+        if delay < 0 or any(q > 20 for _, q in poles):
+            continue
         ratio = response(frequency, poles, delay) / target
         magnitude_error = float(np.max(np.abs(20 * np.log10(np.abs(ratio)))))
         phase_error = float(np.max(np.abs(np.degrees(np.angle(ratio)))))
         results.append((poles, delay, magnitude_error, phase_error))
 
-    chosen = min(results, key=lambda result: result[2])
-    for result in results:
-        if result[2] <= chosen[2] + 0.05:
-            chosen = result
-            break
-    poles, delay, magnitude_error, phase_error = chosen
-    return poles, delay, complex(gain), magnitude_error, phase_error
+    best_error = min(result[2] for result in results)
+    return next(result for result in results if result[2] <= best_error + 0.05)
 
 
 def fit_dc(levels, vdrain):
@@ -252,17 +293,76 @@ def interpolate(points, vdrain):
     return float(np.interp(vdrain, supply, amplitude)), float(np.interp(vdrain, supply, phase))
 
 
+# TABLES FROM A MODEL BENCH RUN
+
+def build_tables(path, source, sweep, ac_levels, responses, dc):
+    """Fit and write the table file from the PA sweep rows, the AC responses and their DC points.
+
+    sweep maps 'low' and 'high' to rows with vdrain, amp, phase and rdc; responses holds
+    (frequency, gain_db, phase_deg) for each of ac_levels, and dc the vdrain at each.
+    """
+    measured = [(frequency, 10 ** (np.asarray(gain) / 20) * np.exp(1j * np.radians(phase)))
+                for frequency, gain, phase in responses]
+    fitted = int(np.argmin(np.abs(np.asarray(ac_levels) - FIT_LEVEL)))
+    poles, delay, magnitude_error, phase_error = fit_response([measured[fitted]])
+    spread = []
+    for frequency, value in measured:
+        inside = np.asarray(frequency) <= FIT_LIMIT_HZ
+        ratio = response(np.asarray(frequency)[inside], poles, delay) / (value[inside] / abs(value[0]))
+        spread.append(float(np.max(np.abs(20 * np.log10(np.abs(ratio))))))
+    gain, offset = fit_dc(ac_levels, dc)
+    scalars = {
+        "clamp_low": CLAMP_LOW, "clamp_high": CLAMP_HIGH,
+        "floor_v": min(row["vdrain"] for rows in sweep.values() for row in rows),
+        "env_gain": gain, "env_offset_v": offset, "env_delay_ns": delay * 1e9,
+        "off_tau_ns": 1e9 * BYPASS_F * min(row["rdc"] for row in sweep["high"]),
+    }
+    points = {name: [(row["vdrain"], row["amp"], row["phase"]) for row in rows] for name, rows in sweep.items()}
+    write_tables(path, source, scalars, poles, points)
+    return {"poles": poles, "delay_s": delay, "group_delay_s": group_delay_s(poles, delay),
+            "bandwidth_hz": bandwidth_hz(poles, delay), "fit_err_db": magnitude_error, "fit_err_deg": phase_error,
+            "level_err_db": spread}
+
+
+def read_csv(path):
+    """Rows of a CSV file that the model bench wrote, under its column names."""
+    lines = [line for line in Path(path).read_text().split("\n") if line and not line.startswith("#")]
+    if len(lines) < 2:
+        raise TableError(f"{path}: no rows")
+    names = lines[0].split(",")
+    rows = []
+    for line in lines[1:]:
+        words = line.split(",")
+        if len(words) != len(names):
+            raise TableError(f"{path}: row {line!r} does not match {len(names)} columns")
+        rows.append({name: word if name == "range" else float(word) for name, word in zip(names, words)})
+    return rows
+
+
 def main(argv):
-    """Regenerate model/tables_tt.txt from a model bench run folder at tt."""
+    """Regenerate a table file from the CSV files of a model bench run folder."""
     if len(argv) != 3:
-        sys.exit("usage: model_fit.py RUN_FOLDER TABLE_FILE (a model bench run folder that holds tables.txt)")
+        sys.exit("usage: model_fit.py RUN_FOLDER TABLE_FILE")
     folder, target = Path(argv[1]), Path(argv[2])
     try:
-        text = (folder / "tables.txt").read_text()
-        read_tables(folder / "tables.txt")
-    except (OSError, TableError) as error:
+        header = Path(folder / "pa_sweep.csv").read_text().split("\n")[0].lstrip("# ")
+        sweep = {"high": [], "low": []}
+        for row in read_csv(folder / "pa_sweep.csv"):
+            sweep[row["range"]].append({"vdrain": row["vdrain_v"], "amp": row["amp_v"], "phase": row["phase_deg"],
+                                        "rdc": row["rdc_ohm"]})
+        levels, responses = [], []
+        for row in read_csv(folder / "env_response.csv"):
+            if row["level_v"] not in levels:
+                levels.append(row["level_v"])
+                responses.append(([], [], []))
+            for column, name in zip(responses[-1], ("freq_hz", "gain_db", "phase_deg")):
+                column.append(row[name])
+        dc = [row["vdrain_v"] for row in read_csv(folder / "env_dc.csv")]
+        fit = build_tables(target, f"{header}, run folder {folder.name}", sweep, levels, responses, dc)
+    except (OSError, KeyError, ValueError) as error:
         sys.exit(f"model_fit: {error}")
-    target.write_text(text)
+    for name in ("bandwidth_hz", "group_delay_s", "fit_err_db", "fit_err_deg"):
+        print(f"{name} {fit[name]:.6g}")
 
 
 if __name__ == "__main__":

@@ -1,0 +1,438 @@
+"""Model bench: PA and envelope amplifier runs at one corner, the fit, the model in Icarus and its ACPR."""
+
+import math
+import os
+import resource
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+from . import acpr, measure, model_fit
+
+ROOT = Path(__file__).resolve().parents[2]
+F0 = measure.F0
+PERIOD = 1 / F0
+WINDOW_PERIODS = 20
+JOBS = 3  # ngspice runs at once, each on one thread
+
+# PA SWEEP STAIRCASE
+SWEEP_LEVELS = {"high": (0.1, 0.2, 0.3, 0.5, 0.7, 1.0), "low": (0.1, 0.2, 0.3, 0.4, 0.5)}
+SWEEP_FIRST = 20e-9  # first level, from cold
+SWEEP_RAMP = 1e-9
+SWEEP_SETTLE = 5e-9
+
+# ENVELOPE AMPLIFIER AC
+AC_LEVELS = (0.1, 0.5, 1.0)
+AC_STOP = 200e6
+
+# WHOLE-CIRCUIT STAIRCASE
+STAIR_LEVELS = (0.2, 0.5, 1.0)
+STAIR_FIRST = 60e-9
+STAIR_RAMP = 5e-9
+STAIR_SETTLE = 45e-9
+
+# TEST SIGNAL
+CHIPS = 768  # 200 us
+LEAD_CHIPS = 16  # the record's own tail, played first so that the model starts settled
+SAMPLES_PER_CHIP = 64
+SEED = 1
+ENVELOPE_FLOOR = 0.1
+
+
+class BenchError(RuntimeError):
+    """A run, measure or file that the bench could not complete."""
+
+
+# CORNER
+
+class Corner:
+    def __init__(self, environ):
+        try:
+            self.name = environ["SIGNOFF_CORNER"]
+            self.header = Path(environ["SIGNOFF_HEADER"]).resolve()
+            self.netlist = Path(environ["SIGNOFF_NETLIST"]).resolve()
+            self.folder = Path(environ["SIGNOFF_DIR"]).resolve()
+            self.vdd = float(environ["SIGNOFF_VDD"])
+        except KeyError as error:
+            raise BenchError(f"{error.args[0]} is not set; the bench runs under signoff") from None
+        self.jobs = int(environ.get("MODEL_BENCH_JOBS", JOBS))
+        for path in (self.header, self.netlist):
+            if not path.is_file():
+                raise BenchError(f"{path}: no such file")
+        self.view = "extracted switch core" if "parasitics" in self.netlist.read_text(errors="replace")[:4000].lower() \
+            else "switch core netlist as listed by signoff"
+
+
+def stair_times(levels, first, ramp, settle):
+    """PWL corners of a staircase and the end of each level's measuring window."""
+    window = WINDOW_PERIODS * PERIOD
+    ends, corners = [], [(0.0, levels[0])]
+    end = first + window
+    for k, level in enumerate(levels):
+        if k:
+            corners.append((ends[-1] + ramp, level))
+            end = ends[-1] + ramp + settle + window
+        ends.append(end)
+        corners.append((end, level))
+    return corners, ends
+
+
+def pwl(corners):
+    return " ".join(f"{time * 1e9:.6g}n {value:.6g}" for time, value in corners)
+
+
+def common_lines(corner, title, levels):
+    lines = [title, f".include {corner.header}", f".include {corner.netlist}"]
+    lines += [f".include {ROOT / 'spice' / name}" for name in levels]
+    lines += [".options method=gear reltol=1e-4", ""]
+    return lines
+
+
+def control(saves, stop, record, extra=()):
+    return [".control", "set num_threads=1", f"save {' '.join(saves)}", f"tran 2p {stop * 1e9:.6g}n 0 2p",
+            *extra, "set wr_singlescale", "set wr_vecnames", f"wrdata {record} {' '.join(saves)}",
+            "rusage time", ".endc", ".end", ""]
+
+
+# DECKS
+
+def sweep_deck(corner, range_name):
+    """pa_core with load_net and 50 ohm, the carrier from a pulse source, vdrain a staircase."""
+    high = range_name == "high"
+    corners, ends = stair_times(SWEEP_LEVELS[range_name], SWEEP_FIRST, SWEEP_RAMP, SWEEP_SETTLE)
+    lines = common_lines(corner, f"model bench: pa_core against drain supply, {range_name} range", ["pa_core.spice"])
+    lines += [
+        f".param period={PERIOD:.9g} edge=40p",
+        "* CARRIER AND CONTROL LEVELS",
+        "vcarrier carrier 0 pulse(0 {vdd} 0 {edge} {edge} {period/2-edge} {period})",
+        "vlogic logic 0 {vdd}",
+        f"vupper upper 0 {{vdd*{int(high)}}}",
+        f"vclamp clamp_s 0 {{vdd*{int(not high)}}}",
+        "rseg0 logic seg_en0 1k", "rseg1 upper seg_en1 1k", "rseg2 upper seg_en2 1k", "rseg3 upper seg_en3 1k",
+        "rclamp clamp_s clamp_lo 1k",
+        "* SUPPLIES",
+        "vvdd vdd 0 {vdd}", "vvmod vmod 0 {vmod}",
+        f"vdrain vdrain 0 pwl({pwl(corners)})",
+        "* 20 pF bypass of the envelope amplifier",
+        "xcbyp1 vdrain 0 cap_cmim w=67e-6 l=67e-6 m=1",
+        "xcbyp2 vdrain 0 cap_cmim w=67e-6 l=67e-6 m=1",
+        "xcbyp3 vdrain 0 cap_cmim w=67e-6 l=67e-6 m=1",
+        "* PA CORE, LOAD NETWORK AND 50 OHM",
+        "xcore carrier seg_en0 seg_en1 seg_en2 seg_en3 clamp_lo drain vdrain vdd vmod 0 pa_core",
+        "vfeed vdrain feed 0",
+        "xload drain feed rf_out 0 load_net",
+        "rload rf_out 0 50", "",
+    ]
+    lines += control(["v(rf_out)", "v(vdrain)", "v(carrier)", "i(vfeed)"], ends[-1] + 0.1e-9, f"sweep_{range_name}.dat")
+    return "\n".join(lines), ends
+
+
+def ac_deck(corner, resistance):
+    """env_amp into the load network with the PA as its DC resistance at each level, then AC."""
+    lines = common_lines(corner, "model bench: envelope amplifier response into the PA's DC resistance",
+                         ["env_amp.spice"])
+    lines += [
+        "* SUPPLIES, REFERENCE AND CONTROL LEVELS",
+        "vvdd vdd 0 {vdd}", "vvmod vmod 0 {vmod}", "vvpass vpass 0 {vmod}",
+        "vvref vref_s 0 1.0", "rvref vref_s vref 100",
+        "ren vdd en 1k", "rpass vdd pass_en 1k", "rclamp 0 clamp_lo 1k",
+        "venv env_s 0 dc 0.5 ac 1", "renv env_s env_in 50",
+        "xenv env_in vref vdrain en pass_en clamp_lo vdd vmod vpass 0 env_amp",
+        "* LOAD NETWORK WITH THE PA AS ITS DC RESISTANCE",
+        "xload drain vdrain out 0 load_net", "rout out 0 50", "rpa drain 0 35", "",
+        ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+    ]
+    for k, (level, ohms) in enumerate(zip(AC_LEVELS, resistance)):
+        lines += [
+            f"alter venv dc = {level}", f"alter rpa = {ohms:.6g}",
+            "op", f"let vdc_{k} = v(vdrain)", f"echo level {k} vdrain $&vdc_{k}",
+            f"ac dec 40 1e5 {AC_STOP:.6g}",
+            "let gain_db = db(v(vdrain))", "let phase_deg = 180/pi*cph(v(vdrain))", "let hz = real(frequency)",
+            f"wrdata ac_{k}.dat hz gain_db phase_deg",
+        ]
+    lines += ["rusage time", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def stair_deck(corner):
+    """The whole circuit, high range, env_in stepped through STAIR_LEVELS, 0 dBm carrier."""
+    corners, ends = stair_times(STAIR_LEVELS, STAIR_FIRST, STAIR_RAMP, STAIR_SETTLE)
+    lines = common_lines(corner, "model bench: whole circuit, env_in staircase, high range",
+                         ["pa_core.spice", "env_amp.spice", "cupric_polar.spice"])
+    lines += [
+        "* SUPPLIES",
+        "vvdd vdd 0 {vdd}", "vvmod vmod 0 {vmod}", "vvpass vpass 0 {vmod}",
+        "* ENVELOPE, REFERENCE AND CARRIER, 0 DBM AVAILABLE FROM 50 OHM",
+        f"venv env_s 0 pwl({pwl(corners)})", "renv env_s env_in 50",
+        "vvref vref_s 0 1.0", "rvref vref_s vref 100",
+        "vcarrier carrier_s 0 sin(0 0.6325 1.95g)", "rcarrier carrier_s rf_in 50",
+        "* CONTROL LEVELS, EACH FROM 1 KOHM",
+        "vlogic logic 0 {vdd}",
+        "rseg0 logic seg_en0 1k", "rseg1 logic seg_en1 1k", "rseg2 logic seg_en2 1k", "rseg3 logic seg_en3 1k",
+        "rclamp 0 clamp_lo 1k", "ren logic en 1k", "rpass logic pass_en 1k",
+        "xdut rf_in env_in vref rf_out seg_en0 seg_en1 seg_en2 seg_en3 clamp_lo en pass_en vdd vmod vpass 0 cupric_polar",
+        "rload rf_out 0 50", "",
+        "* The operating point is found by a transient with the supplies ramped over 1 us and",
+        "* held to 3 us, as in the whole-circuit benches, because gmin and source stepping fail.",
+        ".control", "optran 1 0 0 10n 3u 1u", ".endc", "",
+    ]
+    saves = ["v(rf_out)", "v(carrier_s)", "v(env_in)", "v(xdut.vdrain)", "l.xdut.xload.xlf.l1#branch",
+             "i(vvdd)", "i(vvmod)", "i(vvpass)"]
+    lines += control(saves, ends[-1] + 0.1e-9, "stair.dat")
+    return "\n".join(lines), ends
+
+
+# RUNS
+
+def run_decks(corner, decks, started=None):
+    """Run (name, text, then) decks, at most corner.jobs at once; then(name) may return more decks."""
+    waiting, running, failures = list(decks), {}, []
+    while waiting or running:
+        while waiting and len(running) < corner.jobs:
+            name, text, then = waiting.pop(0)
+            deck = corner.folder / f"{name}.sp"
+            deck.write_text(text)
+            log = open(corner.folder / f"{name}.log", "w")
+            running[name] = (subprocess.Popen(["ngspice", "-b", deck.name], cwd=corner.folder, stdout=log,
+                                              stderr=subprocess.STDOUT), log, then)
+            print(f"model bench: {name} started", file=sys.stderr)
+        time.sleep(1)
+        for name, (process, log, then) in list(running.items()):
+            if process.poll() is None:
+                continue
+            log.close()
+            del running[name]
+            text = (corner.folder / f"{name}.log").read_text(errors="replace")
+            print(f"model bench: {name} ended with {process.returncode}", file=sys.stderr)
+            if process.returncode != 0 or "simulation(s) aborted" in text or "timestep too small" in text:
+                failures.append(name)
+            elif then:
+                waiting += then(name)
+    if failures:
+        raise BenchError(f"ngspice failed in {', '.join(failures)}; see their logs in {corner.folder}")
+
+
+# MEASURES
+
+def sweep_figures(corner, range_name, ends):
+    record = measure.read_wrdata(corner.folder / f"sweep_{range_name}.dat")
+    time_s = measure.column(record, "time")
+    rows = []
+    for level, end in zip(SWEEP_LEVELS[range_name], ends):
+        window = measure.Window(time_s, WINDOW_PERIODS, end=end)
+        out = window.phasor(measure.column(record, "v(rf_out)"))
+        carrier = window.phasor(measure.column(record, "v(carrier)"))
+        supply = window.mean(measure.column(record, "v(vdrain)"))
+        drain = window.mean(measure.column(record, "v(vdrain)") * measure.column(record, "i(vfeed)"))
+        feed = window.mean(measure.column(record, "i(vfeed)"))
+        if not (drain > 0 and feed > 0 and abs(out) > 0):
+            raise BenchError(f"{range_name} range at {level} V: no drain power or no output")
+        pout = abs(out) ** 2 / 100
+        rows.append({"vdrain": supply, "amp": abs(out), "phase": math.degrees(np.angle(out / carrier)),
+                     "pout_dbm": measure.dbm(pout), "eff": 100 * pout / drain, "rdc": supply / feed})
+    unwrapped = np.degrees(np.unwrap(np.radians([row["phase"] for row in rows])))
+    for row, phase in zip(rows, unwrapped):
+        row["phase"] = float(phase)
+    return rows
+
+
+def ac_figures(corner):
+    text = (corner.folder / "ac.log").read_text(errors="replace")
+    responses, dc = [], []
+    for k in range(len(AC_LEVELS)):
+        found = [line.split()[-1] for line in text.split("\n") if line.startswith(f"level {k} vdrain ")]
+        if not found:
+            raise BenchError(f"ac: no operating point at {AC_LEVELS[k]} V")
+        dc.append(float(found[-1]))
+        record = measure.read_wrdata(corner.folder / f"ac_{k}.dat")
+        frequency = measure.column(record, "hz")
+        gain = measure.column(record, "gain_db")
+        phase = measure.column(record, "phase_deg")
+        responses.append((frequency, gain, phase))
+    return responses, dc
+
+
+def stair_figures(corner, ends):
+    record = measure.read_wrdata(corner.folder / "stair.dat")
+    time_s = measure.column(record, "time")
+    rows = []
+    for level, end in zip(STAIR_LEVELS, ends):
+        window = measure.Window(time_s, WINDOW_PERIODS, end=end)
+        out = window.phasor(measure.column(record, "v(rf_out)"))
+        source = window.phasor(measure.column(record, "v(carrier_s)"))
+        vdrain = measure.column(record, "v(xdut.vdrain)")
+        power = {"vdrain": window.mean(vdrain * measure.column(record, "l.xdut.xload.xlf.l1#branch"))}
+        for rail, volts in (("vdd", corner.vdd), ("vmod", corner.vmod), ("vpass", corner.vmod)):
+            power[rail] = -volts * window.mean(measure.column(record, f"i(v{rail})"))
+        rows.append({"env_in": level, "vdrain": window.mean(vdrain), "pout_dbm": measure.dbm(abs(out) ** 2 / 100),
+                     "phase": math.degrees(np.angle(out / source)), "power": power})
+    unwrapped = np.degrees(np.unwrap(np.radians([row["phase"] for row in rows])))
+    for row, phase in zip(rows, unwrapped):
+        row["phase"] = float(phase)
+    return rows
+
+
+# MODEL IN ICARUS
+
+def compile_model(corner, testbench, name):
+    binary = corner.folder / name
+    result = subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(ROOT / "model" / "cupric_polar.sv"),
+                             str(ROOT / "tb" / testbench)], capture_output=True, text=True)
+    if result.returncode != 0:
+        raise BenchError(f"iverilog: {result.stderr.strip()}")
+    return binary
+
+
+def run_model(corner, binary, arguments, log_name):
+    result = subprocess.run(["vvp", "-n", str(binary), *arguments], cwd=corner.folder, capture_output=True,
+                            text=True)
+    (corner.folder / log_name).write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or "FATAL" in result.stdout + result.stderr:
+        raise BenchError(f"vvp {binary.name} failed; see {log_name}")
+    return result.stdout
+
+
+def model_levels(corner, tables):
+    """The model's vdrain, amplitude and phase with env_in held at each staircase level, high range."""
+    binary = compile_model(corner, "model_levels_tb.sv", "model_levels")
+    output = run_model(corner, binary, [f"+model_tables={tables}", f"+levels={len(STAIR_LEVELS)}"]
+                       + [f"+level{k}={level}" for k, level in enumerate(STAIR_LEVELS)], "model_levels.log")
+    rows = []
+    for line in output.split("\n"):
+        words = line.split()
+        if words[:1] == ["level"] and len(words) == 5:
+            rows.append(tuple(float(word) for word in words[1:]))
+    if len(rows) != len(STAIR_LEVELS):
+        raise BenchError("model_levels printed no row for some level")
+    return rows
+
+
+def model_acpr(corner, tables, advance_s):
+    """The test signal through the model: ACPR of rf_amp at the input phase plus rf_phase."""
+    fs = acpr.CHIP_RATE * SAMPLES_PER_CHIP
+    signal = acpr.qpsk_signal(chips=CHIPS, samples_per_chip=SAMPLES_PER_CHIP, rolloff=0.22, seed=SEED)
+    envelope, phase = acpr.eer_drive(signal, floor=ENVELOPE_FLOOR, advance_s=advance_s, fs=fs)
+    lead = LEAD_CHIPS * SAMPLES_PER_CHIP
+    drive = np.concatenate([envelope[-lead:], envelope])
+    np.savetxt(corner.folder / "drive.txt", drive, fmt="%.9f")
+
+    binary = compile_model(corner, "model_acpr_tb.sv", "model_acpr")
+    run_model(corner, binary, [f"+model_tables={tables}", "+drive=drive.txt", "+response=response.txt",
+                               f"+samples={len(drive)}"], "model_acpr.log")
+    response = np.loadtxt(corner.folder / "response.txt", ndmin=2)
+    if response.shape != (len(drive), 3) or not np.all(np.isfinite(response)):
+        raise BenchError(f"response.txt holds {response.shape} values, not {len(drive)} rows of 3")
+    amplitude, rf_phase = response[lead:, 1], np.radians(response[lead:, 2])
+    output = amplitude * np.exp(1j * (phase + rf_phase))
+    figures = acpr.acpr(output, fs)
+    frequency, power = acpr.periodogram(output, fs)
+    density = (power / (frequency[1] - frequency[0])) / (figures["main_power"] / acpr.BANDWIDTH)
+    return figures, acpr.crest_factor_db(signal), frequency, 10 * np.log10(np.maximum(density, 1e-30))
+
+
+# DATA FILES
+
+def write_csv(path, corner, columns, rows):
+    lines = [f"# corner {corner.name}, {corner.view}, model bench", ",".join(columns)]
+    lines += [",".join(value if isinstance(value, str) else f"{value:.6g}" for value in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def main():
+    corner = Corner(os.environ)
+    corner.vmod = float(os.environ.get("SIGNOFF_VMOD", "nan"))
+    if not math.isfinite(corner.vmod):
+        raise BenchError("SIGNOFF_VMOD is not set")
+    folder = corner.folder
+    sweep_ends, found = {}, {}
+
+    # SIMULATIONS
+    decks = []
+    for range_name in ("high", "low"):
+        text, sweep_ends[range_name] = sweep_deck(corner, range_name)
+        decks.append((f"sweep_{range_name}", text, None))
+    stair_text, stair_ends = stair_deck(corner)
+
+    def after_high(name):
+        found["high"] = sweep_figures(corner, "high", sweep_ends["high"])
+        resistance = np.interp(AC_LEVELS, [row["vdrain"] for row in found["high"]],
+                               [row["rdc"] for row in found["high"]])
+        return [("ac", ac_deck(corner, resistance), None)]
+
+    decks[0] = (decks[0][0], decks[0][1], after_high)
+    run_decks(corner, [("stair", stair_text, None), decks[0], decks[1]])
+    found["low"] = sweep_figures(corner, "low", sweep_ends["low"])
+    responses, dc = ac_figures(corner)
+    stair = stair_figures(corner, stair_ends)
+
+    # FIT AND TABLES
+    source = f"model bench run at {corner.name} in {folder.name}, {corner.view}"
+    fit = model_fit.build_tables(folder / "tables.txt", source, found, AC_LEVELS, responses, dc)
+    tables = folder / "tables.txt"
+
+    # MODEL RUNS
+    typical = model_fit.read_tables(ROOT / "model" / "tables_tt.txt")
+    advance = model_fit.group_delay_s(typical["poles"], typical["scalars"]["env_delay_ns"] * 1e-9)
+    figures_acpr, crest, frequency, density = model_acpr(corner, tables, advance)
+    levels = model_levels(corner, tables)
+
+    # FIGURES
+    high = found["high"]
+    ratio = [row["amp"] / row["vdrain"] for row in high if row["vdrain"] >= 0.15]
+    reference = stair[-1]["phase"]
+    model_reference = levels[-1][3]
+    pout_error = max(abs(10 * math.log10(model[2] ** 2 / 100 * 1e3) - row["pout_dbm"])
+                     for model, row in zip(levels, stair))
+    phase_error = max(abs((model[3] - model_reference) - (row["phase"] - reference))
+                      for model, row in zip(levels[:-1], stair[:-1]))
+    figures = {
+        "acpr1_dbc": figures_acpr["acpr1_dbc"], "acpr2_dbc": figures_acpr["acpr2_dbc"],
+        "acpr1_lower_dbc": figures_acpr["acpr1_lower_dbc"], "acpr1_upper_dbc": figures_acpr["acpr1_upper_dbc"],
+        "acpr2_lower_dbc": figures_acpr["acpr2_lower_dbc"], "acpr2_upper_dbc": figures_acpr["acpr2_upper_dbc"],
+        "crest_factor_db": crest,
+        "k_spread_pct": 100 * (max(ratio) - min(ratio)) / max(ratio),
+        "am_pm_deg": max(row["phase"] for row in high) - min(row["phase"] for row in high),
+        "pout_err_db": pout_error,
+        "phase_err_deg": phase_error,
+        "env_bw_mhz": fit["bandwidth_hz"] / 1e6,
+        "env_delay_ns": fit["group_delay_s"] * 1e9,
+        "fit_err_db": fit["fit_err_db"],
+    }
+
+    # DATA FILES
+    write_csv(folder / "pa_sweep.csv", corner,
+              ["range", "vdrain_v", "pout_dbm", "drain_eff_pct", "amp_v", "phase_deg", "rdc_ohm"],
+              [(name, row["vdrain"], row["pout_dbm"], row["eff"], row["amp"], row["phase"], row["rdc"])
+               for name in ("high", "low") for row in found[name]])
+    write_csv(folder / "env_dc.csv", corner, ["level_v", "vdrain_v"], zip(AC_LEVELS, dc))
+    write_csv(folder / "env_response.csv", corner, ["level_v", "freq_hz", "gain_db", "phase_deg"],
+              [(level, f, g, p) for level, (fr, gain, phase) in zip(AC_LEVELS, responses)
+               for f, g, p in zip(fr, gain, phase)])
+    keep = np.abs(frequency) <= 20e6
+    write_csv(folder / "spectrum.csv", corner, ["freq_hz", "psd_db"], zip(frequency[keep], density[keep]))
+    write_csv(folder / "staircase.csv", corner,
+              ["range", "env_in_v", "vdrain_v", "pout_dbm", "phase_deg", "model_pout_dbm", "model_phase_deg",
+               "p_vdrain_mw", "p_vdd_mw", "p_vmod_mw", "p_vpass_mw"],
+              [("high", row["env_in"], row["vdrain"], row["pout_dbm"], row["phase"],
+                10 * math.log10(model[2] ** 2 / 100 * 1e3), model[3],
+                *(1e3 * row["power"][rail] for rail in ("vdrain", "vdd", "vmod", "vpass")))
+               for model, row in zip(levels, stair)])
+
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures["cpu_s"] = own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            raise BenchError(f"{name} is not a finite number")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, measure.RecordError, model_fit.TableError, ValueError, OSError) as error:
+        sys.exit(f"model bench: {error}")

@@ -72,8 +72,13 @@ logic_tb:
 # The block is judged with them off, and a second run with them on is kept for the record.
 FLOW_REPORTS := build/flow/reports/ihp-sg13g2/range_ctrl/base
 
-flow:
+# ORFS remakes its steps when the RTL or the SDC changes, but not when its settings do
+build/flow/settings.stamp: flow/range_ctrl/config.mk flow/range_ctrl/make_tracks.tcl flow/range_ctrl/fastroute.tcl
+	$(MAKE) -C $(FLOW_HOME) $(FLOW_ARGS) clean_all
 	mkdir -p build/flow
+	touch $@
+
+flow: build/flow/settings.stamp
 	$(MAKE) -C $(FLOW_HOME) $(FLOW_ARGS) finish
 	$(MAKE) -C $(FLOW_HOME) $(FLOW_ARGS) KLAYOUT_CMD="klayout -rd densityRules=false" drc
 	$(MAKE) $(FLOW_REPORTS)/6_drc_density.lyrdb

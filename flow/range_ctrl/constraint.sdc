@@ -4,7 +4,8 @@ current_design range_ctrl
 # 30.72 MHz, eight times the 3.84 Mcps chip rate
 set clk_period 32.552
 create_clock -name clk -period $clk_period [get_ports clk]
-set_clock_uncertainty 0.25 [get_clocks clk]
+set_clock_uncertainty -setup 0.25 [get_clocks clk]
+set_clock_uncertainty -hold 0.1 [get_clocks clk]
 
 # DERATE
 set_timing_derate -early 0.95

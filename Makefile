@@ -4,7 +4,7 @@ LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 CORNER ?= tt
 
-.PHONY: all netlist test pa_high sim signoff power_up layout crossings clean flow gates logic_tb gate_sim
+.PHONY: all netlist test pa_high sim signoff power_up layout crossings clean flow gates gates_check logic_tb gate_sim
 
 all: netlist layout
 
@@ -62,7 +62,6 @@ FLOW_HOME ?= /opt/orfs/flow
 FLOW_ARGS := DESIGN_CONFIG=$(CURDIR)/flow/range_ctrl/config.mk WORK_HOME=$(CURDIR)/build/flow \
   PROJECT_ROOT=$(CURDIR) NUM_CORES=4
 FLOW_RESULTS := build/flow/results/ihp-sg13g2/range_ctrl/base
-STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 
 logic_tb:
 	SIGNOFF_DIR=build/logic tools/logic_tb.sh
@@ -90,9 +89,14 @@ $(FLOW_REPORTS)/6_drc_density.lyrdb: $(FLOW_RESULTS)/6_final.gds
 # the routed gate netlist as SPICE instances of the kit's cells
 gates: build/logic/range_ctrl.spice
 
-build/logic/range_ctrl.spice: $(FLOW_RESULTS)/6_final.v tools/gates_spice.tcl
+build/logic/range_ctrl.spice: $(FLOW_RESULTS)/6_final.v tools/gates_spice.py
 	mkdir -p build/logic
-	yosys -q -c tools/gates_spice.tcl -- $< $@ > build/logic/gates_spice.log 2>&1
+	$(PYTHON) tools/gates_spice.py $< $@
+
+# the gate netlist in ngspice at tt: reset, then a power-up to high range
+gates_check: build/logic/range_ctrl.spice
+	cd tests/cases && ngspice -b range_ctrl_gates.sp > ../../build/logic/range_ctrl_gates.log 2>&1
+	grep -E '^(clamp_reset|en_reset|seg0_reset|en_rise_ns|pass_rise_ns|seg3_rise_ns|clamp_fall_ns|[a-z_]+_cycles) ' build/logic/range_ctrl_gates.log
 
 $(FLOW_RESULTS)/6_final.v: rtl/range_ctrl.sv $(wildcard flow/range_ctrl/*)
 	$(MAKE) flow

@@ -96,7 +96,8 @@ build/logic/range_ctrl.spice: $(FLOW_RESULTS)/6_final.v tools/gates_spice.py
 # the gate netlist in ngspice at tt: reset, then a power-up to high range
 gates_check: build/logic/range_ctrl.spice
 	cd tests/cases && ngspice -b range_ctrl_gates.sp > ../../build/logic/range_ctrl_gates.log 2>&1
-	grep -E '^(clamp_reset|en_reset|seg0_reset|en_rise_ns|pass_rise_ns|seg3_rise_ns|clamp_fall_ns|[a-z_]+_cycles) ' build/logic/range_ctrl_gates.log
+	grep -E '^(clamp_reset|en_reset|seg0_reset|en_rise_ns|pass_end|seg3_end|clamp_end|en_delay_cycles) ' build/logic/range_ctrl_gates.log
+	grep -q '^gates_check passed' build/logic/range_ctrl_gates.log
 
 $(FLOW_RESULTS)/6_final.v: rtl/range_ctrl.sv $(wildcard flow/range_ctrl/*)
 	$(MAKE) flow

@@ -41,5 +41,16 @@ meas tran seg3_end find v(seg3) at=1.2u
 meas tran clamp_end find v(clamp_lo) at=1.2u
 let en_delay_cycles = (en_rise_ns - 200n) / 32.552n
 print en_delay_cycles
+
+* the RTL raises en on the third clock edge after en_req (two synchroniser stages),
+* and holds pass_en, the segments and the clamp through the 256-cycle bias wait
+let held = clamp_reset > 1.0 & en_reset < 0.2 & seg0_reset < 0.2
+let started = en_delay_cycles > 1.5 & en_delay_cycles < 4
+let waiting = pass_end < 0.2 & seg3_end < 0.2 & clamp_end > 1.0
+if held & started & waiting
+  echo gates_check passed
+else
+  echo gates_check failed
+end
 .endc
 .end

@@ -44,10 +44,11 @@ print en_delay_cycles
 
 * the RTL raises en on the third clock edge after en_req (two synchroniser stages),
 * and holds pass_en, the segments and the clamp through the 256-cycle bias wait
-let held = clamp_reset > 1.0 & en_reset < 0.2 & seg0_reset < 0.2
-let started = en_delay_cycles > 1.5 & en_delay_cycles < 4
-let waiting = pass_end < 0.2 & seg3_end < 0.2 & clamp_end > 1.0
-if held & started & waiting
+* ngspice takes > and < for redirection, so the comparisons are written gt and lt
+let held = clamp_reset gt 1.0 and en_reset lt 0.2 and seg0_reset lt 0.2
+let started = en_delay_cycles gt 1.5 and en_delay_cycles lt 4
+let waiting = pass_end lt 0.2 and seg3_end lt 0.2 and clamp_end gt 1.0
+if held and started and waiting
   echo gates_check passed
 else
   echo gates_check failed

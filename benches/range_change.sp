@@ -1,5 +1,5 @@
 range_change: whole circuit from cold under its range controller, high to low range and back with the carrier on
-.param t_carrier=10.2u t_low_request=10.24u t_high_request=10.96u t_stop=11.3u
+.param t_carrier=6.9u t_low_request=6.94u t_high_request=7.4u t_stop=7.75u
 .lib cornerMOSlv.lib mos_tt
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
@@ -28,7 +28,7 @@ vvpass vpass 0 pwl(0 0 0.5u {vmod})
 
 * HOST: 30.72 MHZ CLOCK, RESET, REQUESTS
 * The range request falls 40 ns after the carrier starts and rises again once
-* low range has been held for about 100 ns.
+* low range has been held for about 60 ns.
 vclk clk_s 0 pulse(0 {vdd} 0 200p 200p 16.08n 32.552n)
 rclk clk_s clk 100
 vrst rst_s 0 pwl(0 0 0.7u 0 0.701u {vdd})
@@ -53,11 +53,12 @@ rload rf_out 0 50
 
 .control
 set num_threads=1
-let t_carrier = 10.2u
-let t_stop = 11.3u
+let t_carrier = 6.9u
+let t_stop = 7.75u
 save v(rf_out) v(xdut.xanalog.vdrain) v(xdut.xanalog.drain) v(xdut.seg_en1) v(xdut.seg_en0) v(xdut.clamp_lo) v(xdut.pass_en) v(xdut.en)
-* 5 ps steps hold the carrier; before it the run is quiescent apart from the clock
-tran 5p $&t_stop 0 20p uic
+* The step is left to the truncation-error control, which holds the carrier at
+* about 5 ps; a fixed 5 ps limit would cost about a million steps before it.
+tran 5p $&t_stop 0 1n uic
 rusage time
 
 * SEQUENCE ON TRANSISTORS

@@ -6,7 +6,7 @@ CORNER ?= tt
 
 .PHONY: all netlist test pa_high sim signoff power_up layout crossings clean flow gates gates_check logic_tb gate_sim
 
-all: netlist layout
+all: netlist layout gates
 
 netlist: $(NETLISTS)
 

@@ -11,8 +11,11 @@ module range_ctrl (
 );
 
   // WAITS, IN CLOCK CYCLES OF 32.55 NS
-  localparam int BIAS_CYCLES    = 256;  // 8.33 us
-  localparam int DRAIN_CYCLES   = 16;   // 521 ns
+  // The bias settles within 0.3 us at every corner, and with the carrier off vdrain
+  // is below 0.51 V 250 ns after clamp_lo (carrier_off), so both counts keep margin
+  // over their 5 us and 300 ns bounds while keeping the whole-circuit runs short.
+  localparam int BIAS_CYCLES    = 160;  // 5.21 us
+  localparam int DRAIN_CYCLES   = 10;   // 326 ns
   localparam int SEGMENT_CYCLES = 2;    // 65 ns
 
   localparam logic [3:0] SEGMENTS_OFF  = 4'b0000;

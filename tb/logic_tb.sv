@@ -4,8 +4,8 @@ module logic_tb;
 
   // TIMING
   localparam real CLOCK_NS       = 1000.0 / 30.72;
-  localparam int  BIAS_CYCLES    = 256;
-  localparam int  DRAIN_CYCLES   = 16;
+  localparam int  BIAS_CYCLES    = 160;
+  localparam int  DRAIN_CYCLES   = 10;
   localparam int  SEGMENT_CYCLES = 2;
   localparam int  LATENCY_CYCLES = 4;       // two synchroniser stages, the sequencer and the input phase
   localparam real BIAS_MIN_NS    = 5000.0;  // bias settling allowed by its row

@@ -92,7 +92,8 @@ def common_lines(corner, title, levels):
 
 
 def control(saves, stop, record, extra=()):
-    return [".control", "set num_threads=1", f"save {' '.join(saves)}", f"tran 2p {stop * 1e9:.6g}n 0 2p",
+    # A 5 ps step limit moved Pout by 0.02 dB and the phase by 0.2 degrees from a 2 ps one, for 40% of the CPU time.
+    return [".control", "set num_threads=1", f"save {' '.join(saves)}", f"tran 5p {stop * 1e9:.6g}n 0 5p",
             *extra, "set wr_singlescale", "set wr_vecnames", f"wrdata {record} {' '.join(saves)}",
             "rusage time", ".endc", ".end", ""]
 
@@ -115,11 +116,18 @@ def sweep_deck(corner, range_name):
         "rclamp clamp_s clamp_lo 1k",
         "* SUPPLIES",
         "vvdd vdd 0 {vdd}", "vvmod vmod 0 {vmod}",
-        f"vdrain vdrain 0 pwl({pwl(corners)})",
-        "* 20 pF bypass of the envelope amplifier",
-        "xcbyp1 vdrain 0 cap_cmim w=67e-6 l=67e-6 m=1",
-        "xcbyp2 vdrain 0 cap_cmim w=67e-6 l=67e-6 m=1",
-        "xcbyp3 vdrain 0 cap_cmim w=67e-6 l=67e-6 m=1",
+        "* DRAIN SUPPLY",
+        "* The pass device is a current source at 1.95 GHz, so the carrier's ripple on vdrain is set by",
+        "* the capacitors that pass_stage puts there. The staircase source feeds them through 20 nH and",
+        "* 50 ohm in parallel, high against those capacitors at 1.95 GHz and settled within 2 ns at DC.",
+        "* With a stiff source the high-range phase spread came out 2.1 degrees against the whole",
+        "* circuit's 6.8 degrees (tt, schematic).",
+        f"vsupply supply 0 pwl({pwl(corners)})",
+        "lsupply supply vdrain 20n", "rsupply supply vdrain 50",
+        "xcbyp1 vdrain 0 cap_cmim w=62e-6 l=62e-6 m=1",
+        "xcbyp2 vdrain 0 cap_cmim w=62e-6 l=62e-6 m=1",
+        "* outer Miller capacitor, its gate end held by the pass device's gate capacitance",
+        "xcmiller vdrain 0 cap_cmim w=56e-6 l=56e-6 m=1",
         "* PA CORE, LOAD NETWORK AND 50 OHM",
         "xcore carrier seg_en0 seg_en1 seg_en2 seg_en3 clamp_lo drain vdrain vdd vmod 0 pa_core",
         "vfeed vdrain feed 0",

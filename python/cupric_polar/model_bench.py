@@ -62,8 +62,8 @@ class Corner:
         for path in (self.header, self.netlist):
             if not path.is_file():
                 raise BenchError(f"{path}: no such file")
-        self.view = "extracted switch core" if "parasitics" in self.netlist.read_text(errors="replace")[:4000].lower() \
-            else "switch core netlist as listed by signoff"
+        opening = self.netlist.read_text(errors="replace")[:400].lower()
+        self.view = "extracted switch core" if "extracted" in opening else "schematic switch core"
 
 
 def stair_times(levels, first, ramp, settle):

@@ -189,10 +189,12 @@ def fit_response(responses, limit=FIT_LIMIT_HZ):
 
         def cost(parameters, form=form):
             poles, delay = _unpack(form, parameters)
-            if delay < 0 or any(q > 20 for _, q in poles):
+            if delay < 0 or any(not 1e4 < pole_hz < 1e11 or q > 20 or 0 < q < 0.05 for pole_hz, q in poles):
                 return 1e9
-            error = residual(parameters)
-            return float(error @ error)
+            with np.errstate(all="ignore"):
+                error = residual(parameters)
+            value = float(error @ error)
+            return value if math.isfinite(value) else 1e9
 
         best, _ = _simplex(cost, start, scale)
         best = _levenberg(residual, best)
@@ -358,7 +360,11 @@ def main(argv):
             for column, name in zip(responses[-1], ("freq_hz", "gain_db", "phase_deg")):
                 column.append(row[name])
         dc = [row["vdrain_v"] for row in read_csv(folder / "env_dc.csv")]
-        fit = build_tables(target, f"{header}, run folder {folder.name}", sweep, levels, responses, dc)
+        try:
+            where = folder.resolve().relative_to(Path.cwd().resolve())
+        except ValueError:
+            where = folder
+        fit = build_tables(target, f"{header} in {where}", sweep, levels, responses, dc)
     except (OSError, KeyError, ValueError) as error:
         sys.exit(f"model_fit: {error}")
     for name in ("bandwidth_hz", "group_delay_s", "fit_err_db", "fit_err_deg"):

@@ -56,6 +56,7 @@ class Corner:
             self.netlist = Path(environ["SIGNOFF_NETLIST"]).resolve()
             self.folder = Path(environ["SIGNOFF_DIR"]).resolve()
             self.vdd = float(environ["SIGNOFF_VDD"])
+            self.vmod = float(environ["SIGNOFF_VMOD"])
         except KeyError as error:
             raise BenchError(f"{error.args[0]} is not set; the bench runs under signoff") from None
         self.jobs = int(environ.get("MODEL_BENCH_JOBS", JOBS))
@@ -91,10 +92,10 @@ def common_lines(corner, title, levels):
     return lines
 
 
-def control(saves, stop, record, extra=()):
+def control(saves, stop, record):
     # A 5 ps step limit moved Pout by 0.02 dB and the phase by 0.2 degrees from a 2 ps one, for 40% of the CPU time.
     return [".control", "set num_threads=1", f"save {' '.join(saves)}", f"tran 5p {stop * 1e9:.6g}n 0 5p",
-            *extra, "set wr_singlescale", "set wr_vecnames", f"wrdata {record} {' '.join(saves)}",
+            "set wr_singlescale", "set wr_vecnames", f"wrdata {record} {' '.join(saves)}",
             "rusage time", ".endc", ".end", ""]
 
 
@@ -351,27 +352,22 @@ def write_csv(path, corner, columns, rows):
 
 def main():
     corner = Corner(os.environ)
-    corner.vmod = float(os.environ.get("SIGNOFF_VMOD", "nan"))
-    if not math.isfinite(corner.vmod):
-        raise BenchError("SIGNOFF_VMOD is not set")
     folder = corner.folder
     sweep_ends, found = {}, {}
 
     # SIMULATIONS
-    decks = []
-    for range_name in ("high", "low"):
-        text, sweep_ends[range_name] = sweep_deck(corner, range_name)
-        decks.append((f"sweep_{range_name}", text, None))
-    stair_text, stair_ends = stair_deck(corner)
-
+    # The AC run loads the envelope amplifier with the PA's DC resistance from the high-range sweep.
     def after_high(name):
         found["high"] = sweep_figures(corner, "high", sweep_ends["high"])
         resistance = np.interp(AC_LEVELS, [row["vdrain"] for row in found["high"]],
                                [row["rdc"] for row in found["high"]])
         return [("ac", ac_deck(corner, resistance), None)]
 
-    decks[0] = (decks[0][0], decks[0][1], after_high)
-    run_decks(corner, [("stair", stair_text, None), decks[0], decks[1]])
+    high_text, sweep_ends["high"] = sweep_deck(corner, "high")
+    low_text, sweep_ends["low"] = sweep_deck(corner, "low")
+    stair_text, stair_ends = stair_deck(corner)
+    run_decks(corner, [("stair", stair_text, None), ("sweep_high", high_text, after_high),
+                       ("sweep_low", low_text, None)])
     found["low"] = sweep_figures(corner, "low", sweep_ends["low"])
     responses, dc = ac_figures(corner)
     stair = stair_figures(corner, stair_ends)
@@ -380,6 +376,8 @@ def main():
     source = f"model bench run at {corner.name} in {folder.name}, {corner.view}"
     fit = model_fit.build_tables(folder / "tables.txt", source, found, AC_LEVELS, responses, dc)
     tables = folder / "tables.txt"
+    print("model bench: poles fitted at 0.5 V; worst magnitude error against the 0.1, 0.5 and 1.0 V responses "
+          + ", ".join(f"{error:.2f}" for error in fit["level_err_db"]) + " dB", file=sys.stderr)
 
     # MODEL RUNS
     typical = model_fit.read_tables(ROOT / "model" / "tables_tt.txt")

@@ -56,14 +56,15 @@ class Corner:
             self.netlist = Path(environ["SIGNOFF_NETLIST"]).resolve()
             self.folder = Path(environ["SIGNOFF_DIR"]).resolve()
             self.vdd = float(environ["SIGNOFF_VDD"])
+            self.vmod = float(environ["SIGNOFF_VMOD"])
         except KeyError as error:
             raise BenchError(f"{error.args[0]} is not set; the bench runs under signoff") from None
         self.jobs = int(environ.get("MODEL_BENCH_JOBS", JOBS))
         for path in (self.header, self.netlist):
             if not path.is_file():
                 raise BenchError(f"{path}: no such file")
-        self.view = "extracted switch core" if "parasitics" in self.netlist.read_text(errors="replace")[:4000].lower() \
-            else "switch core netlist as listed by signoff"
+        opening = self.netlist.read_text(errors="replace")[:400].lower()
+        self.view = "extracted switch core" if "extracted" in opening else "schematic switch core"
 
 
 def stair_times(levels, first, ramp, settle):
@@ -91,9 +92,10 @@ def common_lines(corner, title, levels):
     return lines
 
 
-def control(saves, stop, record, extra=()):
-    return [".control", "set num_threads=1", f"save {' '.join(saves)}", f"tran 2p {stop * 1e9:.6g}n 0 2p",
-            *extra, "set wr_singlescale", "set wr_vecnames", f"wrdata {record} {' '.join(saves)}",
+def control(saves, stop, record):
+    # A 5 ps step limit moved Pout by 0.02 dB and the phase by 0.2 degrees from a 2 ps one, for 40% of the CPU time.
+    return [".control", "set num_threads=1", f"save {' '.join(saves)}", f"tran 5p {stop * 1e9:.6g}n 0 5p",
+            "set wr_singlescale", "set wr_vecnames", f"wrdata {record} {' '.join(saves)}",
             "rusage time", ".endc", ".end", ""]
 
 
@@ -115,11 +117,18 @@ def sweep_deck(corner, range_name):
         "rclamp clamp_s clamp_lo 1k",
         "* SUPPLIES",
         "vvdd vdd 0 {vdd}", "vvmod vmod 0 {vmod}",
-        f"vdrain vdrain 0 pwl({pwl(corners)})",
-        "* 20 pF bypass of the envelope amplifier",
-        "xcbyp1 vdrain 0 cap_cmim w=67e-6 l=67e-6 m=1",
-        "xcbyp2 vdrain 0 cap_cmim w=67e-6 l=67e-6 m=1",
-        "xcbyp3 vdrain 0 cap_cmim w=67e-6 l=67e-6 m=1",
+        "* DRAIN SUPPLY",
+        "* The pass device is a current source at 1.95 GHz, so the carrier's ripple on vdrain is set by",
+        "* the capacitors that pass_stage puts there. The staircase source feeds them through 20 nH and",
+        "* 50 ohm in parallel, high against those capacitors at 1.95 GHz and settled within 2 ns at DC.",
+        "* With a stiff source the high-range phase spread came out 2.1 degrees against the whole",
+        "* circuit's 6.8 degrees (tt, schematic).",
+        f"vsupply supply 0 pwl({pwl(corners)})",
+        "lsupply supply vdrain 20n", "rsupply supply vdrain 50",
+        "xcbyp1 vdrain 0 cap_cmim w=62e-6 l=62e-6 m=1",
+        "xcbyp2 vdrain 0 cap_cmim w=62e-6 l=62e-6 m=1",
+        "* outer Miller capacitor, its gate end held by the pass device's gate capacitance",
+        "xcmiller vdrain 0 cap_cmim w=56e-6 l=56e-6 m=1",
         "* PA CORE, LOAD NETWORK AND 50 OHM",
         "xcore carrier seg_en0 seg_en1 seg_en2 seg_en3 clamp_lo drain vdrain vdd vmod 0 pa_core",
         "vfeed vdrain feed 0",
@@ -343,27 +352,22 @@ def write_csv(path, corner, columns, rows):
 
 def main():
     corner = Corner(os.environ)
-    corner.vmod = float(os.environ.get("SIGNOFF_VMOD", "nan"))
-    if not math.isfinite(corner.vmod):
-        raise BenchError("SIGNOFF_VMOD is not set")
     folder = corner.folder
     sweep_ends, found = {}, {}
 
     # SIMULATIONS
-    decks = []
-    for range_name in ("high", "low"):
-        text, sweep_ends[range_name] = sweep_deck(corner, range_name)
-        decks.append((f"sweep_{range_name}", text, None))
-    stair_text, stair_ends = stair_deck(corner)
-
+    # The AC run loads the envelope amplifier with the PA's DC resistance from the high-range sweep.
     def after_high(name):
         found["high"] = sweep_figures(corner, "high", sweep_ends["high"])
         resistance = np.interp(AC_LEVELS, [row["vdrain"] for row in found["high"]],
                                [row["rdc"] for row in found["high"]])
         return [("ac", ac_deck(corner, resistance), None)]
 
-    decks[0] = (decks[0][0], decks[0][1], after_high)
-    run_decks(corner, [("stair", stair_text, None), decks[0], decks[1]])
+    high_text, sweep_ends["high"] = sweep_deck(corner, "high")
+    low_text, sweep_ends["low"] = sweep_deck(corner, "low")
+    stair_text, stair_ends = stair_deck(corner)
+    run_decks(corner, [("stair", stair_text, None), ("sweep_high", high_text, after_high),
+                       ("sweep_low", low_text, None)])
     found["low"] = sweep_figures(corner, "low", sweep_ends["low"])
     responses, dc = ac_figures(corner)
     stair = stair_figures(corner, stair_ends)
@@ -372,6 +376,8 @@ def main():
     source = f"model bench run at {corner.name} in {folder.name}, {corner.view}"
     fit = model_fit.build_tables(folder / "tables.txt", source, found, AC_LEVELS, responses, dc)
     tables = folder / "tables.txt"
+    print("model bench: poles fitted at 0.5 V; worst magnitude error against the 0.1, 0.5 and 1.0 V responses "
+          + ", ".join(f"{error:.2f}" for error in fit["level_err_db"]) + " dB", file=sys.stderr)
 
     # MODEL RUNS
     typical = model_fit.read_tables(ROOT / "model" / "tables_tt.txt")

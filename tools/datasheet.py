@@ -169,8 +169,9 @@ def read_data(run, corner, name):
         raise DatasheetError(f"{path}: first line {lines[0]!r} does not name corner {corner}")
     reader = csv.reader(line for line in lines[1:] if line.strip() and not line.startswith("#"))
     header = [field.strip() for field in next(reader, [])]
-    if header != DATA_COLUMNS[name]:
-        raise DatasheetError(f"{path}: columns {header}, expected {DATA_COLUMNS[name]}")
+    missing = [field for field in DATA_COLUMNS[name] if field not in header]
+    if missing or len(set(header)) != len(header):
+        raise DatasheetError(f"{path}: columns {header}, expected at least {DATA_COLUMNS[name]}")
     columns = {field: [] for field in header}
     for fields in reader:
         if len(fields) != len(header):

@@ -170,7 +170,7 @@ def stair_deck(corner):
     """The whole circuit, high range, env_in stepped through STAIR_LEVELS, 0 dBm carrier."""
     corners, ends = stair_times(STAIR_LEVELS, STAIR_FIRST, STAIR_RAMP, STAIR_SETTLE)
     lines = common_lines(corner, "model bench: whole circuit, env_in staircase, high range",
-                         ["pa_core.spice", "env_amp.spice", "cupric_polar.spice"])
+                         ["pa_core.spice", "env_amp.spice", "polar_analog.spice"])
     lines += [
         "* SUPPLIES",
         "vvdd vdd 0 {vdd}", "vvmod vmod 0 {vmod}", "vvpass vpass 0 {vmod}",
@@ -182,7 +182,7 @@ def stair_deck(corner):
         "vlogic logic 0 {vdd}",
         "rseg0 logic seg_en0 1k", "rseg1 logic seg_en1 1k", "rseg2 logic seg_en2 1k", "rseg3 logic seg_en3 1k",
         "rclamp 0 clamp_lo 1k", "ren logic en 1k", "rpass logic pass_en 1k",
-        "xdut rf_in env_in vref rf_out seg_en0 seg_en1 seg_en2 seg_en3 clamp_lo en pass_en vdd vmod vpass 0 cupric_polar",
+        "xdut rf_in env_in vref rf_out seg_en0 seg_en1 seg_en2 seg_en3 clamp_lo en pass_en vdd vmod vpass 0 polar_analog",
         "rload rf_out 0 50", "",
         "* The operating point is found by a transient with the supplies ramped over 1 us and",
         "* held to 3 us, as in the whole-circuit benches, because gmin and source stepping fail.",

@@ -30,13 +30,13 @@ The plan was reviewed before design work by reviewers who had only the requireme
    * - R4
      - Below vmod minus a threshold the cascode is in triode, and its channel and the strapped node load the drain over the whole swing at low envelope (15 degrees of AM/PM).
      - serious
-     - cas_bias tracks vdrain. AM/PM still reads 14 to 21 degrees from 0.1 to 1.0 V against a 10 degree budget, see the failure notes.
-     - pa_switch prints phase and Vout/Vdd at 0.1, 0.2, 0.5 and 1.0 V (`make sim BENCH=pa_switch CORNER=...`, run by hand at every corner, not in CI since no row reads it yet); the model bench will carry it to ACPR.
+     - cas_bias tracks vdrain. AM/PM still reads 16 to 22 degrees from 0.1 to 1.0 V against a 10 degree budget, and ACPR1 misses at the slow corners, see the failure notes.
+     - The model bench sweeps pa_core against drain supply at every corner in CI and prints am_pm_deg (stretch row am_pm) and ACPR from it (rows acpr1, acpr2).
    * - R5
      - A model compared on power only would pass with a halved or sign-flipped AM/PM table.
      - serious
-     - The model bench will compare phase too.
-     - Not built yet (open items model and fault_model_phase).
+     - The model bench compares the phase of rf_out at 0.2 and 0.5 V, relative to 1.0 V, with one whole-circuit staircase run.
+     - Row model_phase (at most 3 degrees) at every corner; the planted fault model_phase_sign flips the AM/PM table's sign in a copy of the model and fails it (row model_phase_tt).
    * - R6
      - A soft clamp from two reference devices against one feedback device gives 0.40 to 0.44 V in low range.
      - serious
@@ -80,8 +80,8 @@ The plan was reviewed before design work by reviewers who had only the requireme
    * - R14
      - Seven whole-circuit runs a corner would break the CPU budget.
      - serious
-     - Whole-circuit runs are short (30 to 150 ns), and each bench prints its CPU time.
-     - Every bench prints cpu_s; the sign-off report holds them at every corner.
+     - Whole-circuit runs are short (30 to 150 ns), the model bench uses one whole-circuit staircase, and each bench prints its CPU time.
+     - Every bench prints cpu_s; the sign-off report holds them at every corner. The model bench takes 18 to 25 CPU minutes a corner on the extracted core against its 5 minute aim, listed as open (model_cpu, ci_time).
    * - S1
      - The rows that bind on the extracted layout are judged on schematics by a configuration of kind models.
      - serious
@@ -126,12 +126,12 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - AM/PM read 14 to 21 degrees by hand, and the cascode-bias law also moved Pout and efficiency.
      - serious
      - cas_bias takes clamp_lo: in high range a 1 kohm resistor lifts the vcas floor to about 1.47 V, and in low range an lv nMOS shorts it, so the tracking law that sets lr_eff is unchanged. Two decoupling capacitors stay, because four cut the tracking bandwidth to 12.6 MHz.
-     - pa_switch sweeps 0.1 to 1.0 V (run by hand; at ss_hot on the extracted core it reads 20.6 degrees of AM/PM and a 2.4% Vout/Vdd spread, so AM/PM is still over its 10 degree budget); the model bench will print both in CI.
+     - The model bench prints am_pm_deg and k_spread_pct at every corner in CI (stretch rows am_pm and vout_vdd_spread); AM/PM is still over its 10 degree budget.
    * - V5
      - The bleed and the pass device's drop are counted by no row, so Pout over all rails is near 19% at tt.
      - minor
-     - The datasheet will give Pout over all rails in both ranges with the bleed stated.
-     - Not built yet (open item datasheet).
+     - The datasheet gives Pout over all rails with the bleed stated.
+     - The model bench's whole-circuit staircase records every rail at 0.2, 0.5 and 1.0 V in high range; low range has no such run yet (open item rails_low_range).
    * - V6
      - Drawn cell by cell, the drain bus, strap and gate feeds would not be extracted.
      - serious

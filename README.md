@@ -2,7 +2,7 @@
 
 cupric-polar is a drain-modulated class E power amplifier for the 1.95 GHz UMTS uplink (1920 to 1980 MHz) on IHP SG13G2. It restores the envelope by envelope elimination and restoration: a limiter turns the phase carrier into a square wave that switches a cascoded nMOS, and an envelope amplifier sets the drain supply vdrain from 0.1 V to 1.0 V, since every voltage of the class E load network scales with it. Two ranges are programmable. High range drives all four switch segments, and low range drives segment 0 alone, holds the others off so that the shunt capacitance stays tuned, and caps vdrain at 0.5 V.
 
-This revision is the whole circuit at transistor level with its switch core drawn in Magic and extracted. Every bench runs at all four corners in CI, and the benches that hold the switch core simulate its extracted netlist. The model, the range controller and the datasheet are still to come (see the open items below).
+This revision is the whole specification: the circuit at transistor level with its switch core drawn in Magic and extracted, the range pins with their controller in standard cells through the kit's stock OpenROAD flow, a real-number SystemVerilog model fitted at every corner with ACPR computed from it, and a datasheet (`doc/datasheet.md`) that CI writes from its own run. Every analog bench runs at all four corners, and the benches that hold the switch core simulate its extracted netlist. The rows still unmet are listed in `signoff/pending` with their best figures.
 
 ## Block diagram
 
@@ -117,9 +117,37 @@ The real switch does not reach zero-voltage switching: the strapped node and the
 | Ls | 0.3 nH | 0.3 nH |
 | Lo | 6.23 nH | 8.0 nH (R_load 39.7 ohm) |
 
+## Range controller
+
+`range_ctrl` (`rtl/range_ctrl.sv`) sequences the bias, the pass device, the clamp and the switch segments from the host's en_req and range_hi, on one 30.72 MHz clock (32.55 ns a cycle). It is built from the kit's standard cells on vdd, and its outputs come straight from registers. range_hi and en_req enter two-flop synchronisers. rst_n clears every register at once and is released through its own two-flop synchroniser, so that every register leaves reset on the same edge. In reset seg_en is 0000, clamp_lo is on, and en and pass_en are off.
+
+| sequence | steps, with the wait before each |
+|---|---|
+| power-up | en; 160 cycles (5.21 us, against the 5 us bias row); pass_en with the clamp still on; 10 cycles (326 ns); segments 1111 or 0001; in high range 2 cycles (65 ns), then clamp_lo released |
+| to low range | clamp_lo; 10 cycles (326 ns, at least 300 ns for vdrain to fall below 0.55 V); segments 1 to 3 off |
+| to high range | segments 1 to 3 on; 2 cycles (65 ns); clamp_lo released |
+| power-down | segments off; 1 cycle; clamp_lo on; 10 cycles; pass_en off; 1 cycle; en off |
+
+A request that arrives during a sequence is taken once that sequence has finished, and en_req falling takes priority over a range change. The clamp stays on while the pass device is released, so vdrain first rises only to the low-range cap.
+
+- `tools/logic_tb.sh` (bench logic_tb) runs `tb/logic_tb.sv` in Icarus with the controller driving the real-number model at env_in 1.0 V. A monitor checks every output change against the sequences and their counts. The cases cover each sequence, requests during each wait, and resets during power-up, during the clamp wait and during power-down. It prints failures (row logic_bench), unknown_outputs at and after reset (row logic_reset) and the model's highest vdrain once segments 1 to 3 are off. Bench logic_gates runs the same testbench on the routed gate netlist with the kit's zero-delay cell models.
+- `make flow` runs the stock OpenROAD flow from `flow/range_ctrl/` with the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners, a 5% early and late derate, and 0.25 ns of setup and 0.1 ns of hold uncertainty. `tools/logic_flow.sh` (bench logic_flow) prints the worst slacks of both corners and the count of routing, antenna and DRC violations (rows logic_setup, logic_hold, logic_route). The kit's DRC deck runs with its chip-level density rules off, because only the chip's fill can meet them (open item range_ctrl_density).
+- `make gates` writes `build/logic/range_ctrl.spice` from the flow's `6_final.v` as SPICE instances of the kit's standard cells. The range_change bench runs the whole `cupric_polar` with it: power-up from cold, then with the carrier on, high range to low and back.
+
+## Real-number model
+
+`model/cupric_polar.sv` turns env_in into vdrain through the clamp and the fitted envelope amplifier, and reads the amplitude and phase of rf_out from a table of each range against vdrain.
+
+- Target: v_t = g max(min(env_in, k vref), v_floor) + v_os, with k = 0.5 when clamp_lo is asserted and 1.15 otherwise, and v_floor the lowest table point (0.1 V).
+- Envelope amplifier: V_drain(s) = V_t(s) e^(-s tau) / (1 + s/(Q w0) + s^2/w0^2), by the bilinear transform prewarped at w0 on a fixed step.
+- With en or pass_en low, vdrain decays with the PA's DC resistance into the 20 pF bypass.
+- rf_amp = A_r(vdrain) and rf_phase = phi_r(vdrain) by linear interpolation, r being the low range when segments 1 to 3 are off. No segment gives no output.
+
+The model bench (`python/cupric_polar/model_bench.py`) makes the tables at the corner it runs. It sweeps pa_core (its own pre-drivers and the switch core) into load_net against drain supply in each range, simulates env_amp's AC response into load_net and the PA's DC resistance, fits the poles and delay, and runs one whole-circuit staircase at env_in 0.2, 0.5 and 1.0 V in high range. The model then runs in Icarus on the QPSK test signal (3.84 Mcps, root-raised-cosine roll-off 0.22, seed 1, peak envelope 1.0 V, clamped at 0.1 V and advanced by the tt group delay), and `python/cupric_polar/acpr.py` gives ACPR in 3.84 MHz at 5 and 10 MHz offsets from an averaged Blackman-Harris periodogram. The bench prints the model's Pout and phase error against the staircase (rows model_agreement and model_phase), AM/PM from 0.1 to 1.0 V and the Vout/Vdd spread from 0.2 to 1.0 V ((max - min)/max). `model/tables_tt.txt`, which logic_tb reads, is generated by `python/cupric_polar/model_fit.py` from a tt run.
+
 ## Use
 
-Tools: ngspice, xschem, Magic, netgen, KLayout and the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with NumPy and pytest, and `signoff`, the project's sign-off command, which this project needs and does not carry.
+Tools: ngspice, xschem, Magic, netgen, KLayout, Icarus Verilog, Yosys, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with NumPy, matplotlib and pytest, and `signoff`, the project's sign-off command, which this project needs and does not carry.
 
     make layout         # draws the switch core: build/layout/switch_core.gds
     make pa_high        # high-range transient at tt on the extracted core: Pout, efficiency, loss breakdown
@@ -127,18 +155,31 @@ Tools: ngspice, xschem, Magic, netgen, KLayout and the IHP SG13G2 kit under `$PD
     make sim BENCH=env_ac CORNER=ss_hot
     make power_up       # whole circuit from cold at tt
     make crossings      # each block's shortest bench at the crossing corners, outside CI (doc/crossings.md)
+    make flow gates     # range_ctrl through the stock OpenROAD flow, and its gate netlist as SPICE
+    make logic_tb       # the controller's self-checking testbench around the model, in Icarus
+    make sim BENCH=model CORNER=tt   # tables, fit, ACPR and model agreement at one corner
+    make datasheet      # doc/datasheet.md and its plots from a whole signoff run
 
 `signoff sim signoff/cupric_polar.toml pa_high --corner ss_hot --schematic` runs the schematic core instead of the extracted one.
 
 ## Sign-off
 
-`.ci/run` installs what it uses, netlists the leaves, draws the switch core, runs `make test`, then `signoff run` on each configuration in `signoff/`, and prints the open items. The locked corners and rows are in `signoff/cupric_polar.limits.toml`; `signoff/cupric_polar.toml` adds the cells, the drawn core's layout key, the benches, rows of the project's own for the design-review cases and mismatch, and a planted circuit fault. `signoff/switch_core.toml` (kind analog) holds the drawn core to DRC, LVS and its own row, core_on_drop, with a planted layout fault.
+`.ci/run` installs what it uses, netlists the leaves, draws the switch core, runs range_ctrl through the flow and writes its gate netlist, runs `make test`, then `signoff run` on each configuration in `signoff/`, writes the datasheet from that run, and prints the open items. The locked corners and rows are in `signoff/cupric_polar.limits.toml`. `signoff/cupric_polar.toml` adds the cells, the drawn core's layout key, the benches, rows of the project's own for the design-review cases, mismatch and the range change, and the planted faults. `signoff/switch_core.toml` (kind analog) holds the drawn core to DRC, LVS and its own row, core_on_drop, with a planted layout fault.
 
-Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is an open item in `signoff/pending`, which lists every row not yet met with its best figure, and every part not built yet (the model, the range controller, the datasheet and the planted faults that go with them).
+| planted fault | slip | caught by |
+|---|---|---|
+| clamp_tap_slip | the clamp's low-range tap one unit up the string | lr_clamp_sweep |
+| miller_cap_slip | the op-amp's compensation capacitor drawn at twice its side | acpr2 (judged at tt, row acpr2_tt) |
+| model_phase_sign | the model's AM/PM table with its sign flipped | model_phase (judged at tt, row model_phase_tt) |
+| clamp_wait_slip | the range controller loads the segment count into the clamp wait | logic_bench |
+| gate_line_short | the final stages' lines stop short of the switch gates | LVS of switch_core |
+
+Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is an open item in `signoff/pending`, which lists every row not yet met with its best figure and every part of the specification not yet built or not yet met.
 
 ## Documents
 
 - `doc/design_review.rst`: the faults found in the plan, and the test or run that covers each.
 - `doc/failures.md`: design failures met so far, with cause and fix.
 - `doc/crossings.md`: the crossing runs.
+- `doc/datasheet.md`: the datasheet, written by `tools/datasheet.py` from a whole signoff run, with plots by `tools/plots.py`.
 - `doc/switch_core.png`: the drawn core, made by `tools/layout_png.py`.

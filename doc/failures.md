@@ -75,3 +75,17 @@ All figures here are on the schematic at tt with the kit's mismatch models, 20 s
 - **The extracted core costs about six times the CPU time** of its schematic in a whole-circuit run (pa_high at ss_hot 314 against 52 s, pa_low 293 against 52 s), because extraction writes every finger as its own device (642 against 19). The run from cold, about 230 s on the schematic at tt, would then be near its 30 minute limit. Open.
 - **The limiter bench stopped at its first step at ss_hot on the extracted core** (CI run, "timestep too small" on the branch of the ideal cascode-gate source). The cause is probably the first step of the drain coupled through the extracted gate-drain capacitance into that source, which nothing damped. Fix: the bench holds vcas through 100 ohm and 10 pF, as cas_bias holds it through its decoupling; the limiter rows then read 50.3 to 51.6% duty at ss_hot and 53.2 to 53.6% at ss_cold.
 - **CI took 3665 s on 8 cores**, above the 30 minute aim, once the whole-circuit benches carried the extracted core. env_step (five runs of about 1370 s with every core loaded), power_up (about 1200 s a corner) and pa_high (eight runs of about 700 s) cost the most. Open.
+
+## Model and ACPR
+
+- **ACPR1 misses at the slow corners** (model bench on the extracted switch core): 32.29 dBc at ss_hot and 32.09 dBc at ss_cold against 33, with 34.86 dBc at tt and 36.28 dBc at ff_cold. The envelope path alone is not the limit, because the same runs read 50 to 51 dBc of ACPR2 and the bandwidth is 28 to 43 MHz. AM/PM sets it: 21.5 and 22.1 degrees from 0.1 to 1.0 V at the slow corners against 16.0 to 17.2 degrees at tt and ff_cold, most of it below 0.5 V where vcas sits on its floor. The attempts so far, each on AM/PM, which ACPR1 follows:
+  - A fixed vcas of 1.8 V gave 12.7 degrees at tt (pa_switch, schematic) but cut low-range efficiency to about 24%, and vmod is only 1.65 V at the slow corners.
+  - The range-aware floor (1 kohm under the floor diode in high range) took AM/PM at ss_hot from 21.3 to 11.3 degrees on the schematic with four decoupling capacitors, but the extracted core reads 20.6 to 21.5 degrees with it.
+  - Four cascode-gate decoupling capacitors in place of two gave 31.94 dBc and 22.1 degrees at ss_hot (model bench, extracted core), no better than two.
+- **The model bench costs 18 to 25 CPU minutes a corner**, against the 5 minute aim. The whole-circuit staircase takes 550 to 807 s and each PA sweep 243 to 392 s on the extracted core. A 2 ps step limit in place of 5 ps changed Pout by 0.02 dB and phase by 0.2 degrees for 40% more CPU time, so 5 ps was kept.
+- **A stiff drain source in the PA sweep hid the AM/PM of the whole circuit.** With vdrain from an ideal source the model's phase spread was 2.1 degrees against 6.8 degrees in the whole-circuit staircase (tt, schematic), because the carrier ripple on vdrain was gone. Fix: the sweep feeds vdrain through 20 nH in parallel with 50 ohm into copies of the pass stage's capacitors.
+- **The test signal's crest factor is 4.93 dB**, peak over rms of the envelope over the model bench's record, against the specification's "near 5.7 dB". The peak grows with the record (about 5.2 dB at four times the length), and the signal is not tuned to reach the figure. Listed as open.
+
+## Range controller
+
+- **A power-up in ngspice on the kit's standard cells is slow.** The gate netlist alone took 787 CPU seconds for 11 us of clock at tt, and with the whole circuit and 1.1 us of carrier the range_change run takes about an hour and a half. The counted waits were cut from 256 and 16 cycles to 160 (5.21 us, over the 5 us bias row) and 10 (326 ns, over the 300 ns the clamp needs, since carrier_off reads vdrain below 0.51 V 250 ns after clamp_lo), and the run's step is left to the error control with a 1 ns limit, because a 20 ps limit before the carrier would have cost about half a million steps.

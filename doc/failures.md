@@ -80,7 +80,7 @@ All figures here are on the schematic at tt with the kit's mismatch models, 20 s
 
 - **ACPR1 misses at the slow corners** (model bench on the extracted switch core): 32.29 dBc at ss_hot and 32.09 dBc at ss_cold against 33, with 34.86 dBc at tt and 36.28 dBc at ff_cold. The envelope path alone is not the limit, because the same runs read 50 to 51 dBc of ACPR2 and the bandwidth is 28 to 43 MHz. AM/PM sets it: 21.5 and 22.1 degrees from 0.1 to 1.0 V at the slow corners against 16.0 to 17.2 degrees at tt and ff_cold, most of it below 0.5 V where vcas sits on its floor. The attempts so far, each on AM/PM, which ACPR1 follows:
   - A fixed vcas of 1.8 V gave 12.7 degrees at tt (pa_switch, schematic) but cut low-range efficiency to about 24%, and vmod is only 1.65 V at the slow corners.
-  - The range-aware floor (1 kohm under the floor diode in high range) took AM/PM at ss_hot from 21.3 to 11.3 degrees on the schematic with four decoupling capacitors, but the extracted core reads 20.6 to 21.5 degrees with it.
+  - The range-aware floor (1 kohm under the floor diode in high range) read 11.3 degrees at ss_hot on the schematic core with four decoupling capacitors (pa_switch). With the two that were kept the extracted core reads 20.6 degrees (pa_switch) and 21.5 degrees (model bench), so the schematic does not predict the extracted AM/PM.
   - Four cascode-gate decoupling capacitors in place of two gave 31.94 dBc and 22.1 degrees at ss_hot (model bench, extracted core), no better than two.
 - **The model bench costs 18 to 25 CPU minutes a corner**, against the 5 minute aim. The whole-circuit staircase takes 550 to 807 s and each PA sweep 243 to 392 s on the extracted core. A 2 ps step limit in place of 5 ps changed Pout by 0.02 dB and phase by 0.2 degrees for 40% more CPU time, so 5 ps was kept.
 - **A stiff drain source in the PA sweep hid the AM/PM of the whole circuit.** With vdrain from an ideal source the model's phase spread was 2.1 degrees against 6.8 degrees in the whole-circuit staircase (tt, schematic), because the carrier ripple on vdrain was gone. Fix: the sweep feeds vdrain through 20 nH in parallel with 50 ohm into copies of the pass stage's capacitors.

@@ -4,7 +4,7 @@ LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 CORNER ?= tt
 
-.PHONY: all netlist test pa_high sim signoff power_up layout crossings clean flow gates gates_check logic_tb gate_sim
+.PHONY: all netlist test pa_high sim signoff power_up layout crossings range_change clean flow gates gates_check logic_tb gate_sim
 
 all: netlist layout gates
 

@@ -41,6 +41,12 @@ signoff: netlist
 power_up: netlist
 	signoff sim $(CONFIG) power_up --corner $(CORNER)
 
+# whole circuit under the controller's gate netlist, high range to low and back, at tt,
+# outside CI (about two CPU hours)
+range_change: netlist layout gates
+	mkdir -p build/range_change
+	signoff sim crossings/range_change.toml range_change --corner tt --samples 0 | tee build/range_change/summary.txt
+
 # each block's shortest bench and the PA benches at the crossing corners, outside CI;
 # corners of one bench run in turn, since they share its run folder
 CROSSING_CORNERS := ff_hot_low ss_bcs ff_wcs

@@ -45,7 +45,8 @@ power_up: netlist
 # outside CI (about two CPU hours)
 range_change: netlist layout gates
 	mkdir -p build/range_change
-	signoff sim crossings/range_change.toml range_change --corner tt --samples 0 | tee build/range_change/summary.txt
+	signoff sim crossings/range_change.toml range_change --corner tt --samples 0 > build/range_change/summary.txt; \
+	  status=$$?; cat build/range_change/summary.txt; exit $$status
 
 # each block's shortest bench and the PA benches at the crossing corners, outside CI;
 # corners of one bench run in turn, since they share its run folder

@@ -82,6 +82,9 @@ All figures here are on the schematic at tt with the kit's mismatch models, 20 s
   - A fixed vcas of 1.8 V gave 12.7 degrees at tt (pa_switch, schematic) but cut low-range efficiency to about 24%, and vmod is only 1.65 V at the slow corners.
   - The range-aware floor (1 kohm under the floor diode in high range) read 11.3 degrees at ss_hot on the schematic core with four decoupling capacitors (pa_switch). With the two that were kept the extracted core reads 20.6 degrees (pa_switch) and 21.5 degrees (model bench), so the schematic does not predict the extracted AM/PM.
   - Four cascode-gate decoupling capacitors in place of two gave 31.94 dBc and 22.1 degrees at ss_hot (model bench, extracted core), no better than two.
+  - A higher vcas floor in high range, by R5 under the floor diode at 1.6 kohm in place of 1 kohm, gave 32.75 dBc and 21.0 degrees at ss_hot (model bench, extracted core).
+  - R5 at 3 kohm, which holds vcas near vmod in high range, gave 33.25 dBc and 20.7 degrees at ss_hot but 32.42 dBc at ss_cold (model bench, extracted core). pa_high with it read 11.05 dBm, 49.3% and 8.70 mW at tt and kept the 1.3452 V gate peak at ff_cold. It was not taken in this revision, because the other whole-circuit benches were not rerun with it, and it still leaves ss_cold short.
+  - The vcas levers move ACPR1 by less than 1 dB, and the slow corners stay about 21 degrees from the extracted core's own AM/PM. Meeting 33 dBc at ss_cold needs the AM/PM cut by a few degrees at its source (the nonlinear drain and strap capacitance of the extracted core at low drain supply), or the envelope-path predistortion that the specification leaves for later work.
 - **The model bench costs 18 to 25 CPU minutes a corner**, against the 5 minute aim. The whole-circuit staircase takes 550 to 807 s and each PA sweep 243 to 392 s on the extracted core. A 2 ps step limit in place of 5 ps changed Pout by 0.02 dB and phase by 0.2 degrees for 40% more CPU time, so 5 ps was kept.
 - **A stiff drain source in the PA sweep hid the AM/PM of the whole circuit.** With vdrain from an ideal source the model's phase spread was 2.1 degrees against 6.8 degrees in the whole-circuit staircase (tt, schematic), because the carrier ripple on vdrain was gone. Fix: the sweep feeds vdrain through 20 nH in parallel with 50 ohm into copies of the pass stage's capacitors.
 - **The test signal's crest factor is 4.93 dB**, peak over rms of the envelope over the model bench's record, against the specification's "near 5.7 dB". The peak grows with the record (about 5.2 dB at four times the length), and the signal is not tuned to reach the figure. Listed as open.

@@ -42,7 +42,7 @@ power_up: netlist
 	signoff sim $(CONFIG) power_up --corner $(CORNER)
 
 # whole circuit under the controller's gate netlist, high range to low and back, at tt,
-# outside CI (about two CPU hours)
+# outside CI (more than two CPU hours)
 range_change: netlist layout gates
 	mkdir -p build/range_change
 	signoff sim crossings/range_change.toml range_change --corner tt --samples 0 > build/range_change/summary.txt; \

@@ -132,7 +132,7 @@ A request that arrives during a sequence is taken once that sequence has finishe
 
 - `tools/logic_tb.sh` (bench logic_tb) runs `tb/logic_tb.sv` in Icarus with the controller driving the real-number model at env_in 1.0 V. A monitor checks every output change against the sequences and their counts. The cases cover each sequence, requests during each wait, and resets during power-up, during the clamp wait and during power-down. It prints failures (row logic_bench), unknown_outputs at and after reset (row logic_reset) and the model's highest vdrain once segments 1 to 3 are off. Bench logic_gates runs the same testbench on the routed gate netlist with the kit's zero-delay cell models.
 - `make flow` runs the stock OpenROAD flow from `flow/range_ctrl/` with the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners, a 5% early and late derate, and 0.25 ns of setup and 0.1 ns of hold uncertainty. `tools/logic_flow.sh` (bench logic_flow) prints the worst slacks of both corners and the count of routing, antenna and DRC violations (rows logic_setup, logic_hold, logic_route). The kit's DRC deck runs with its chip-level density rules off, because only the chip's fill can meet them (open item range_ctrl_density).
-- `make gates` writes `build/logic/range_ctrl.spice` from the flow's `6_final.v` as SPICE instances of the kit's standard cells. The range_change bench runs the whole `cupric_polar` with it: power-up from cold, then with the carrier on, high range to low and back. It takes about two CPU hours at tt, so it runs outside CI by `make range_change`, with its rows in `crossings/range_change.toml`.
+- `make gates` writes `build/logic/range_ctrl.spice` from the flow's `6_final.v` as SPICE instances of the kit's standard cells. The range_change bench runs the whole `cupric_polar` with it: power-up from cold, then with the carrier on, high range to low and back. It takes more than two CPU hours at tt (its one run stopped at a 120-minute limit, so its rows have no figure yet), so it runs outside CI by `make range_change`, with its rows in `crossings/range_change.toml`.
 
 ## Real-number model
 
@@ -159,7 +159,7 @@ Tools: ngspice, xschem, Magic, netgen, KLayout, Icarus Verilog, Yosys, OpenROAD 
     make logic_tb       # the controller's self-checking testbench around the model, in Icarus
     make sim BENCH=model CORNER=tt   # tables, fit, ACPR and model agreement at one corner
     make datasheet      # doc/datasheet.md and its plots from a whole signoff run
-    make range_change   # whole circuit under the controller, high to low range and back, at tt (outside CI)
+    make range_change   # whole circuit under the controller, high to low range and back, at tt (outside CI, hours)
 
 `signoff sim signoff/cupric_polar.toml pa_high --corner ss_hot --schematic` runs the schematic core instead of the extracted one.
 

@@ -92,4 +92,4 @@ All figures here are on the schematic at tt with the kit's mismatch models, 20 s
 ## Range controller
 
 - **A power-up in ngspice on the kit's standard cells is slow.** The gate netlist alone took 787 CPU seconds for 11 us of clock at tt, and the whole circuit with it is slower still. The counted waits were cut from 256 and 16 cycles to 160 (5.21 us, over the 5 us bias row) and 10 (326 ns, over the 300 ns the clamp needs, since carrier_off reads vdrain below 0.51 V 250 ns after clamp_lo), and the run's step is left to the error control with a 1 ns limit, because a 20 ps limit before the carrier would have cost about half a million steps.
-- **Still open: range_change did not finish.** Its one run at tt (0.85 us of carrier after the controller's 6.9 us power-up, signoff sim) stopped at its 120-minute limit. With the carrier on, every 5 ps step evaluates the 2500 transistors of the standard cells as well as the extracted core, so the cells cost about as much as the amplifier. The bench now runs outside CI by make range_change with a 360-minute limit, and its rows have no figure yet.
+- **Still open: range_change did not finish.** Its one run at tt (0.85 us of carrier after the controller's 6.9 us power-up, signoff sim) stopped at its 120-minute limit. With the carrier on, every 5 ps step evaluates the 2500 transistors of the standard cells as well as the extracted core, so the cells cost about as much as the amplifier. KLU in place of the default solver cut the cells' own 2 us power-up run by 11% (477 to 423 CPU seconds on a loaded machine), too little to bring the run into CI. The bench now runs outside CI by make range_change with a 360-minute limit, and its rows have no figure yet.

@@ -97,6 +97,20 @@ The PA rows on the schematic core and on the extracted core, from `signoff sim` 
 
 The extracted core is more efficient than its schematic, although it adds capacitance. The kit's model gives one 380 um cascode written with ng=76 about 36 ohm of gate resistance at 1.95 GHz, against 0.76 ohm when the 76 fingers are simulated apart, as the extraction writes them (doc/failures.md, drawn switch core). The extracted gate wiring adds about 0.9 mW to the driver rail at tt, so the drive row keeps 0.24 mW of margin.
 
+The model bench in the same CI run, against the extracted switch core at each corner:
+
+| figure | row | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| ACPR1, 5 MHz, worse side | at least 33 dBc | 34.86 dBc | 32.29 dBc (missed) | 32.09 dBc (missed) | 36.28 dBc |
+| ACPR2, 10 MHz, worse side | at least 43 dBc | 50.99 dBc | 50.41 dBc | 51.01 dBc | 49.30 dBc |
+| model against the whole-circuit staircase, Pout | at most 0.5 dB | 0.29 dB | 0.29 dB | 0.08 dB | 0.31 dB |
+| model against the staircase, phase at 0.2 and 0.5 V | at most 3 deg | 1.70 deg | 1.35 deg | 0.61 deg | 1.57 deg |
+| AM/PM, 0.1 to 1.0 V | at most 10 deg, stretch | 17.2 deg | 21.5 deg | 22.1 deg | 16.0 deg |
+| Vout/Vdd spread, 0.2 to 1.0 V | at most 20%, stretch | 7.8% | 4.6% | 5.5% | 8.1% |
+| CPU time of the bench | 300 s aim | 1298 s | 1116 s | 1145 s | 1588 s |
+
+The test signal's crest factor is 4.93 dB. ACPR1 at the slow corners follows their AM/PM, and the attempts on the cascode bias are in `doc/failures.md`. The range controller in the same run: logic_tb 0 failures and 0 unknown outputs, and the stock flow 24.14 ns of setup slack, 0.096 ns of hold slack and no routing or DRC violation.
+
 pa_high also prints where the drain power goes. At ss_hot on the extracted core, of 20.0 mW: switch core 8.6 mW, Lf 1.8 mW, Lo 0.3 mW, Ls 0.06 mW, fundamental in the load 9.1 mW, harmonics 0.12 mW, and 0.01 mW unclaimed. The drain is still at 1.36 V when the gate rises (150 ps edge), and vdrain carries 79 mV of carrier and sits 14 mV above env_in (design review V3, open).
 
 CPU time. The extracted core has 642 devices against 19 in its schematic, so the whole-circuit benches cost several times more than before, and this CI run took 3665 s on 8 cores, above the 30 minute aim. ngspice analysis time at tt in that run, with all cores loaded: env_step 1372 s a run (five runs), power_up 1198 s, pa_high 691 s (eight runs, two source resistances), pa_low 684 s, env_ac 631 s, carrier_off 553 s, limiter 245 s a run (four corners and ten mismatch samples), and every other bench under 10 s. The whole-circuit runs take about half these times on an idle machine (pa_high 301 s at ss_hot). Listed in the open items.

@@ -141,9 +141,9 @@ def read_pending(path):
 
 
 def read_figures(folder):
-    """name = number lines of a run's post.log and run.log, the later file winning."""
+    """name = number lines of a run's post.log, run.log and command.log, the later file winning."""
     figures = {}
-    for name in ("run.log", "post.log"):
+    for name in ("run.log", "command.log", "post.log"):
         path = folder / name
         if path.is_file():
             for line in path.read_text(errors="replace").splitlines():

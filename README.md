@@ -64,7 +64,7 @@ The block benches drive `polar_analog` with static control levels through 1 kohm
 
 ## Results
 
-The figures below come from one CI run of this revision (`signoff run signoff/cupric_polar.toml` in `.ci/run`, report `build/signoff/cupric_polar/report.json`, table `spec/table.md`). In that run every bench that holds the switch core simulated its extracted netlist (capacitance only), and the rest of the circuit is schematic with estimated wire loads. signoff's table labels every figure "schematic"; its notes list the cells that were simulated from SPICE, and switch_core is not among them. The "view" column says which applies.
+The figures below come from the CI run of commit f4820de (`signoff run signoff/cupric_polar.toml` in `.ci/run`, report `build/signoff/cupric_polar/report.json`, table `spec/table.md`), which gave the same analog figures as the CI run of the drawn core before the range pins. In that run every bench that holds the switch core simulated its extracted netlist (capacitance only), and the rest of the circuit is schematic with estimated wire loads. signoff's table labels every figure "schematic"; its notes list the cells that were simulated from SPICE, and switch_core is not among them. The "view" column says which applies.
 
 | figure | row | view | tt | ss_hot | ss_cold | ff_cold | bench |
 |---|---|---|---|---|---|---|---|
@@ -113,7 +113,7 @@ The test signal's crest factor is 4.93 dB. ACPR1 at the slow corners follows the
 
 pa_high also prints where the drain power goes. At ss_hot on the extracted core, of 20.0 mW: switch core 8.6 mW, Lf 1.8 mW, Lo 0.3 mW, Ls 0.06 mW, fundamental in the load 9.1 mW, harmonics 0.12 mW, and 0.01 mW unclaimed. The drain is still at 1.36 V when the gate rises (150 ps edge), and vdrain carries 79 mV of carrier and sits 14 mV above env_in (design review V3, open).
 
-CPU time. The extracted core has 642 devices against 19 in its schematic, so the whole-circuit benches cost several times more than before, and this CI run took 3665 s on 8 cores, above the 30 minute aim. ngspice analysis time at tt in that run, with all cores loaded: env_step 1372 s a run (five runs), power_up 1198 s, pa_high 691 s (eight runs, two source resistances), pa_low 684 s, env_ac 631 s, carrier_off 553 s, limiter 245 s a run (four corners and ten mismatch samples), and every other bench under 10 s. The whole-circuit runs take about half these times on an idle machine (pa_high 301 s at ss_hot). Listed in the open items.
+CPU time. The extracted core has 642 devices against 19 in its schematic, so the whole-circuit benches cost several times more than before. The CI run of f4820de took 4495 s on 8 cores, above the 30 minute aim: the model bench added 1116 to 1588 CPU seconds a corner and its two faults one tt run each, the flow about 2 minutes. The CI run before the range pins took 3665 s. ngspice analysis time at tt in that run, with all cores loaded: env_step 1372 s a run (five runs), power_up 1198 s, pa_high 691 s (eight runs, two source resistances), pa_low 684 s, env_ac 631 s, carrier_off 553 s, limiter 245 s a run (four corners and ten mismatch samples), and every other bench under 10 s. The whole-circuit runs take about half these times on an idle machine (pa_high 301 s at ss_hot). Listed in the open items.
 
 ## Class E design
 

@@ -48,38 +48,30 @@ def by_range(data, x_name, y_name, range_name):
 
 # PA SWEEP
 
-def pout_eff(sweeps, path, source):
-    figure, (power, efficiency) = plt.subplots(1, 2, figsize=SIZE)
+def sweep_pair(sweeps, path, source, left, right, title):
+    """Two panels of the PA sweep against vdrain, high range solid and low range dashed."""
+    figure, axes_pair = plt.subplots(1, 2, figsize=SIZE)
     for corner, data in sweeps.items():
         for range_name, style in (("high", "-"), ("low", "--")):
-            x, y = by_range(data, "vdrain_v", "pout_dbm", range_name)
-            power.plot(x, y, style, color=COLOURS.get(corner), marker=".", label=f"{corner} {range_name}")
-            x, y = by_range(data, "vdrain_v", "drain_eff_pct", range_name)
-            efficiency.plot(x, y, style, color=COLOURS.get(corner), marker=".")
-    power.set(xlabel="vdrain (V)", ylabel="Pout (dBm)")
-    efficiency.set(xlabel="vdrain (V)", ylabel="drain efficiency (%)")
-    for axes in (power, efficiency):
+            for axes, (column, _) in zip(axes_pair, (left, right)):
+                x, y = by_range(data, "vdrain_v", column, range_name)
+                axes.plot(x, y, style, color=COLOURS.get(corner), marker=".", label=f"{corner} {range_name}")
+    for axes, (_, label) in zip(axes_pair, (left, right)):
+        axes.set(xlabel="vdrain (V)", ylabel=label)
         axes.grid(alpha=0.3)
-    power.legend(fontsize=6)
-    save(figure, path, "Pout and drain efficiency, high (solid) and low (dashed) range\n"
-         "PA core sweep, extracted switch core", f"model bench pa_sweep.csv, {source}")
+    axes_pair[0].legend(fontsize=6)
+    save(figure, path, title, f"model bench pa_sweep.csv, {source}")
+
+
+def pout_eff(sweeps, path, source):
+    sweep_pair(sweeps, path, source, ("pout_dbm", "Pout (dBm)"), ("drain_eff_pct", "drain efficiency (%)"),
+               "Pout and drain efficiency, high (solid) and low (dashed) range\n"
+               "PA core sweep, extracted switch core")
 
 
 def am_pm(sweeps, path, source):
-    figure, (amplitude, phase) = plt.subplots(1, 2, figsize=SIZE)
-    for corner, data in sweeps.items():
-        for range_name, style in (("high", "-"), ("low", "--")):
-            x, y = by_range(data, "vdrain_v", "amp_v", range_name)
-            amplitude.plot(x, y, style, color=COLOURS.get(corner), marker=".", label=f"{corner} {range_name}")
-            x, y = by_range(data, "vdrain_v", "phase_deg", range_name)
-            phase.plot(x, y, style, color=COLOURS.get(corner), marker=".")
-    amplitude.set(xlabel="vdrain (V)", ylabel="rf_out amplitude (V peak)")
-    phase.set(xlabel="vdrain (V)", ylabel="rf_out phase (deg)")
-    for axes in (amplitude, phase):
-        axes.grid(alpha=0.3)
-    amplitude.legend(fontsize=6)
-    save(figure, path, "AM/AM and AM/PM against drain supply\nPA core sweep, extracted switch core",
-         f"model bench pa_sweep.csv, {source}")
+    sweep_pair(sweeps, path, source, ("amp_v", "rf_out amplitude (V peak)"), ("phase_deg", "rf_out phase (deg)"),
+               "AM/AM and AM/PM against drain supply\nPA core sweep, extracted switch core")
 
 
 # ENVELOPE AMPLIFIER

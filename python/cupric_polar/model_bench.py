@@ -226,6 +226,14 @@ def run_decks(corner, decks, started=None):
 
 # MEASURES
 
+def unwrap_phases(rows):
+    """Phases of successive levels made continuous across the +-180 degree cut."""
+    unwrapped = np.degrees(np.unwrap(np.radians([row["phase"] for row in rows])))
+    for row, phase in zip(rows, unwrapped):
+        row["phase"] = float(phase)
+    return rows
+
+
 def sweep_figures(corner, range_name, ends):
     record = measure.read_wrdata(corner.folder / f"sweep_{range_name}.dat")
     time_s = measure.column(record, "time")
@@ -242,10 +250,7 @@ def sweep_figures(corner, range_name, ends):
         pout = abs(out) ** 2 / 100
         rows.append({"vdrain": supply, "amp": abs(out), "phase": math.degrees(np.angle(out / carrier)),
                      "pout_dbm": measure.dbm(pout), "eff": 100 * pout / drain, "rdc": supply / feed})
-    unwrapped = np.degrees(np.unwrap(np.radians([row["phase"] for row in rows])))
-    for row, phase in zip(rows, unwrapped):
-        row["phase"] = float(phase)
-    return rows
+    return unwrap_phases(rows)
 
 
 def ac_figures(corner):
@@ -275,13 +280,10 @@ def stair_figures(corner, ends):
         vdrain = measure.column(record, "v(xdut.vdrain)")
         power = {"vdrain": window.mean(vdrain * measure.column(record, "l.xdut.xload.xlf.l1#branch"))}
         for rail, volts in (("vdd", corner.vdd), ("vmod", corner.vmod), ("vpass", corner.vmod)):
-            power[rail] = -volts * window.mean(measure.column(record, f"i(v{rail})"))
+            power[rail] = measure.supplied_power(window, volts, measure.column(record, f"i(v{rail})"))
         rows.append({"env_in": level, "vdrain": window.mean(vdrain), "pout_dbm": measure.dbm(abs(out) ** 2 / 100),
                      "phase": math.degrees(np.angle(out / source)), "power": power})
-    unwrapped = np.degrees(np.unwrap(np.radians([row["phase"] for row in rows])))
-    for row, phase in zip(rows, unwrapped):
-        row["phase"] = float(phase)
-    return rows
+    return unwrap_phases(rows)
 
 
 # MODEL IN ICARUS

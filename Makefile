@@ -4,9 +4,9 @@ LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 CORNER ?= tt
 
-.PHONY: all netlist test pa_high sim signoff power_up layout crossings range_change clean flow gates gates_check logic_tb gate_sim
+.PHONY: all netlist test pa_high sim signoff power_up layout fold crossings range_change clean flow gates gates_check logic_tb gate_sim
 
-all: netlist layout gates
+all: netlist layout fold gates
 
 netlist: $(NETLISTS)
 
@@ -26,24 +26,37 @@ build/layout/switch_core.gds: layout/switch_core.tcl
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/switch_core.tcl </dev/null >magic.log 2>&1
 	grep -q '^switch_core .* um$$' build/layout/magic.log
 
+# Magic's netlist of the drawn core with its equal fingers folded into one instance each;
+# every bench that holds the core simulates this one
+FOLDED := build/layout/switch_core_folded.spice
+
+fold: $(FOLDED)
+
+$(FOLDED): build/layout/switch_core.gds build/netlist/switch_core.spice tools/fold_extracted.py
+	signoff extract signoff/switch_core.toml switch_core > build/layout/extract.log 2>&1 || { cat build/layout/extract.log; exit 1; }
+	$(PYTHON) tools/fold_extracted.py build/extracted/switch_core.spice $@
+
+# every target that runs a bench needs the leaves, the drawn core and its fold
+BENCH_INPUTS := netlist $(FOLDED)
+
 # high-range transient at one corner, with Pout and drain efficiency
-pa_high: netlist
+pa_high: $(BENCH_INPUTS)
 	signoff sim $(CONFIG) pa_high --corner $(CORNER)
 
 # any bench at one corner: make sim BENCH=env_ac CORNER=ss_hot
-sim: netlist
+sim: $(BENCH_INPUTS)
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-signoff: netlist
+signoff: $(BENCH_INPUTS)
 	signoff run $(CONFIG)
 
 # whole circuit from cold: bias, then pass device, then carrier
-power_up: netlist
+power_up: $(BENCH_INPUTS)
 	signoff sim $(CONFIG) power_up --corner $(CORNER)
 
 # whole circuit under the controller's gate netlist, high range to low and back, at tt,
 # outside CI (more than two CPU hours)
-range_change: netlist layout gates
+range_change: $(BENCH_INPUTS) gates
 	mkdir -p build/range_change
 	signoff sim crossings/range_change.toml range_change --corner tt --samples 0 > build/range_change/summary.txt; \
 	  status=$$?; cat build/range_change/summary.txt; exit $$status
@@ -56,7 +69,7 @@ crossings: $(CROSSING_BENCHES:%=build/crossings/%.log)
 	cat $^ | grep -E '^(row|crossing:|[a-z_]+ [a-z_]+:)' > build/crossings/summary.txt
 	cat build/crossings/summary.txt
 
-build/crossings/%.log: $(NETLISTS) build/layout/switch_core.gds
+build/crossings/%.log: $(NETLISTS) $(FOLDED)
 	mkdir -p build/crossings
 	for corner in $(CROSSING_CORNERS); do \
 	  signoff sim crossings/crossings.toml $* --corner $$corner --samples 0 || echo "crossing: $* at $$corner exited $$?"; \

@@ -3,7 +3,8 @@
 
 module model_acpr_tb;
 
-  localparam real SAMPLE_NS = 1000.0 / 245.76;   // 64 samples a chip at 3.84 Mcps
+  parameter int SAMPLES_PER_CHIP = 64;
+  localparam real SAMPLE_NS = 1000.0 / (3.84 * SAMPLES_PER_CHIP);
 
   real env_in, vref, vdrain, rf_amp, rf_phase;
   logic [3:0] seg_en;

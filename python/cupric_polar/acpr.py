@@ -65,6 +65,15 @@ def crest_factor_db(x):
     return 20 * math.log10(np.max(envelope) / rms)
 
 
+def peak_over_mean_db(x):
+    """Peak over mean of the envelope |x|, in dB."""
+    envelope = np.abs(_finite(x))
+    mean = float(np.mean(envelope))
+    if not mean > 0:
+        raise ValueError("the record has no envelope")
+    return 20 * math.log10(np.max(envelope) / mean)
+
+
 def eer_drive(x, floor=0.1, advance_s=0.0, fs=CHIP_RATE * 64):
     """Envelope in V, advanced by advance_s and clamped at floor, and the phase in radians.
 

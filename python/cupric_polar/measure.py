@@ -124,6 +124,7 @@ def pa_figures(record, periods=20, r_out=50.0, frequency=F0, end=None):
         "vdrain_ripple_mv": 1e3 * abs(window.phasor(column(record, "v(vdrain)"))),
         "vdrain_error_mv": 1e3 * (window.mean(column(record, "v(vdrain)")) - window.mean(column(record, "v(env_in)"))),
         "drain_peak_v": window.peak(column(record, "v(drain)")),
+        "x_peak_v": window.peak(column(record, "v(x)")),
         "gate_peak_v": float(np.max(gate)),
         "switch_peak_ma": 1e3 * float(np.max(window.sample(column(record, "i_feed") - column(record, "i_series"))[on])),
         "hv_vds_on_v": float(np.max(vds[middle])),

@@ -16,10 +16,13 @@ ROOT = Path(__file__).resolve().parents[2]
 F0 = measure.F0
 PERIOD = 1 / F0
 WINDOW_PERIODS = 20
-JOBS = 3  # ngspice runs at once, each on one thread
+# Every corner runs its own copy of this bench at once, so each takes a fair share of the cores.
+CORNERS_AT_ONCE = 4
 
 # PA SWEEP STAIRCASE
-SWEEP_LEVELS = {"high": (0.1, 0.2, 0.3, 0.5, 0.7, 1.0), "low": (0.1, 0.2, 0.3, 0.4, 0.5)}
+SWEEP_LEVELS = {"high": tuple(round(0.1 * k, 1) for k in range(1, 11)), "low": (0.1, 0.2, 0.3, 0.4, 0.5)}
+RIPPLE_LEVELS = (0.5, 1.0)  # high range, sweep against staircase
+UPPER_HALF = (0.5, 1.0)
 SWEEP_FIRST = 20e-9  # first level, from cold
 SWEEP_RAMP = 1e-9
 SWEEP_SETTLE = 5e-9
@@ -29,13 +32,13 @@ AC_LEVELS = (0.1, 0.5, 1.0)
 AC_STOP = 200e6
 
 # WHOLE-CIRCUIT STAIRCASE
-STAIR_LEVELS = (0.2, 0.5, 1.0)
+STAIR_LEVELS = (0.2, 0.5, 1.0)  # RIPPLE_LEVELS among them
 STAIR_FIRST = 60e-9
 STAIR_RAMP = 5e-9
 STAIR_SETTLE = 45e-9
 
 # TEST SIGNAL
-CHIPS = 768  # 200 us
+CHIPS = 38400  # one 10 ms frame
 LEAD_CHIPS = 16  # the record's own tail, played first so that the model starts settled
 SAMPLES_PER_CHIP = 64
 SEED = 1
@@ -59,7 +62,10 @@ class Corner:
             self.vmod = float(environ["SIGNOFF_VMOD"])
         except KeyError as error:
             raise BenchError(f"{error.args[0]} is not set; the bench runs under signoff") from None
-        self.jobs = int(environ.get("MODEL_BENCH_JOBS", JOBS))
+        cores = len(os.sched_getaffinity(0))
+        self.jobs = int(environ.get("MODEL_BENCH_JOBS", max(1, cores // CORNERS_AT_ONCE)))
+        # sweep alone: the PA sweeps, the AC run, the fit and ACPR, with no whole-circuit staircase
+        self.sweep_only = environ.get("MODEL_BENCH_SWEEP_ONLY") == "1"
         for path in (self.header, self.netlist):
             if not path.is_file():
                 raise BenchError(f"{path}: no such file")
@@ -101,6 +107,16 @@ def control(saves, stop, record):
 
 # DECKS
 
+# vdrain is loaded by a copy of pass_stage itself, so that the carrier's ripple sees the circuit's own
+# bypass, divider, Miller capacitor and pass device. Its gate is held through 2 kohm at a level that
+# keeps the pass device conducting, so that its capacitances are those of a device in saturation,
+# and pbias and release are held where the bias block puts them with the pass device released.
+PASS_NETWORK = [
+    "xpass pass_gate vmod 0 env_div fb_div vdrain pbias vmod vmod 0 pass_stage",
+    "vgate gate_s 0 {vmod-0.75}", "rgate gate_s pass_gate 2k",
+    "vpbias pbias 0 {vmod-0.9}",
+]
+
 def sweep_deck(corner, range_name):
     """pa_core with load_net and 50 ohm, the carrier from a pulse source, vdrain a staircase."""
     high = range_name == "high"
@@ -119,16 +135,11 @@ def sweep_deck(corner, range_name):
         "vvdd vdd 0 {vdd}", "vvmod vmod 0 {vmod}",
         "* DRAIN SUPPLY",
         "* The pass device is a current source at 1.95 GHz, so the carrier's ripple on vdrain is set by",
-        "* the capacitors that pass_stage puts there. The staircase source feeds them through 20 nH and",
-        "* 50 ohm in parallel, high against those capacitors at 1.95 GHz and settled within 2 ns at DC.",
-        "* With a stiff source the high-range phase spread came out 2.1 degrees against the whole",
-        "* circuit's 6.8 degrees (tt, schematic).",
+        "* the network that pass_stage puts there. The staircase source feeds it through 20 nH and",
+        "* 50 ohm in parallel, high at 1.95 GHz and settled within 2 ns at DC.",
         f"vsupply supply 0 pwl({pwl(corners)})",
         "lsupply supply vdrain 20n", "rsupply supply vdrain 50",
-        "xcbyp1 vdrain 0 cap_cmim w=62e-6 l=62e-6 m=1",
-        "xcbyp2 vdrain 0 cap_cmim w=62e-6 l=62e-6 m=1",
-        "* outer Miller capacitor, its gate end held by the pass device's gate capacitance",
-        "xcmiller vdrain 0 cap_cmim w=56e-6 l=56e-6 m=1",
+        *PASS_NETWORK,
         "* PA CORE, LOAD NETWORK AND 50 OHM",
         "xcore carrier seg_en0 seg_en1 seg_en2 seg_en3 clamp_lo drain vdrain vdd vmod 0 pa_core",
         "vfeed vdrain feed 0",
@@ -249,7 +260,8 @@ def sweep_figures(corner, range_name, ends):
             raise BenchError(f"{range_name} range at {level} V: no drain power or no output")
         pout = abs(out) ** 2 / 100
         rows.append({"vdrain": supply, "amp": abs(out), "phase": math.degrees(np.angle(out / carrier)),
-                     "pout_dbm": measure.dbm(pout), "eff": 100 * pout / drain, "rdc": supply / feed})
+                     "pout_dbm": measure.dbm(pout), "eff": 100 * pout / drain, "rdc": supply / feed,
+                     "ripple_mv": 1e3 * abs(window.phasor(measure.column(record, "v(vdrain)")))})
     return unwrap_phases(rows)
 
 
@@ -282,16 +294,18 @@ def stair_figures(corner, ends):
         for rail, volts in (("vdd", corner.vdd), ("vmod", corner.vmod), ("vpass", corner.vmod)):
             power[rail] = measure.supplied_power(window, volts, measure.column(record, f"i(v{rail})"))
         rows.append({"env_in": level, "vdrain": window.mean(vdrain), "pout_dbm": measure.dbm(abs(out) ** 2 / 100),
-                     "phase": math.degrees(np.angle(out / source)), "power": power})
+                     "phase": math.degrees(np.angle(out / source)), "power": power,
+                     "ripple_mv": 1e3 * abs(window.phasor(vdrain))})
     return unwrap_phases(rows)
 
 
 # MODEL IN ICARUS
 
-def compile_model(corner, testbench, name):
+def compile_model(corner, testbench, name, parameters=()):
     binary = corner.folder / name
-    result = subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(ROOT / "model" / "cupric_polar.sv"),
-                             str(ROOT / "tb" / testbench)], capture_output=True, text=True)
+    result = subprocess.run(["iverilog", "-g2012", *parameters, "-o", str(binary),
+                             str(ROOT / "model" / "cupric_polar.sv"), str(ROOT / "tb" / testbench)],
+                            capture_output=True, text=True)
     if result.returncode != 0:
         raise BenchError(f"iverilog: {result.stderr.strip()}")
     return binary
@@ -306,19 +320,24 @@ def run_model(corner, binary, arguments, log_name):
     return result.stdout
 
 
-def model_levels(corner, tables):
-    """The model's vdrain, amplitude and phase with env_in held at each staircase level, high range."""
+def model_levels(corner, tables, env_levels):
+    """The model's vdrain, amplitude and phase with env_in held at each given level, high range."""
     binary = compile_model(corner, "model_levels_tb.sv", "model_levels")
-    output = run_model(corner, binary, [f"+model_tables={tables}", f"+levels={len(STAIR_LEVELS)}"]
-                       + [f"+level{k}={level}" for k, level in enumerate(STAIR_LEVELS)], "model_levels.log")
+    output = run_model(corner, binary, [f"+model_tables={tables}", f"+levels={len(env_levels)}"]
+                       + [f"+level{k}={level:.9f}" for k, level in enumerate(env_levels)], "model_levels.log")
     rows = []
     for line in output.split("\n"):
         words = line.split()
         if words[:1] == ["level"] and len(words) == 5:
             rows.append(tuple(float(word) for word in words[1:]))
-    if len(rows) != len(STAIR_LEVELS):
+    if len(rows) != len(env_levels):
         raise BenchError("model_levels printed no row for some level")
     return rows
+
+
+def env_for_vdrain(scalars, vdrain):
+    """env_in at which the model's envelope amplifier settles at vdrain, in high range below the clamp."""
+    return (vdrain - scalars["env_offset_v"]) / scalars["env_gain"]
 
 
 def model_acpr(corner, tables, advance_s):
@@ -330,7 +349,8 @@ def model_acpr(corner, tables, advance_s):
     drive = np.concatenate([envelope[-lead:], envelope])
     np.savetxt(corner.folder / "drive.txt", drive, fmt="%.9f")
 
-    binary = compile_model(corner, "model_acpr_tb.sv", "model_acpr")
+    binary = compile_model(corner, "model_acpr_tb.sv", "model_acpr",
+                           [f"-Pmodel_acpr_tb.SAMPLES_PER_CHIP={SAMPLES_PER_CHIP}"])
     run_model(corner, binary, [f"+model_tables={tables}", "+drive=drive.txt", "+response=response.txt",
                                f"+samples={len(drive)}"], "model_acpr.log")
     response = np.loadtxt(corner.folder / "response.txt", ndmin=2)
@@ -341,7 +361,8 @@ def model_acpr(corner, tables, advance_s):
     figures = acpr.acpr(output, fs)
     frequency, power = acpr.periodogram(output, fs)
     density = (power / (frequency[1] - frequency[0])) / (figures["main_power"] / acpr.BANDWIDTH)
-    return figures, acpr.crest_factor_db(signal), frequency, 10 * np.log10(np.maximum(density, 1e-30))
+    crest = {"crest_factor_db": acpr.crest_factor_db(signal), "peak_mean_db": acpr.peak_over_mean_db(signal)}
+    return figures, crest, frequency, 10 * np.log10(np.maximum(density, 1e-30))
 
 
 # DATA FILES
@@ -350,6 +371,10 @@ def write_csv(path, corner, columns, rows):
     lines = [f"# corner {corner.name}, {corner.view}, model bench", ",".join(columns)]
     lines += [",".join(value if isinstance(value, str) else f"{value:.6g}" for value in row) for row in rows]
     path.write_text("\n".join(lines) + "\n")
+
+
+def interpolate_row(rows, key, vdrain):
+    return float(np.interp(vdrain, [row["vdrain"] for row in rows], [row[key] for row in rows]))
 
 
 def main():
@@ -367,12 +392,14 @@ def main():
 
     high_text, sweep_ends["high"] = sweep_deck(corner, "high")
     low_text, sweep_ends["low"] = sweep_deck(corner, "low")
-    stair_text, stair_ends = stair_deck(corner)
-    run_decks(corner, [("stair", stair_text, None), ("sweep_high", high_text, after_high),
-                       ("sweep_low", low_text, None)])
+    decks = [("sweep_high", high_text, after_high), ("sweep_low", low_text, None)]
+    if not corner.sweep_only:
+        stair_text, stair_ends = stair_deck(corner)
+        decks.insert(0, ("stair", stair_text, None))
+    run_decks(corner, decks)
     found["low"] = sweep_figures(corner, "low", sweep_ends["low"])
     responses, dc = ac_figures(corner)
-    stair = stair_figures(corner, stair_ends)
+    stair = None if corner.sweep_only else stair_figures(corner, stair_ends)
 
     # FIT AND TABLES
     source = f"model bench run at {corner.name} in {folder.name}, {corner.view}"
@@ -381,53 +408,71 @@ def main():
     print("model bench: poles fitted at 0.5 V; worst magnitude error against the 0.1, 0.5 and 1.0 V responses "
           + ", ".join(f"{error:.2f}" for error in fit["level_err_db"]) + " dB", file=sys.stderr)
 
-    # MODEL RUNS
+    # MODEL RUN ON THE TEST SIGNAL
     typical = model_fit.read_tables(ROOT / "model" / "tables_tt.txt")
     advance = model_fit.group_delay_s(typical["poles"], typical["scalars"]["env_delay_ns"] * 1e-9)
     figures_acpr, crest, frequency, density = model_acpr(corner, tables, advance)
-    levels = model_levels(corner, tables)
 
     # FIGURES
     high = found["high"]
     ratio = [row["amp"] / row["vdrain"] for row in high if row["vdrain"] >= 0.15]
-    reference = stair[-1]["phase"]
-    model_reference = levels[-1][3]
-    pout_error = max(abs(10 * math.log10(model[2] ** 2 / 100 * 1e3) - row["pout_dbm"])
-                     for model, row in zip(levels, stair))
-    phase_error = max(abs((model[3] - model_reference) - (row["phase"] - reference))
-                      for model, row in zip(levels[:-1], stair[:-1]))
+    upper = [interpolate_row(high, "phase", level) for level in UPPER_HALF]
     figures = {
         "acpr1_dbc": figures_acpr["acpr1_dbc"], "acpr2_dbc": figures_acpr["acpr2_dbc"],
         "acpr1_lower_dbc": figures_acpr["acpr1_lower_dbc"], "acpr1_upper_dbc": figures_acpr["acpr1_upper_dbc"],
         "acpr2_lower_dbc": figures_acpr["acpr2_lower_dbc"], "acpr2_upper_dbc": figures_acpr["acpr2_upper_dbc"],
-        "crest_factor_db": crest,
+        **crest,
         "k_spread_pct": 100 * (max(ratio) - min(ratio)) / max(ratio),
         "am_pm_deg": max(row["phase"] for row in high) - min(row["phase"] for row in high),
-        "pout_err_db": pout_error,
-        "phase_err_deg": phase_error,
+        "am_pm_upper_deg": abs(upper[1] - upper[0]),
+        "pout_1v_dbm": interpolate_row(high, "pout_dbm", 1.0),
+        "eff_1v_pct": interpolate_row(high, "eff", 1.0),
+        "eff_low_05v_pct": interpolate_row(found["low"], "eff", 0.5),
         "env_bw_mhz": fit["bandwidth_hz"] / 1e6,
         "env_delay_ns": fit["group_delay_s"] * 1e9,
         "fit_err_db": fit["fit_err_db"],
     }
+    for level in RIPPLE_LEVELS:
+        figures[f"sweep_ripple_{level * 10:02.0f}_mv"] = interpolate_row(high, "ripple_mv", level)
+
+    # MODEL AGAINST THE STAIRCASE, AT THE STAIRCASE'S OWN VDRAIN
+    levels = []
+    if stair is not None:
+        scalars = model_fit.read_tables(tables)["scalars"]
+        levels = model_levels(corner, tables, [env_for_vdrain(scalars, row["vdrain"]) for row in stair])
+        reference, model_reference = stair[-1]["phase"], levels[-1][3]
+        figures["pout_err_db"] = max(abs(10 * math.log10(model[2] ** 2 / 100 * 1e3) - row["pout_dbm"])
+                                     for model, row in zip(levels, stair))
+        figures["phase_err_deg"] = max(abs((model[3] - model_reference) - (row["phase"] - reference))
+                                       for model, row in zip(levels[:-1], stair[:-1]))
+        figures["model_vdrain_err_mv"] = 1e3 * max(abs(model[1] - row["vdrain"]) for model, row in zip(levels, stair))
+        errors = []
+        for level in RIPPLE_LEVELS:
+            row = next(row for row in stair if row["env_in"] == level)
+            swept = interpolate_row(high, "ripple_mv", row["vdrain"])
+            figures[f"stair_ripple_{level * 10:02.0f}_mv"] = row["ripple_mv"]
+            errors.append(100 * abs(swept - row["ripple_mv"]) / row["ripple_mv"])
+        figures["ripple_err_pct"] = max(errors)
 
     # DATA FILES
     write_csv(folder / "pa_sweep.csv", corner,
-              ["range", "vdrain_v", "pout_dbm", "drain_eff_pct", "amp_v", "phase_deg", "rdc_ohm"],
-              [(name, row["vdrain"], row["pout_dbm"], row["eff"], row["amp"], row["phase"], row["rdc"])
-               for name in ("high", "low") for row in found[name]])
+              ["range", "vdrain_v", "pout_dbm", "drain_eff_pct", "amp_v", "phase_deg", "rdc_ohm", "ripple_mv"],
+              [(name, row["vdrain"], row["pout_dbm"], row["eff"], row["amp"], row["phase"], row["rdc"],
+                row["ripple_mv"]) for name in ("high", "low") for row in found[name]])
     write_csv(folder / "env_dc.csv", corner, ["level_v", "vdrain_v"], zip(AC_LEVELS, dc))
     write_csv(folder / "env_response.csv", corner, ["level_v", "freq_hz", "gain_db", "phase_deg"],
               [(level, f, g, p) for level, (fr, gain, phase) in zip(AC_LEVELS, responses)
                for f, g, p in zip(fr, gain, phase)])
     keep = np.abs(frequency) <= 20e6
     write_csv(folder / "spectrum.csv", corner, ["freq_hz", "psd_db"], zip(frequency[keep], density[keep]))
-    write_csv(folder / "staircase.csv", corner,
-              ["range", "env_in_v", "vdrain_v", "pout_dbm", "phase_deg", "model_pout_dbm", "model_phase_deg",
-               "p_vdrain_mw", "p_vdd_mw", "p_vmod_mw", "p_vpass_mw"],
-              [("high", row["env_in"], row["vdrain"], row["pout_dbm"], row["phase"],
-                10 * math.log10(model[2] ** 2 / 100 * 1e3), model[3],
-                *(1e3 * row["power"][rail] for rail in ("vdrain", "vdd", "vmod", "vpass")))
-               for model, row in zip(levels, stair)])
+    if stair is not None:
+        write_csv(folder / "staircase.csv", corner,
+                  ["range", "env_in_v", "vdrain_v", "pout_dbm", "phase_deg", "model_pout_dbm", "model_phase_deg",
+                   "p_vdrain_mw", "p_vdd_mw", "p_vmod_mw", "p_vpass_mw"],
+                  [("high", row["env_in"], row["vdrain"], row["pout_dbm"], row["phase"],
+                    10 * math.log10(model[2] ** 2 / 100 * 1e3), model[3],
+                    *(1e3 * row["power"][rail] for rail in ("vdrain", "vdd", "vmod", "vpass")))
+                   for model, row in zip(levels, stair)])
 
     own = resource.getrusage(resource.RUSAGE_SELF)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -6,8 +6,8 @@ from pathlib import Path
 
 import numpy as np
 
-CLAMP_LOW = 0.5  # of vref, low range
-CLAMP_HIGH = 1.15  # of vref, high range
+CLAMP_LOW = 0.5  # of vref, low range (tap 5 of 25)
+CLAMP_HIGH = 1.10  # of vref, high range (tap 11 of 25 against the 2/5 divider)
 FIT_LIMIT_HZ = 100e6
 BYPASS_F = 20e-12  # envelope amplifier bypass on vdrain
 FIT_LEVEL = 0.5  # V, the AC level whose response sets the poles; near the test signal's rms envelope

@@ -32,8 +32,9 @@ FOLDED := build/layout/switch_core_folded.spice
 
 fold: $(FOLDED)
 
-$(FOLDED): build/layout/switch_core.gds build/netlist/switch_core.spice tools/fold_extracted.py
-	signoff extract signoff/switch_core.toml switch_core > build/layout/extract.log 2>&1 || { cat build/layout/extract.log; exit 1; }
+# layout/extract.toml has no extracted key, since the fold is not there yet
+$(FOLDED): build/layout/switch_core.gds build/netlist/switch_core.spice layout/extract.toml tools/fold_extracted.py
+	signoff extract layout/extract.toml switch_core > build/layout/extract.log 2>&1 || { cat build/layout/extract.log; exit 1; }
 	$(PYTHON) tools/fold_extracted.py build/extracted/switch_core.spice $@
 
 # every target that runs a bench needs the leaves, the drawn core and its fold

@@ -23,7 +23,7 @@ BLEED_MA = 3.0
 
 # model bench figures that come from transistors rather than from the model
 MODEL_FIGURE_VIEWS = {"pout_err_db": "model against extracted", "phase_err_deg": "model against extracted",
-                      "k_spread_pct": "extracted", "am_pm_deg": "extracted"}
+                      "k_spread_pct": "extracted", "am_pm_deg": "extracted", "ripple_err_pct": "extracted"}
 
 DATA_COLUMNS = {
     "pa_sweep": ["range", "vdrain_v", "pout_dbm", "drain_eff_pct", "amp_v", "phase_deg"],
@@ -458,17 +458,23 @@ def datasheet(run, config_path, pending_path, doc):
     out += ["## Test signal and ACPR", "",
             "The ACPR rows are taken on the model, driven by a test signal that the model bench generates itself:",
             "",
-            f"- QPSK chips at {acpr.CHIP_RATE / 1e6:.2f} Mcps from a seeded generator, root-raised-cosine pulse of "
-            f"roll-off 0.22 over {acpr.SPAN_CHIPS} chips, 64 samples a chip, scaled to a peak envelope of 1.0 V.",
+            f"- One 10 ms frame of QPSK chips (38400 at {acpr.CHIP_RATE / 1e6:.2f} Mcps) from a seeded generator, "
+            f"root-raised-cosine pulse of roll-off 0.22 over {acpr.SPAN_CHIPS} chips, 64 samples a chip, scaled to a "
+            "peak envelope of 1.0 V.",
             "- The envelope is clamped at 0.1 V and advanced by the typical group delay of the envelope amplifier.",
-            "- Crest factor is the peak of the envelope over its rms value, over the whole record.",
+            "- Crest factor is the peak of the envelope over its rms value over the whole frame. The peak over the "
+            "mean envelope is given beside it. The specification asks for a crest factor near 5.7 dB, which this "
+            "signal does not reach as peak over rms, and the signal is not shaped to reach it.",
             f"- ACPR is the power in {acpr.BANDWIDTH / 1e6:.2f} MHz at 5 MHz and 10 MHz offsets on each side against "
             "the main channel, from an averaged periodogram (4-term Blackman-Harris window, 50% overlap, segments "
             f"of a power of two with bins of at most {acpr.RESOLUTION / 1e3:.0f} kHz), and the worse side is given.",
             ""]
     figures = {corner: read_figures(run / "spec" / "model" / corner) for corner in corners}
-    out += table(["figure"] + corners, [["crest factor (dB)"] + [number(figures[corner].get("crest_factor_db"))
-                                                              for corner in corners]]) + [""]
+    out += table(["figure"] + corners, [[label] + [number(figures[corner].get(name)) for corner in corners]
+                                        for name, label in (("crest_factor_db", "crest factor, peak over rms (dB)"),
+                                                            ("peak_mean_db", "peak over mean envelope (dB)"),
+                                                            ("am_pm_upper_deg",
+                                                             "phase change from 0.5 to 1.0 V, extracted (deg)"))]) + [""]
 
     out += ["## Output power over all rails", "",
             f"Pout is set against the sum of the vdd, vmod and vpass rails, which is what a system sees. The vpass "

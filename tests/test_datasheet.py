@@ -79,7 +79,7 @@ def test_bench_figures_and_absent_bench(sheet):
     assert table_line(sheet, "third harmonic (dBc)")["ss_hot"] == "not run"
     assert "range_change: not run." in sheet
     assert table_line(sheet, "op-amp input offset (mV)")["value"] == "4.6 at tt"
-    assert table_line(sheet, "crest factor (dB)")["tt"] == "5.28"
+    assert table_line(sheet, "crest factor, peak over rms (dB)")["tt"] == "5.28"
 
 
 def test_missing_values_fail(tmp_path):

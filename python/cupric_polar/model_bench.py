@@ -16,8 +16,9 @@ ROOT = Path(__file__).resolve().parents[2]
 F0 = measure.F0
 PERIOD = 1 / F0
 WINDOW_PERIODS = 20
-# Every corner runs its own copy of this bench at once, so each takes a fair share of the cores.
-CORNERS_AT_ONCE = 4
+# signoff counts this bench as one job and runs the corners at once, so it runs one ngspice job
+# at a time unless MODEL_BENCH_JOBS asks for more
+JOBS = 1
 
 # PA SWEEP STAIRCASE
 SWEEP_LEVELS = {"high": tuple(round(0.1 * k, 1) for k in range(1, 11)), "low": (0.1, 0.2, 0.3, 0.4, 0.5)}
@@ -62,8 +63,7 @@ class Corner:
             self.vmod = float(environ["SIGNOFF_VMOD"])
         except KeyError as error:
             raise BenchError(f"{error.args[0]} is not set; the bench runs under signoff") from None
-        cores = len(os.sched_getaffinity(0))
-        self.jobs = int(environ.get("MODEL_BENCH_JOBS", max(1, cores // CORNERS_AT_ONCE)))
+        self.jobs = int(environ.get("MODEL_BENCH_JOBS", JOBS))
         # sweep alone: the PA sweeps, the AC run, the fit and ACPR, with no whole-circuit staircase
         self.sweep_only = environ.get("MODEL_BENCH_SWEEP_ONLY") == "1"
         for path in (self.header, self.netlist):

@@ -85,9 +85,11 @@ All figures here are on the schematic at tt with the kit's mismatch models, 20 s
   - A higher vcas floor in high range, by R5 under the floor diode at 1.6 kohm in place of 1 kohm, gave 32.75 dBc and 21.0 degrees at ss_hot (model bench, extracted core).
   - R5 at 3 kohm, which holds vcas near vmod in high range, gave 33.25 dBc and 20.7 degrees at ss_hot but 32.42 dBc at ss_cold (model bench, extracted core). pa_high with it read 11.05 dBm, 49.3% and 8.70 mW at tt and kept the 1.3452 V gate peak at ff_cold. It was not taken in this revision, because the other whole-circuit benches were not rerun with it, and it still leaves ss_cold short.
   - The vcas levers move ACPR1 by less than 1 dB, and the slow corners stay about 21 degrees from the extracted core's own AM/PM. Meeting 33 dBc at ss_cold needs the AM/PM cut by a few degrees at its source (the nonlinear drain and strap capacitance of the extracted core at low drain supply), or the envelope-path predistortion that the specification leaves for later work.
-- **The model bench costs 18 to 25 CPU minutes a corner**, against the 5 minute aim. The whole-circuit staircase takes 550 to 807 s and each PA sweep 243 to 392 s on the extracted core. A 2 ps step limit in place of 5 ps changed Pout by 0.02 dB and phase by 0.2 degrees for 40% more CPU time, so 5 ps was kept.
+- **The model bench cost 18 to 25 CPU minutes a corner** on the unfolded extracted core (staircase 550 to 807 s, each PA sweep 243 to 392 s). Fix: the folded core (see "Drawn switch core"). At ss_cold the bench now takes 310 CPU seconds with points every 0.1 V: staircase 112 s, high-range sweep 49 s, low-range sweep 24 s and the model on the 10 ms frame about 80 s. A 2 ps step limit in place of 5 ps changed Pout by 0.02 dB and phase by 0.2 degrees for 40% more CPU time, so 5 ps was kept.
 - **A stiff drain source in the PA sweep hid the AM/PM of the whole circuit.** With vdrain from an ideal source the model's phase spread was 2.1 degrees against 6.8 degrees in the whole-circuit staircase (tt, schematic), because the carrier ripple on vdrain was gone. Fix: the sweep feeds vdrain through 20 nH in parallel with 50 ohm into copies of the pass stage's capacitors.
-- **The test signal's crest factor is 4.93 dB**, peak over rms of the envelope over the model bench's record, against the specification's "near 5.7 dB". The peak grows with the record (about 5.2 dB at four times the length), and the signal is not tuned to reach the figure. Listed as open.
+- **The test signal's crest factor was 4.93 dB** over 768 chips, peak over rms of the envelope, against the specification's "near 5.7 dB". Fix: one 10 ms frame of 38400 chips, which gives 5.31 dB peak over rms and 5.66 dB peak over the mean envelope. Both are printed. QPSK with this pulse does not reach 5.7 dB peak over rms, and the signal is not shaped to reach it.
+- **The sweep's carrier ripple was not the circuit's.** Two bypass capacitors and a 4.7 pF capacitor gave 134 mV of ripple at 1.0 V against 79 mV in the whole circuit at ss_hot, and tables 0.4 dB high. Fix: a copy of pass_stage itself on vdrain, with the pass device held conducting through 2 kohm. At ss_cold on the extracted core the sweep reads 89.3 mV at 1.0 V and 43.9 mV at 0.5 V against 87.9 and 43.8 mV in the staircase (model bench). AM/PM reads 20.1 degrees and ACPR1 32.36 dBc there on the 10 ms frame.
+- **A frame at 16 samples a chip gave lopsided ACPR.** At ss_cold the same tables read 30.70 dBc on the upper side and 35.18 dBc on the lower (model bench, 61.44 MHz), against 33.24 and 32.35 dBc at 64 samples a chip. The envelope's linear interpolation and the fractional delay are too coarse at 16.3 ns a step. Fix: 64 samples a chip, which costs about 80 s of Icarus on the whole frame.
 
 ## Range controller
 

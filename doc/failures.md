@@ -76,6 +76,17 @@ All figures here are on the schematic at tt with the kit's mismatch models, 20 s
 - **The limiter bench stopped at its first step at ss_hot on the extracted core** (CI run, "timestep too small" on the branch of the ideal cascode-gate source). The cause is probably the first step of the drain coupled through the extracted gate-drain capacitance into that source, which nothing damped. Fix: the bench holds vcas through 100 ohm and 10 pF, as cas_bias holds it through its decoupling; the limiter rows then read 50.3 to 51.6% duty at ss_hot and 53.2 to 53.6% at ss_cold.
 - **CI took 3665 s on 8 cores**, above the 30 minute aim, once the whole-circuit benches carried the extracted core. env_step (five runs of about 1370 s with every core loaded), power_up (about 1200 s a corner) and pa_high (eight runs of about 700 s) cost the most. Open.
 
+- **Whole-circuit benches on the extracted core cost five to six times their schematic runs**, because Magic writes each of the 642 fingers of the core as its own device. Every finger of a device lies on the same four nets in a capacitance-only extraction, so equal fingers (same model, nets, width, length and junction areas, with drain and source taken in either order) fold exactly into one instance with m. Fix: make fold writes the folded netlist (30 MOS instances and the shunt capacitor, every capacitor and instance parameter kept) and the configurations sign off on it through the cell's extracted key. pa_high on the same machine, loaded by other runs:
+
+  | figure | tt unfolded | tt folded | ss_hot unfolded | ss_hot folded |
+  |---|---|---|---|---|
+  | Pout (dBm) | 11.0385 | 11.0385 | 9.6008 | 9.6008 |
+  | drain efficiency (%) | 49.4933 | 49.4934 | 45.621 | 45.621 |
+  | driver rail plus op-amp (mW) | 8.76229 | 8.76229 | 6.4682 | 6.4682 |
+  | ngspice CPU time (s) | 364 | 61 | 372 | 61 |
+
+  The fold must keep pre_layout=0 on every line. The kit's MOS parameters take their fringe capacitance (cfrw) and overlap lengths from pre_layout, so without it the pre-layout estimates come back on top of the extracted wiring.
+
 ## Model and ACPR
 
 - **ACPR1 misses at the slow corners** (model bench on the extracted switch core): 32.29 dBc at ss_hot and 32.09 dBc at ss_cold against 33, with 34.86 dBc at tt and 36.28 dBc at ff_cold. The envelope path alone is not the limit, because the same runs read 50 to 51 dBc of ACPR2 and the bandwidth is 28 to 43 MHz. AM/PM sets it: 21.5 and 22.1 degrees from 0.1 to 1.0 V at the slow corners against 16.0 to 17.2 degrees at tt and ff_cold, most of it below 0.5 V where vcas sits on its floor. The attempts so far, each on AM/PM, which ACPR1 follows:

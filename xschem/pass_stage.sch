@@ -130,12 +130,12 @@ C {devices/lab_pin.sym} 100 1050 0 0 {name=l64 sig_type=std_logic lab=vss}
 T {1.2 pF, swamps input capacitance} 40 1070 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 420 1020 0 0 {name=CB1 model=cap_cmim w=62e-6 l=62e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 420 990 0 0 {name=l65 sig_type=std_logic lab=vdrain}
-C {devices/lab_pin.sym} 420 1050 0 0 {name=l66 sig_type=std_logic lab=vss}
-T {5.8 pF, 23 pF in all, 20.8 at bcs} 360 1070 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 420 1050 0 0 {name=l66 sig_type=std_logic lab=trap}
+T {5.8 pF, returns through the trap strap} 360 1070 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 740 1020 0 0 {name=CB2 model=cap_cmim w=62e-6 l=62e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 740 990 0 0 {name=l67 sig_type=std_logic lab=vdrain}
-C {devices/lab_pin.sym} 740 1050 0 0 {name=l68 sig_type=std_logic lab=vss}
-T {5.8 pF, 23 pF in all, 20.8 at bcs} 680 1070 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 740 1050 0 0 {name=l68 sig_type=std_logic lab=trap}
+T {5.8 pF, returns through the trap strap} 680 1070 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1060 1020 0 0 {name=CB3 model=cap_cmim w=62e-6 l=62e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1060 990 0 0 {name=l69 sig_type=std_logic lab=vdrain}
 C {devices/lab_pin.sym} 1060 1050 0 0 {name=l70 sig_type=std_logic lab=vss}
@@ -174,3 +174,7 @@ C {sg13g2_pr/cap_cpara.sym} 1380 1260 0 0 {name=CW2 model=cparasitic C=100f spic
 C {devices/lab_pin.sym} 1380 1230 0 0 {name=l89 sig_type=std_logic lab=gate}
 C {devices/lab_pin.sym} 1380 1290 0 0 {name=l90 sig_type=std_logic lab=vss}
 T {est. 100 fF, gate bus along MP} 1320 1310 0 0 0.2 0.2 {}
+C {coil.sym} 1700 1260 0 0 {name=XLT l=0.55n}
+C {devices/lab_pin.sym} 1700 1230 0 0 {name=l91 sig_type=std_logic lab=trap}
+C {devices/lab_pin.sym} 1700 1290 0 0 {name=l92 sig_type=std_logic lab=vss}
+T {0.55 nH strap at the feed return, series resonant with CB1 and CB2 at 1.95 GHz} 1640 1310 0 0 0.2 0.2 {}

@@ -32,7 +32,7 @@ The leaves are xschem schematics in `xschem/`, switch_core is also drawn by `lay
 | bias | rppd constant-gm reference with start-up and power-down, level shifters for en, pass_en and clamp_lo |
 | opamp | two stages of sg13_hv devices, pMOS input pair, nested Miller compensation with a lag network |
 | clamp | comparator and switches that pass the lower of the divided env_in and a vref tap (0.5 or 1.10 of vref) |
-| pass_stage | 2400/0.4 um sg13_hv_pmos pass device, current limit near 70 mA, 150 kohm rppd dividers with matched cap_cmim, 23 pF vdrain bypass, 3 mA bleed |
+| pass_stage | 2400/0.4 um sg13_hv_pmos pass device, current limit near 70 mA, 150 kohm rppd dividers with matched cap_cmim, 23 pF vdrain bypass of which half returns through a 0.55 nH strap (a Q = 15 coil) that is series resonant at the carrier, 3 mA bleed |
 
 ### Ports of `cupric_polar`
 

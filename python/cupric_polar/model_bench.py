@@ -123,9 +123,12 @@ def sweep_deck(corner, range_name):
     corners, ends = stair_times(SWEEP_LEVELS[range_name], SWEEP_FIRST, SWEEP_RAMP, SWEEP_SETTLE)
     lines = common_lines(corner, f"model bench: pa_core against drain supply, {range_name} range", ["pa_core.spice"])
     lines += [
-        f".param period={PERIOD:.9g} edge=40p",
-        "* CARRIER AND CONTROL LEVELS",
-        "vcarrier carrier 0 pulse(0 {vdd} 0 {edge} {edge} {period/2-edge} {period})",
+        "* CARRIER, 0 DBM AVAILABLE FROM 50 OHM, THROUGH THE LIMITER",
+        "* An ideal 40 ps square wave in place of the limiter read 0.4 dB and 3 degrees of relative",
+        "* phase off the whole circuit at 1.0 V (tt and ss_hot, extracted core).",
+        "vcarrier carrier_s 0 sin(0 0.6325 1.95g)", "rcarrier carrier_s rf_in 50",
+        "xlimiter rf_in carrier vdd 0 rf_limiter",
+        "* CONTROL LEVELS",
         "vlogic logic 0 {vdd}",
         f"vupper upper 0 {{vdd*{int(high)}}}",
         f"vclamp clamp_s 0 {{vdd*{int(not high)}}}",
@@ -146,7 +149,8 @@ def sweep_deck(corner, range_name):
         "xload drain feed rf_out 0 load_net",
         "rload rf_out 0 50", "",
     ]
-    lines += control(["v(rf_out)", "v(vdrain)", "v(carrier)", "i(vfeed)"], ends[-1] + 0.1e-9, f"sweep_{range_name}.dat")
+    lines += control(["v(rf_out)", "v(vdrain)", "v(carrier_s)", "i(vfeed)"], ends[-1] + 0.1e-9,
+                     f"sweep_{range_name}.dat")
     return "\n".join(lines), ends
 
 
@@ -252,7 +256,7 @@ def sweep_figures(corner, range_name, ends):
     for level, end in zip(SWEEP_LEVELS[range_name], ends):
         window = measure.Window(time_s, WINDOW_PERIODS, end=end)
         out = window.phasor(measure.column(record, "v(rf_out)"))
-        carrier = window.phasor(measure.column(record, "v(carrier)"))
+        carrier = window.phasor(measure.column(record, "v(carrier_s)"))
         supply = window.mean(measure.column(record, "v(vdrain)"))
         drain = window.mean(measure.column(record, "v(vdrain)") * measure.column(record, "i(vfeed)"))
         feed = window.mean(measure.column(record, "i(vfeed)"))

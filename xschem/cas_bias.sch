@@ -9,10 +9,10 @@ C {devices/opin.sym} 1560 -110 0 0 {name=p2 lab=vcas}
 C {devices/iopin.sym} 480 -220 0 1 {name=p3 lab=vmod}
 C {devices/iopin.sym} 0 190 0 0 {name=p4 lab=vss}
 C {devices/ipin.sym} 720 420 0 0 {name=p5 lab=clamp_lo}
-C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=R1 w=0.5e-6 l=7.51e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-T {4k upper leg: tap = 0.9 vdrain, 25 uA drawn from vdrain at 1.0 V} 150 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=R1 w=0.5e-6 l=3.55e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {2k upper leg: tap = 0.95 vdrain, 26 uA drawn from vdrain at 1.0 V; the steeper law reaches vmod nearer 1.0 V} 150 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 120 0 0 {name=R2 w=0.5e-6 l=69.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-T {36k lower leg; 3.6k source puts the tap pole above 100 MHz} 150 110 0 0 0.2 0.2 {}
+T {36k lower leg; 1.9k source puts the tap pole above 100 MHz} 150 110 0 0 0.2 0.2 {}
 N 0 -70 0 -30 {lab=vdrain}
 N 0 30 0 60 {lab=tap}
 N 0 60 0 90 {lab=tap}
@@ -41,7 +41,7 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 980 -160 0 0 {name=M3 l=0.5u w=240u ng=24 m=1 mod
 T {x6 feed, 0.55 mA: slews vcas at 35 V/us and keeps the law straight up to vmod, where it goes to triode} 1110 -170 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1000 -160 0 0 {name=l14 lab=vmod}
 C {sg13g2_pr/sg13_hv_pmos.sym} 980 60 0 0 {name=M1 l=0.5u w=240u ng=24 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {follower in its own well, gate on the tap: vcas = 0.9 vdrain + 0.8 V above the floor; nothing flows into vdrain} 1110 50 0 0 0.2 0.2 {}
+T {follower in its own well, gate on the tap: vcas = 0.95 vdrain + 0.8 V above the floor; nothing flows into vdrain} 1110 50 0 0 0.2 0.2 {}
 N 1000 -130 1000 -110 {lab=vcas}
 N 1000 -110 1000 30 {lab=vcas}
 N 1000 60 1020 60 {lab=vcas}
@@ -61,18 +61,10 @@ N 1000 130 940 130 {lab=floor}
 N 940 130 940 200 {lab=floor}
 N 940 200 960 200 {lab=floor}
 C {sg13g2_pr/rppd.sym} 1000 300 0 0 {name=R4 w=2e-6 l=2.04e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-T {300: lifts the floor to 1.15 V} 1150 290 0 0 0.2 0.2 {}
+T {300: lifts the floor to 1.15 V in both ranges} 1150 290 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1000 330 0 0 {name=l28 lab=vss}
+T {One floor serves both ranges: a higher floor in high range held vcas flat from 0.5 to 0.65 V and steepened the phase there. clamp_lo is left unused.} 630 470 0 0 0.2 0.2 {}
 N 1000 230 1000 270 {lab=sink}
-C {sg13g2_pr/rppd.sym} 1000 420 0 0 {name=R5 w=2e-6 l=6.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-T {1k: floor near 1.47 V in high range, for AM/PM and Vout/Vdd spread} 1150 410 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1000 450 0 0 {name=l28 lab=vss}
-N 1000 330 1000 390 {lab=raise}
-N 1000 390 800 390 {lab=raise}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 420 0 0 {name=MS l=0.13u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {shorts R5 in low range; vdd logic is enough, since raise stays below 0.6 V} 630 470 0 0 0.2 0.2 {}
-N 800 420 800 450 {lab=vss}
-N 800 450 1000 450 {lab=vss}
-N 720 420 760 420 {lab=clamp_lo}
 C {sg13g2_pr/cap_cmim.sym} 1300 -60 0 0 {name=C1 model=cap_cmim w=61e-6 l=61e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1300 -30 0 0 {name=l20 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1460 -60 0 0 {name=C2 model=cap_cmim w=61e-6 l=61e-6 m=1 spiceprefix=X}

@@ -8,7 +8,6 @@ C {devices/iopin.sym} 0 -70 0 0 {name=p1 lab=vdrain}
 C {devices/opin.sym} 1560 -110 0 0 {name=p2 lab=vcas}
 C {devices/iopin.sym} 480 -220 0 1 {name=p3 lab=vmod}
 C {devices/iopin.sym} 0 190 0 0 {name=p4 lab=vss}
-C {devices/ipin.sym} 720 420 0 0 {name=p5 lab=clamp_lo}
 C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=R1 w=0.5e-6 l=3.55e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 T {2k upper leg: tap = 0.95 vdrain, 26 uA drawn from vdrain at 1.0 V; the steeper law reaches vmod nearer 1.0 V} 150 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 120 0 0 {name=R2 w=0.5e-6 l=69.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
@@ -63,7 +62,7 @@ N 940 200 960 200 {lab=floor}
 C {sg13g2_pr/rppd.sym} 1000 300 0 0 {name=R4 w=2e-6 l=2.04e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 T {300: lifts the floor to 1.15 V in both ranges} 1150 290 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1000 330 0 0 {name=l28 lab=vss}
-T {One floor serves both ranges: a higher floor in high range held vcas flat from 0.5 to 0.65 V and steepened the phase there. clamp_lo is left unused.} 630 470 0 0 0.2 0.2 {}
+T {One floor serves both ranges: a higher floor in high range held vcas flat from 0.5 to 0.65 V and steepened the phase there.} 630 470 0 0 0.2 0.2 {}
 N 1000 230 1000 270 {lab=sink}
 C {sg13g2_pr/cap_cmim.sym} 1300 -60 0 0 {name=C1 model=cap_cmim w=61e-6 l=61e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1300 -30 0 0 {name=l20 lab=vss}

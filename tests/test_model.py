@@ -110,7 +110,10 @@ def test_missing_table_fails(tmp_path):
 
 def test_committed_table_reads():
     table = model_fit.read_tables(ROOT / "model" / "tables_tt.txt")
-    assert table["scalars"]["clamp_high"] == 1.15
+
+    # the clamp's taps: 5 and 11 units of a 25-unit string against the 2/5 divider of env_in
+    assert table["scalars"]["clamp_low"] == pytest.approx((5 / 25) / (2 / 5))
+    assert table["scalars"]["clamp_high"] == pytest.approx((11 / 25) / (2 / 5))
 
 
 # THE MODEL IN ICARUS

@@ -42,6 +42,10 @@ Each entry is a failure met while the circuit was designed, with its cause and t
 - **The 3 mA bleed stays.** At 2 mA the no-load margin at the pass gate falls by about 6 degrees. It costs about 9% of the PA's DC current at 1.0 V, drawn from vpass, which no row counts.
 - **Drain supply 18 mV above env_in with the carrier on** (pa_high, tt, schematic, env_in 1.0 V): vdrain carries 117 mV of 1.95 GHz ripple from the feed coil, and the matched capacitor across the upper arm of the feedback divider passes part of it to the op-amp input. The likely cause is rectification in the input device on vfb, since its source cannot follow at 1.95 GHz, and a square law gives about A^2/(4 Vov), near the error seen once it is multiplied by 2.5 to vdrain. The same amplifier without a carrier reads 6.7 mV below env_in at 1.0 V (env_clamp, tt). Still open: a low-pass between the feedback tap and the op-amp input was not tried yet. A pole near 200 MHz would cost about 8 degrees at a 30 MHz crossover.
 
+- **The carrier on vdrain was 79 to 123 mV** (pa_high, ss_hot to ff_cold, extracted core), from the feed coil's RF current in the pass stage's 23 pF bypass. A bypass behind a series rppd or a short line was worked out on paper and not taken, because with the pass node's 23 pF kept the series element must be well above 3.6 ohm, which drops about 0.1 V and loses about 3 mW at 30 mA. Fix: two of the four bypass capacitors return to vss through a 0.55 nH strap (a Q = 15 coil), series resonant at 2.00 GHz at tt, 1.90 GHz with the wcs capacitors and 2.10 GHz with the bcs ones. The impedance at vdrain at 1.95 GHz went from 0.60 - j2.92 to 0.52 + j0.27 ohm at ss_hot, and stays under 4 ohm at 2 f0 and 3 f0. pa_high reads 14.1, 15.5 and 32.4 mV of ripple at ss_hot, tt and ff_cold, with Pout and efficiency unchanged to 0.03 dB and 0.2 point, and env_ac and env_noload unchanged to the third digit. At ff_cold the strap resonates 8% above the carrier.
+- **vdrain_error_mv measures settling, not a static error.** With the carrier on vdrain cut about five times, pa_high's error moved only from 13.9 to 12.5 mV at ss_hot. Run to 300 ns, vdrain falls from 1011.5 mV at 40 ns to 1000.4 mV at 280 ns with a time constant of about 70 ns, set by the op-amp's lag network (RL, CL), while pa_high reads it 40 to 50 ns after the carrier starts. With no carrier the static error is 0.4 mV, and with 27 mA of carrier forced into vdrain about 2 mV, of which about 1.7 mV is rectification in the clamp's feedback switch. The lag network belongs to the loop's phase budget and was not changed.
+- **No low-pass after the feedback tap.** A pole strong enough to matter at 1.95 GHz would cost 5 to 7 degrees near the 20 to 40 MHz crossover, where env_noload is already short. The trap removes the carrier at its source, and the clamp's feedback switch with the op-amp's input capacitance already filters fb_div to vfb by about five times.
+
 ## Mismatch
 
 All figures here are on the schematic at tt with the kit's mismatch models, 20 samples with fixed seeds.
@@ -89,14 +93,32 @@ All figures here are on the schematic at tt with the kit's mismatch models, 20 s
 
 ## Model and ACPR
 
-- **ACPR1 misses at the slow corners** (model bench on the extracted switch core): 32.29 dBc at ss_hot and 32.09 dBc at ss_cold against 33, with 34.86 dBc at tt and 36.28 dBc at ff_cold. The envelope path alone is not the limit, because the same runs read 50 to 51 dBc of ACPR2 and the bandwidth is 28 to 43 MHz. AM/PM sets it: 21.5 and 22.1 degrees from 0.1 to 1.0 V at the slow corners against 16.0 to 17.2 degrees at tt and ff_cold, most of it below 0.5 V where vcas sits on its floor. The attempts so far, each on AM/PM, which ACPR1 follows:
+- **ACPR1 missed at the slow corners** (model bench on the extracted switch core, 768-chip record): 32.29 dBc at ss_hot and 32.09 dBc at ss_cold against 33, with 34.86 dBc at tt and 36.28 dBc at ff_cold. The first attempts acted on the cascode bias below 0.5 V, where vcas sat on its floor:
   - A fixed vcas of 1.8 V gave 12.7 degrees at tt (pa_switch, schematic) but cut low-range efficiency to about 24%, and vmod is only 1.65 V at the slow corners.
-  - The range-aware floor (1 kohm under the floor diode in high range) read 11.3 degrees at ss_hot on the schematic core with four decoupling capacitors (pa_switch). With the two that were kept the extracted core reads 20.6 degrees (pa_switch) and 21.5 degrees (model bench), so the schematic does not predict the extracted AM/PM.
-  - Four cascode-gate decoupling capacitors in place of two gave 31.94 dBc and 22.1 degrees at ss_hot (model bench, extracted core), no better than two.
-  - A higher vcas floor in high range, by R5 under the floor diode at 1.6 kohm in place of 1 kohm, gave 32.75 dBc and 21.0 degrees at ss_hot (model bench, extracted core).
-  - R5 at 3 kohm, which holds vcas near vmod in high range, gave 33.25 dBc and 20.7 degrees at ss_hot but 32.42 dBc at ss_cold (model bench, extracted core). pa_high with it read 11.05 dBm, 49.3% and 8.70 mW at tt and kept the 1.3452 V gate peak at ff_cold. It was not taken in this revision, because the other whole-circuit benches were not rerun with it, and it still leaves ss_cold short.
-  - The vcas levers move ACPR1 by less than 1 dB, and the slow corners stay about 21 degrees from the extracted core's own AM/PM. Meeting 33 dBc at ss_cold needs the AM/PM cut by a few degrees at its source (the nonlinear drain and strap capacitance of the extracted core at low drain supply), or the envelope-path predistortion that the specification leaves for later work.
+  - The range-aware floor (1 kohm under the floor diode in high range) read 11.3 degrees at ss_hot on the schematic core with four decoupling capacitors (pa_switch). With the two that were kept the extracted core read 20.6 degrees (pa_switch) and 21.5 degrees (model bench), so the schematic does not predict the extracted AM/PM.
+  - Four cascode-gate decoupling capacitors in place of two gave 31.94 dBc and 22.1 degrees at ss_hot (model bench, extracted core).
+  - R5 under the floor diode at 1.6 kohm gave 32.75 dBc and 21.0 degrees at ss_hot, and at 3 kohm 33.25 dBc at ss_hot but 32.42 dBc at ss_cold (model bench, extracted core).
+- **The upper half of the envelope set ACPR1, not the lower.** At ss_hot the phase moved 13.4 degrees from 0.5 to 1.0 V and 9 degrees from 0.1 to 0.5 V (figures of the design review of the drawn core, finding W1, worked on the model tables of a CI run). Holding the phase at its 0.5 V value above 0.5 V gave 41.1 dBc at ss_hot and 39.4 dBc at ss_cold, and holding it below 0.5 V gave only 33.3 and 33.8 dBc. The envelope path's delay and bandwidth cost about 0.6 dB. The attempts below act on the phase from 0.5 to 1.0 V (am_pm_upper_deg), and each was first judged on the model bench's PA sweep at ss_cold, then ss_hot. Until the sweep was driven through the limiter (see below) it read about 1.5 dB optimistic, so the step figures compare like with like and the final figures come from the whole bench.
+
+  | attempt | am_pm_upper (deg) ss_cold / ss_hot | ACPR1 (dBc) ss_cold / ss_hot | Pout, drain eff. at 1.0 V, ss_cold | drain eff. low range 0.5 V, ss_cold | taken |
+  |---|---|---|---|---|---|
+  | none (sweep with pass_stage, ideal carrier) | 10.25 / 11.04 | 32.36 / 32.73 | 10.63 dBm, 50.5% | 38.3% | |
+  | carrier trap on vdrain | 9.11 / 9.68 | 33.70 / 34.18 | 10.60 dBm, 50.1% | 37.8% | yes |
+  | one vcas floor of 1.15 V in both ranges, tap 0.95 | 6.88 / 5.81 | 35.35 / 33.56 | 10.64 dBm, 50.4% | 37.8% | yes |
+  | cas_bias on a pumped rail, divide-by-eight doubler | 5.58 / 8.64 (high-range sweep alone) | not reached | 10.61 dBm, 48.8% | 38.0% | no |
+  | hv cascode 25% wider, with the one-floor law | 6.75 / 5.74 | 36.45 / 34.60 | 10.75 dBm, 49.5% | 35.9% | no |
+  | the two taken, sweep through the limiter (whole model bench) | 6.73 / 6.41 | 35.77 / 33.75 | 10.37 dBm, 50.5% | 37.3% | |
+
+  With the two levers taken, the phase from 0.5 to 1.0 V fell from 10 to 11 degrees to 4.5 to 6.7 degrees at every corner, and ACPR1 reads 35.25, 33.75, 35.77 and 35.21 dBc at tt, ss_hot, ss_cold and ff_cold (model bench, extracted core, before the tt tables were regenerated). The row is met at every corner. The aim of 35 dBc is missed at ss_hot by 1.25 dB. At ss_hot the lower half now sets ACPR1: holding the phase at its 0.5 V value below 0.5 V gives 37.6 dBc, above 0.5 V 35.8 dBc, and everywhere 39.8 dBc. Most of it lies between 0.1 and 0.2 V (6.7 degrees), where the cascode sits in triode on its floor.
+- **A charge pump for cas_bias did not fit the drive row** (lever on a pumped rail, extracted core). A doubler clocked at 1.95 GHz did not pump within budget, because with a vdd swing the hv switches barely turn on and the lv drivers cost 0.4 to 1.25 mW. Divided by eight, the pump reached 1.96 V at ss_cold and 2.44 V at ff_cold and cut the upper phase slope to 5.6 degrees at ss_cold, but drive_power read 9.23 mW at tt against 9 mW, because the row counts vmod as well as vdd, and the whole sweep found no operating point at ss_cold with the dynamic divider at rest. Not taken.
+- **An ideal 2.4 V rail for cas_bias with the law kept** gave 7.96 degrees from 0.5 to 1.0 V at ss_cold, but cost 1.7 points of drain efficiency at 1.0 V and 1.8 points at 0.5 V, because the floor rose with the mirror's larger Vsd (scratch sweep, extracted core).
+- **A higher vcas ceiling within vmod is worth little.** Doubling the cascode-bias mirror at the same current raised vcas at 1.0 V by 4 to 8 mV, worth 0.1 dB, because the follower conducts on the peaks of the ±90 mV carrier ripple on vcas (model bench sweep, ss_cold and ss_hot, extracted core).
+- **The high-range floor at 600 and 400 ohm** gave 32.42 and 32.66 dBc at ss_hot (model bench sweep, extracted core), because the flat part of the law moved into 0.4 to 0.6 V where the envelope spends much of its time. A floor near 1.0 V gave 33.39 dBc against 33.55 dBc at 1.15 V, as the lower half steepened. A tap of 0.99 gave 0.2 to 0.3 dB more than 0.95 but raises node x at ff_cold by about 0.09 V, and was not taken.
+- **A wider hv cascode flattens the lower half.** 25% and 50% wider gave 1.1 and 2.2 dB at ss_cold, with the upper slope moving by only 0.2 and 0.7 degrees, and cost 1.6 and 3.8 points of low-range drain efficiency (model bench sweep, extracted core, a parallel device beside the folded core). Not taken, because it needs the core redrawn and eats the lr_eff margin at ss_hot.
+- **Neither the lv switch nor C1's linear share sets the slope.** A 25% wider lv switch gave -0.05 dB, and 0.3 pF more or less cap_cmim, with Lf retuned, moved the upper slope by under 0.1 degree (model bench sweep, ss_cold, extracted core).
+- **The one-floor law costs at the fast corner.** ACPR1 at ff_cold fell from 37.3 to 35.5 dBc and ACPR2 by 2 to 3 dB at the slow corners, and the Vout/Vdd spread rose to 11 to 13%, because the lower threshold puts vcas lower at mid envelope there. Accepted, since every row keeps its margin.
 - **The model bench cost 18 to 25 CPU minutes a corner** on the unfolded extracted core (staircase 550 to 807 s, each PA sweep 243 to 392 s). Fix: the folded core (see "Drawn switch core"). At ss_cold the bench now takes 310 CPU seconds with points every 0.1 V: staircase 112 s, high-range sweep 49 s, low-range sweep 24 s and the model on the 10 ms frame about 80 s. A 2 ps step limit in place of 5 ps changed Pout by 0.02 dB and phase by 0.2 degrees for 40% more CPU time, so 5 ps was kept.
+- **An ideal carrier in the PA sweep read 0.4 dB and 3 degrees off the whole circuit.** With the sweep's ripple matched to the staircase's within 6%, the model still read 0.40 dB above the staircase at 1.0 V and 3.00 and 3.07 degrees of relative phase off it at tt and ss_hot (model bench, extracted core), and row model_phase failed. The sweep drove pa_core from an ideal 40 ps square wave, while the whole circuit drives it from the limiter. Fix: the sweep drives pa_core through rf_limiter from a 50 ohm sine at 0 dBm. At ss_hot the errors fell to 0.02 dB and 0.10 degrees, and ACPR1 fell by 1.3 dB, because the ideal carrier had hidden part of the AM/PM.
 - **A stiff drain source in the PA sweep hid the AM/PM of the whole circuit.** With vdrain from an ideal source the model's phase spread was 2.1 degrees against 6.8 degrees in the whole-circuit staircase (tt, schematic), because the carrier ripple on vdrain was gone. Fix: the sweep feeds vdrain through 20 nH in parallel with 50 ohm into copies of the pass stage's capacitors.
 - **The test signal's crest factor was 4.93 dB** over 768 chips, peak over rms of the envelope, against the specification's "near 5.7 dB". Fix: one 10 ms frame of 38400 chips, which gives 5.31 dB peak over rms and 5.66 dB peak over the mean envelope. Both are printed. QPSK with this pulse does not reach 5.7 dB peak over rms, and the signal is not shaped to reach it.
 - **The sweep's carrier ripple was not the circuit's.** Two bypass capacitors and a 4.7 pF capacitor gave 134 mV of ripple at 1.0 V against 79 mV in the whole circuit at ss_hot, and tables 0.4 dB high. Fix: a copy of pass_stage itself on vdrain, with the pass device held conducting through 2 kohm. At ss_cold on the extracted core the sweep reads 89.3 mV at 1.0 V and 43.9 mV at 0.5 V against 87.9 and 43.8 mV in the staircase (model bench). AM/PM reads 20.1 degrees and ACPR1 32.36 dBc there on the 10 ms frame.

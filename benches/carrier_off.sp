@@ -16,7 +16,7 @@ rcarrier carrier_s rf_in 50
 * RANGE AND FORCED REST
 * Low range is set at 50 ns with no carrier; the range controller waits 300 ns before
 * it turns the upper segments off. From 350 ns a wide pMOS pulls the limiter output
-* to vdd, as a limiter whose offset left it high would hold it, in high range again.
+* to vdd, as a limiter whose offset left it high would hold it, still in low range.
 vforce force 0 pwl(0 {vdd} {force_at} {vdd} {force_at+0.2n} 0)
 xforce xdut.carrier force logic logic sg13_lv_pmos w=40u l=0.13u ng=8 m=1
 .control

@@ -1,5 +1,5 @@
 pa_cas_bias: cascode gate law, tracking and no-carrier current into vdrain
-.param vdr=0.5
+.param vdr=0.5 low=1
 
 .lib cornerMOSlv.lib mos_tt
 .lib cornerMOShv.lib mos_tt
@@ -20,8 +20,10 @@ Rpre vddc pre 1k
 
 * CASCODE BIAS
 * The ammeter reads the current that cas_bias returns into vdrain.
-Xcas sense vcas vmod 0 cas_bias
+Xcas sense vcas vmod 0 range_lo cas_bias
 Vsense vdrain sense 0
+* low-range law; pa_switch covers the high-range tap
+Vrange range_lo 0 {vdd*low}
 
 * SUPPLIES
 Vdrain vdrain 0 dc {vdr} ac 1 pwl(0 0.2 100n 0.2 105n 1.0 300n 1.0 305n 0.2 500n 0.2)

@@ -13,7 +13,7 @@ pa_switch: switch core, cas_bias and load_net at 1.95 GHz
 * SWITCH CORE
 Xcore p0 p0 p13 p13 p13 dsw x g0 g1 g2 g3 vcas vddc 0 switch_core
 Vsw drain dsw 0 $ current into the core
-Xcas vdrain vcas vmod 0 cas_bias
+Xcas vdrain vcas vmod 0 range_lo cas_bias
 
 * LOAD NETWORK AND 50 OHM LOAD
 Xload drain feed rf_out 0 load_net
@@ -33,6 +33,7 @@ Vmod vmod 0 {vmod}
 * Segments 1 to 3 are held off in low range (upper=0).
 Vddc vddc 0 {vdd}
 Vclk p0 0 pulse({vdd} 0 0 {edge} {edge} {period/2-edge} {period})
+Vrange range_lo 0 {vdd*(1-upper)}
 Vclk13 p13 0 pulse({vdd} {vdd*(1-upper)} 0 {edge} {edge} {period/2-edge} {period})
 
 .options method=gear reltol=1e-4

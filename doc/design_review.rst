@@ -125,7 +125,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
    * - V4
      - AM/PM read 14 to 21 degrees by hand, and the cascode-bias law also moved Pout and efficiency.
      - serious
-     - cas_bias tracks 0.95 vdrain plus one threshold above a 1.15 V floor in both ranges. A higher floor in high range (1.47 V) was tried first and held vcas flat up to 0.65 V, which steepened the phase above half envelope (W1). Two decoupling capacitors stay, because four cut the tracking bandwidth to 12.6 MHz.
+     - cas_bias tracks 0.95 vdrain in high range and 0.9 vdrain in low range (clamp_lo selects), plus one threshold, above a 1.15 V floor in both ranges. A higher floor in high range (1.47 V) was tried first and held vcas flat up to 0.65 V, which steepened the phase above half envelope (W1). Two decoupling capacitors stay, because four cut the tracking bandwidth to 12.6 MHz.
      - The model bench prints am_pm_deg and k_spread_pct at every corner in CI (stretch rows am_pm and vout_vdd_spread); AM/PM is still over its 10 degree budget.
    * - V5
      - The bleed and the pass device's drop are counted by no row, so Pout over all rails is near 19% at tt.
@@ -146,7 +146,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
    * - W1
      - ACPR1 missed at ss_hot and ss_cold (32.29 and 32.09 dBc), set by the phase slope above half envelope, 13.4 degrees from 0.5 to 1.0 V at ss_hot.
      - serious
-     - Two levers, each judged by the model bench at ss_cold and ss_hot: the carrier trap on vdrain (V3), and one vcas floor of 1.15 V in both ranges with a 0.95 tap, so that vcas tracks over the whole upper half. The phase from 0.5 to 1.0 V falls to 4.5 to 6.7 degrees at every corner. A pumped rail for cas_bias, a wider cascode, a wider switch and C1's linear share were tried and not taken (doc/failures.md).
+     - Two levers, each judged by the model bench at ss_cold and ss_hot: the carrier trap on vdrain (V3), and one vcas floor of 1.15 V in both ranges with the tap at 0.95 of vdrain in high range, so that vcas tracks over the whole upper half. The phase from 0.5 to 1.0 V falls to 4.5 to 6.7 degrees at every corner. A pumped rail for cas_bias, a wider cascode, a wider switch and C1's linear share were tried and not taken (doc/failures.md).
      - The model bench prints am_pm_upper_deg at every corner; row acpr1 at every corner.
    * - W2
      - The model bench's PA sweep loaded vdrain with two bypass capacitors and a 4.7 pF capacitor to ground, so its carrier ripple read 134 mV at 1.0 V against 79 mV in the whole circuit at ss_hot, and its tables read 0.4 dB high at equal vdrain.

@@ -2,7 +2,7 @@
 
 cupric-polar is a drain-modulated class E power amplifier for the 1.95 GHz UMTS uplink (1920 to 1980 MHz) on IHP SG13G2. It restores the envelope by envelope elimination and restoration: a limiter turns the phase carrier into a square wave that switches a cascoded nMOS, and an envelope amplifier sets the drain supply vdrain from 0.1 V to 1.0 V, since every voltage of the class E load network scales with it. Two ranges are programmable. High range drives all four switch segments, and low range drives segment 0 alone, holds the others off so that the shunt capacitance stays tuned, and caps vdrain at 0.5 V.
 
-This revision is the whole specification: the circuit at transistor level with its switch core drawn in Magic and extracted, the range pins with their controller in standard cells through the kit's stock OpenROAD flow, a real-number SystemVerilog model fitted at every corner with ACPR computed from it, and a datasheet (`doc/datasheet.md`) that CI writes from its own run. Every analog bench runs at all four corners, and the benches that hold the switch core simulate its extracted netlist. The rows still unmet are listed in `signoff/pending` with their best figures.
+This revision is the whole specification: the circuit at transistor level with its switch core drawn in Magic and extracted, the range pins with their controller in standard cells through the kit's stock OpenROAD flow, a real-number SystemVerilog model fitted at every corner with ACPR computed from it, and a datasheet (`doc/datasheet.md`) that CI writes from its own run. Every analog bench runs at all four corners, and the benches that hold the switch core simulate its extracted netlist, with the equal fingers of each device folded into one instance. The rows still unmet are listed in `signoff/pending` with their best figures.
 
 ## Block diagram
 
@@ -20,7 +20,7 @@ This revision is the whole specification: the circuit at transistor level with i
 ```
 The range controller `range_ctrl` takes range_hi, en_req, clk and rst_n from the host and drives seg_en[3:0] into the pre-drivers' NAND gates, and clamp_lo, en and pass_en into the bias block, which shifts them to vmod for the clamp, the cascode bias and the pass device.
 
-The leaves are xschem schematics in `xschem/`, switch_core is also drawn by `layout/switch_core.tcl`, and the levels above them (`pa_core`, `env_amp`, `polar_analog`, `cupric_polar`) are SPICE in `spice/`. The build netlists each leaf with xschem into `build/netlist/`.
+The leaves are xschem schematics in `xschem/`, switch_core is also drawn by `layout/switch_core.tcl`, and the levels above them (`pa_core`, `env_amp`, `polar_analog`, `cupric_polar`) are SPICE in `spice/`. The build netlists each leaf with xschem into `build/netlist/`, and `tools/fold_extracted.py` writes the core's extracted netlist with its equal fingers folded into `build/layout/switch_core_folded.spice`.
 
 | cell | contents |
 |---|---|
@@ -64,56 +64,77 @@ The block benches drive `polar_analog` with static control levels through 1 kohm
 
 ## Results
 
-The figures below come from the CI run of commit f4820de (`signoff run signoff/cupric_polar.toml` in `.ci/run`, report `build/signoff/cupric_polar/report.json`, table `spec/table.md`), which gave the same analog figures as the CI run of the drawn core before the range pins. In that run every bench that holds the switch core simulated its extracted netlist (capacitance only), and the rest of the circuit is schematic with estimated wire loads. signoff's table labels every figure "schematic"; its notes list the cells that were simulated from SPICE, and switch_core is not among them. The "view" column says which applies.
+The figures below come from the CI run of commit f5cccd5 on a clean clone (`.ci/run`, which runs `signoff run signoff/cupric_polar.toml`; report `build/signoff/cupric_polar/report.json`, table `spec/table.md`). In that run every bench that holds the switch core simulated its extracted netlist (capacitance only, equal fingers folded), and the rest of the circuit is schematic with estimated wire loads. signoff's table labels every figure "schematic"; its notes list the cells that were simulated from SPICE, and switch_core is not among them. The "view" column says which applies.
 
 | figure | row | view | tt | ss_hot | ss_cold | ff_cold | bench |
 |---|---|---|---|---|---|---|---|
-| Pout at 1.0 V, high range | at least 9 dBm | extracted | 11.04 dBm | 9.60 dBm | 10.57 dBm | 11.65 dBm | pa_high |
-| drain efficiency at 1.0 V, coil losses included | at least 35% | extracted | 49.5% | 45.6% | 50.8% | 49.7% | pa_high |
-| driver rail plus op-amp and bias | at most 9 mW at tt | extracted | 8.76 mW | | | | pa_high |
-| low range, Pout over drain plus driver power at 0.5 V | at least 20% | extracted | 24.9% | 21.8% | 26.5% | 25.2% | pa_low |
+| Pout at 1.0 V, high range | at least 9 dBm | extracted | 11.06 dBm | 9.62 dBm | 10.56 dBm | 11.68 dBm | pa_high |
+| drain efficiency at 1.0 V, coil losses included | at least 35% | extracted | 49.3% | 45.8% | 50.9% | 49.3% | pa_high |
+| driver rail plus op-amp and bias | at most 9 mW at tt | extracted | 8.69 mW | | | | pa_high |
+| low range, Pout over drain plus driver power at 0.5 V | at least 20% | extracted | 24.9% | 21.8% | 26.3% | 25.2% | pa_low |
 | low-range drain supply with env_in at 1.0 V | 0.49 to 0.51 V | extracted | 0.505 V | 0.505 V | 0.507 V | 0.505 V | pa_low |
 | envelope bandwidth into the PA, worst of 0.1, 0.5, 1.0 V | at least 15 MHz | schematic amplifier, extracted PA load | 29.1 MHz | 21.7 MHz | 25.0 MHz | 36.9 MHz | env_ac |
 | envelope loop phase margin, worst | at least 45 deg | as above | 57.8 deg | 58.1 deg | 58.9 deg | 56.8 deg | env_ac |
-| output change for an envelope step 0.2 to 1.0 V | 11 to 17 dB | extracted | 14.3 dB | 13.9 dB | 14.1 dB | 14.3 dB | env_step |
+| output change for an envelope step 0.2 to 1.0 V | 11 to 17 dB | extracted | 15.1 dB | 14.9 dB | 14.9 dB | 15.0 dB | env_step |
 | bias settling after vmod ramps and en | at most 5 us | schematic | 0.19 us | 0.15 us | 0.22 us | 0.16 us | startup |
-| drain peak at 1.0 V | at most 3.65 V | extracted | 2.05 V | 1.86 V | 1.99 V | 2.17 V | pa_high |
-| switch gate peak | at most 1.32 V | extracted | 1.22 V | 1.05 V | 1.08 V | 1.35 V (missed) | pa_high |
-| Pout at 1.0 V with env_in from 1 kohm | at least 9 dBm | extracted | 10.98 dBm | 9.55 dBm | 10.52 dBm | 11.59 dBm | pa_high |
+| drain peak at 1.0 V | at most 3.65 V | extracted | 2.03 V | 1.83 V | 1.96 V | 2.15 V | pa_high |
+| switch gate peak | at most 1.32 V | extracted | 1.22 V | 1.05 V | 1.08 V | 1.345 V (missed) | pa_high |
+| Pout at 1.0 V with env_in from 1 kohm | at least 9 dBm | extracted | 11.01 dBm | 9.58 dBm | 10.51 dBm | 11.61 dBm | pa_high |
 | highest vdrain from cold, pass device released by pass_en | at most 1.15 V | extracted | 1.026 V | 1.024 V | 1.026 V | 1.029 V | power_up |
-| envelope loop with no PA load, worst break | at least 45 deg | schematic | 35.1 deg | 38.2 deg | 35.7 deg | 33.1 deg (missed) | env_noload |
+| envelope loop with no PA load, worst break | at least 45 deg | schematic | 35.2 deg | 38.3 deg | 35.7 deg | 33.1 deg (missed) | env_noload |
 | low-range clamp sweep, highest vdrain | at most 0.51 V | schematic | 0.500 V | 0.500 V | 0.500 V | 0.500 V | env_clamp |
+| pass current with the limiter output forced high, low range | at most 80 mA | extracted | 57.4 mA | 37.4 mA | 44.0 mA | 79.1 mA | carrier_off |
 
 Mismatch rows run at tt with fixed seeds: the op-amp's untrimmed input offset is 4.4 to 4.7 mV (3 sigma of 20 samples), the lowest restorable envelope at most 63 mV (20 samples, limit 100 mV), the low-range clamp 0.492 to 0.505 V (20 samples), and the limiter's duty and rest level hold in 10 samples. The planted circuit fault (the clamp's low-range tap one unit up the string) is caught by lr_clamp_sweep, and the planted layout fault (final-stage lines stopped short of the switch gates) by LVS.
 
-The PA rows on the schematic core and on the extracted core, from `signoff sim` runs of this revision (the schematic with `--schematic`):
+The PA rows on the schematic core, from `signoff sim --schematic` runs of this design (pa_high before the low-range tap was split off, which does not touch high range), against the extracted core in the CI run:
 
 | figure | schematic tt | extracted tt | schematic ss_hot | extracted ss_hot |
 |---|---|---|---|---|
-| Pout at 1.0 V | 10.67 dBm | 11.04 dBm | 9.42 dBm | 9.60 dBm |
-| drain efficiency | 44.2% | 49.5% | 40.4% | 45.6% |
-| driver rail plus op-amp | 7.82 mW | 8.76 mW | 5.80 mW | 6.47 mW |
-| low range | 22.4% | 24.9% | 19.7% | 21.8% |
+| Pout at 1.0 V | 10.69 dBm | 11.06 dBm | 9.46 dBm | 9.62 dBm |
+| drain efficiency | 44.4% | 49.3% | 41.1% | 45.8% |
+| driver rail plus op-amp | 7.74 mW | 8.69 mW | 5.75 mW | 6.41 mW |
+| low range | 22.5% | 24.9% | 19.8% | 21.8% |
 
-The extracted core is more efficient than its schematic, although it adds capacitance. The kit's model gives one 380 um cascode written with ng=76 about 36 ohm of gate resistance at 1.95 GHz, against 0.76 ohm when the 76 fingers are simulated apart, as the extraction writes them (doc/failures.md, drawn switch core). The extracted gate wiring adds about 0.9 mW to the driver rail at tt, so the drive row keeps 0.24 mW of margin.
+The extracted core is more efficient than its schematic, although it adds capacitance. The kit's model gives one 380 um cascode written with ng=76 about 36 ohm of gate resistance at 1.95 GHz, against 0.76 ohm when the 76 fingers are simulated apart, as the extraction writes them (doc/failures.md, drawn switch core). The folded netlist keeps this, since the kit's model treats an instance with m as m separate fingers. The extracted gate wiring adds about 0.9 mW to the driver rail at tt, so the drive row keeps 0.31 mW of margin.
 
 The model bench in the same CI run, against the extracted switch core at each corner:
 
 | figure | row | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| ACPR1, 5 MHz, worse side | at least 33 dBc | 34.86 dBc | 32.29 dBc (missed) | 32.09 dBc (missed) | 36.28 dBc |
-| ACPR2, 10 MHz, worse side | at least 43 dBc | 50.99 dBc | 50.41 dBc | 51.01 dBc | 49.30 dBc |
-| model against the whole-circuit staircase, Pout | at most 0.5 dB | 0.29 dB | 0.29 dB | 0.08 dB | 0.31 dB |
-| model against the staircase, phase at 0.2 and 0.5 V | at most 3 deg | 1.70 deg | 1.35 deg | 0.61 deg | 1.57 deg |
-| AM/PM, 0.1 to 1.0 V | at most 10 deg, stretch | 17.2 deg | 21.5 deg | 22.1 deg | 16.0 deg |
-| Vout/Vdd spread, 0.2 to 1.0 V | at most 20%, stretch | 7.8% | 4.6% | 5.5% | 8.1% |
-| CPU time of the bench | 300 s aim | 1298 s | 1116 s | 1145 s | 1588 s |
+| ACPR1, 5 MHz, worse side | at least 33 dBc | 35.34 dBc | 33.71 dBc | 35.73 dBc | 35.33 dBc |
+| ACPR2, 10 MHz, worse side | at least 43 dBc | 47.99 dBc | 45.87 dBc | 46.30 dBc | 47.33 dBc |
+| model against the whole-circuit staircase, Pout | at most 0.5 dB | 0.017 dB | 0.070 dB | 0.024 dB | 0.003 dB |
+| model against the staircase, phase at 0.2 and 0.5 V | at most 3 deg | 0.32 deg | 0.77 deg | 0.84 deg | 0.13 deg |
+| sweep against staircase, carrier ripple on vdrain at 0.5 and 1.0 V | at most 10% | 0.49% | 0.39% | 1.18% | 0.51% |
+| AM/PM, 0.1 to 1.0 V | at most 10 deg, stretch | 19.0 deg | 22.7 deg | 21.5 deg | 17.5 deg |
+| phase change from 0.5 to 1.0 V | reported | 4.7 deg | 6.4 deg | 6.7 deg | 4.5 deg |
+| Vout/Vdd spread, 0.2 to 1.0 V | at most 20%, stretch | 12.7% | 11.8% | 11.6% | 11.0% |
+| carrier ripple on vdrain at 1.0 V, sweep and pa_high | reported | 15.3, 15.5 mV | 14.5, 14.2 mV | 16.1, 15.6 mV | 31.9, 32.4 mV |
+| CPU time of the bench | 300 s aim | 295 s | 246 s | 258 s | 360 s |
 
-The test signal's crest factor is 4.93 dB. ACPR1 at the slow corners follows their AM/PM, and the attempts on the cascode bias are in `doc/failures.md`. The range controller in the same run: logic_tb 0 failures and 0 unknown outputs, and the stock flow 24.14 ns of setup slack, 0.096 ns of hold slack and no routing or DRC violation.
+The 10 ms frame gives 5.31 dB of peak over rms and 5.66 dB of peak over the mean envelope. ACPR1 was short at the slow corners in the revision before this one, set by the phase slope above half envelope. Two levers fixed it, a carrier trap on vdrain and one vcas floor for both ranges with a steeper high-range tap. At ss_hot, 0.71 dB over the row, the half below 0.5 V now sets it, and the attempts are in `doc/failures.md`. The range controller in the same run: logic_tb 0 failures and 0 unknown outputs, and the stock flow 24.14 ns of setup slack, 0.096 ns of hold slack and no routing or DRC violation.
 
-pa_high also prints where the drain power goes. At ss_hot on the extracted core, of 20.0 mW: switch core 8.6 mW, Lf 1.8 mW, Lo 0.3 mW, Ls 0.06 mW, fundamental in the load 9.1 mW, harmonics 0.12 mW, and 0.01 mW unclaimed. The drain is still at 1.36 V when the gate rises (150 ps edge), and vdrain carries 79 mV of carrier and sits 14 mV above env_in (design review V3, open).
+pa_high also prints where the drain power goes. At ss_hot on the extracted core, of 20.0 mW: switch core 8.7 mW, Lf 1.6 mW, Lo 0.3 mW, Ls 0.06 mW, fundamental in the load 9.2 mW, harmonics 0.11 mW, and 0.01 mW unclaimed. The drain is still at 1.45 V when the gate rises (150 ps edge). vdrain carries 14 mV of carrier and reads 13 mV above env_in, most of which is the envelope loop still settling when pa_high measures (design review V3).
 
-CPU time. The extracted core has 642 devices against 19 in its schematic, so the whole-circuit benches cost several times more than before. The CI run of f4820de took 4495 s on 8 cores, above the 30 minute aim: the model bench added 1116 to 1588 CPU seconds a corner and its two faults one tt run each, the flow about 2 minutes. The CI run before the range pins took 3665 s. ngspice analysis time at tt in that run, with all cores loaded: env_step 1372 s a run (five runs), power_up 1198 s, pa_high 691 s (eight runs, two source resistances), pa_low 684 s, env_ac 631 s, carrier_off 553 s, limiter 245 s a run (four corners and ten mismatch samples), and every other bench under 10 s. The whole-circuit runs take about half these times on an idle machine (pa_high 301 s at ss_hot). Listed in the open items.
+### CPU time
+
+The CI run of f5cccd5 took 1186 s on 8 cores from the build to the datasheet (19 minutes 50 seconds with the package installs), against 4495 s before the fold. Of that, the build took about 2 minutes, signoff's spec check 730 s, its planted faults 330 s and the switch_core configuration under a minute. ngspice CPU time of each bench in that run, summed over its runs, with all cores loaded:
+
+| bench | runs | CPU time, all runs | at tt |
+|---|---|---|---|
+| model (one command bench a corner, ngspice and Icarus) | 4 | 1160 s | 295 s |
+| power_up | 4 | 921 s | 233 s |
+| env_step | 5 | 878 s | 173 s |
+| env_ac | 4 | 572 s | 145 s |
+| pa_high (two source resistances) | 8 | 534 s | 62 s |
+| carrier_off | 4 | 362 s | 94 s |
+| pa_low | 4 | 253 s | 63 s |
+| limiter (four corners and ten mismatch samples) | 14 | 232 s | 17 s |
+| offset (20 mismatch samples) | 20 | 100 s | 6 s |
+| env_noload, env_clamp, startup | 32 | 72 s | under 10 s |
+
+The planted faults rerun the model bench twice at tt, env_clamp at four corners and the logic bench once.
 
 ## Class E design
 
@@ -188,7 +209,7 @@ Tools: ngspice, xschem, Magic, netgen, KLayout, Icarus Verilog, Yosys, OpenROAD 
 
 ## Sign-off
 
-`.ci/run` installs what it uses, netlists the leaves, draws the switch core, runs range_ctrl through the flow and writes its gate netlist, runs `make test`, then `signoff run` on each configuration in `signoff/`, writes the datasheet from that run, and prints the open items. The locked corners and rows are in `signoff/cupric_polar.limits.toml`. `signoff/cupric_polar.toml` adds the cells, the drawn core's layout key, the benches, rows of the project's own for the design-review cases, mismatch and the range change, and the planted faults. `signoff/switch_core.toml` (kind analog) holds the drawn core to DRC, LVS and its own row, core_on_drop, with a planted layout fault.
+`.ci/run` installs what it uses, netlists the leaves, draws and extracts the switch core and folds its netlist, runs range_ctrl through the flow and writes its gate netlist, runs `make test`, then `signoff run` on each configuration in `signoff/`, writes the datasheet from that run, and prints the open items. The locked corners and rows are in `signoff/cupric_polar.limits.toml`. `signoff/cupric_polar.toml` adds the cells, the drawn core's layout key and its folded netlist as the extracted key (which signoff matches against the schematic and whose capacitance it checks against Magic's), the benches, rows of the project's own for the design-review cases, mismatch and the range change, and the planted faults. `signoff/switch_core.toml` (kind analog) holds the drawn core to DRC, LVS and its own row, core_on_drop, with a planted layout fault.
 
 | planted fault | slip | caught by |
 |---|---|---|

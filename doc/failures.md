@@ -89,7 +89,7 @@ All figures here are on the schematic at tt with the kit's mismatch models, 20 s
   | driver rail plus op-amp (mW) | 8.76229 | 8.76229 | 6.4682 | 6.4682 |
   | ngspice CPU time (s) | 364 | 61 | 372 | 61 |
 
-  The fold must keep pre_layout=0 on every line. The kit's MOS parameters take their fringe capacitance (cfrw) and overlap lengths from pre_layout, so without it the pre-layout estimates come back on top of the extracted wiring.
+  The CI run of f5cccd5 on the folded core took 1186 s from the build to the datasheet, against 4495 s for the unfolded core in the CI run of f4820de. The fold must keep pre_layout=0 on every line. The kit's MOS parameters take their fringe capacitance (cfrw) and overlap lengths from pre_layout, so without it the pre-layout estimates come back on top of the extracted wiring.
 
 ## Model and ACPR
 
@@ -118,7 +118,7 @@ All figures here are on the schematic at tt with the kit's mismatch models, 20 s
 - **Neither the lv switch nor C1's linear share sets the slope.** A 25% wider lv switch gave -0.05 dB, and 0.3 pF more or less cap_cmim, with Lf retuned, moved the upper slope by under 0.1 degree (model bench sweep, ss_cold, extracted core).
 - **A 0.95 tap let the forced-rest current overshoot** (carrier_off, ff_cold, extracted core, row forced_rest_current). With the one floor and the cascode-bias tap at 0.95 of vdrain, the pass current 20 to 30 ns after the limiter output is forced high read 81.38 mA against 80, where the 0.9 tap reads 79.10 mA. The figure is the overshoot of the envelope loop's response to the load step: vdrain falls to 0.12 V, rises to 0.59 V at 370 ns and settles at 0.50 V and 69.9 mA by 450 ns, while the current limit has not yet acted. A sense device 5% wider, a sense path twice as strong, and a smaller limit-node capacitor each left it within 0.2 mA. A 0.9 tap in both ranges gave 79.10 mA but cost 0.4 dB of ACPR1 at ss_hot (33.32 dBc, model bench). Fix: the bench forces the rest in low range, so the 0.95 tap is kept in high range alone. A 38 kohm resistor under the lower leg lifts the tap, and an lv nMOS on clamp_lo shorts it in low range, where the tap stays at 0.9 and the current reads 79.12 mA.
 - **The one-floor law costs at the fast corner.** ACPR1 at ff_cold fell from 37.3 to 35.5 dBc and ACPR2 by 2 to 3 dB at the slow corners, and the Vout/Vdd spread rose to 11 to 13%, because the lower threshold puts vcas lower at mid envelope there. Accepted, since every row keeps its margin.
-- **The model bench cost 18 to 25 CPU minutes a corner** on the unfolded extracted core (staircase 550 to 807 s, each PA sweep 243 to 392 s). Fix: the folded core (see "Drawn switch core"). At ss_cold the bench now takes 310 CPU seconds with points every 0.1 V: staircase 112 s, high-range sweep 49 s, low-range sweep 24 s and the model on the 10 ms frame about 80 s. A 2 ps step limit in place of 5 ps changed Pout by 0.02 dB and phase by 0.2 degrees for 40% more CPU time, so 5 ps was kept.
+- **The model bench cost 18 to 25 CPU minutes a corner** on the unfolded extracted core (staircase 550 to 807 s, each PA sweep 243 to 392 s). Fix: the folded core (see "Drawn switch core"). With points every 0.1 V and the sweeps driven through the limiter, the bench took 246 to 360 CPU seconds a corner in the CI run of f5cccd5. At ss_cold, before the sweeps carried the limiter, it took 310 s: staircase 112 s, high-range sweep 49 s, low-range sweep 24 s and the model on the 10 ms frame about 80 s. A 2 ps step limit in place of 5 ps changed Pout by 0.02 dB and phase by 0.2 degrees for 40% more CPU time, so 5 ps was kept.
 - **An ideal carrier in the PA sweep read 0.4 dB and 3 degrees off the whole circuit.** With the sweep's ripple matched to the staircase's within 6%, the model still read 0.40 dB above the staircase at 1.0 V and 3.00 and 3.07 degrees of relative phase off it at tt and ss_hot (model bench, extracted core), and row model_phase failed. The sweep drove pa_core from an ideal 40 ps square wave, while the whole circuit drives it from the limiter. Fix: the sweep drives pa_core through rf_limiter from a 50 ohm sine at 0 dBm. At ss_hot the errors fell to 0.02 dB and 0.10 degrees, and ACPR1 fell by 1.3 dB, because the ideal carrier had hidden part of the AM/PM.
 - **A stiff drain source in the PA sweep hid the AM/PM of the whole circuit.** With vdrain from an ideal source the model's phase spread was 2.1 degrees against 6.8 degrees in the whole-circuit staircase (tt, schematic), because the carrier ripple on vdrain was gone. Fix: the sweep feeds vdrain through 20 nH in parallel with 50 ohm into copies of the pass stage's capacitors.
 - **The test signal's crest factor was 4.93 dB** over 768 chips, peak over rms of the envelope, against the specification's "near 5.7 dB". Fix: one 10 ms frame of 38400 chips, which gives 5.31 dB peak over rms and 5.66 dB peak over the mean envelope. Both are printed. QPSK with this pulse does not reach 5.7 dB peak over rms, and the signal is not shaped to reach it.

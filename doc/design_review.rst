@@ -151,13 +151,13 @@ The plan was reviewed before design work by reviewers who had only the requireme
    * - W2
      - The model bench's PA sweep loaded vdrain with two bypass capacitors and a 4.7 pF capacitor to ground, so its carrier ripple read 134 mV at 1.0 V against 79 mV in the whole circuit at ss_hot, and its tables read 0.4 dB high at equal vdrain.
      - serious
-     - The sweep loads vdrain with a copy of pass_stage itself, its pass device held conducting through 2 kohm, and the model is compared with the staircase at the staircase's measured vdrain. Model bench at ss_cold on the extracted core: 89.3 mV in the sweep against 87.9 mV in the staircase at 1.0 V.
+     - The sweep loads vdrain with a copy of pass_stage itself, its pass device held conducting through 2 kohm, drives pa_core through the limiter from a 50 ohm sine as the whole circuit does, and the model is compared with the staircase at the staircase's measured vdrain. In the CI run of f5cccd5 the sweep's ripple at 1.0 V is within 1.2% of the staircase's at every corner, and the model is within 0.07 dB and 0.84 degrees of it.
      - The model bench prints the sweep's and the staircase's ripple at 0.5 and 1.0 V and their worst difference (row sweep_ripple, at most 10%, every corner); pa_high and pa_low print vdrain_ripple_mv.
    * - W7
      - CI took 4495 s, because Magic writes the core's 642 fingers as separate devices and every whole-circuit bench simulates all of them.
      - serious
      - All fingers of a device sit on the same nets in a capacitance-only extraction, so make fold merges equal fingers into one instance with m and keeps every capacitor and every instance parameter (pre_layout=0 above all). The configuration signs off on this netlist through the cell's extracted key, and LVS and the capacitance check run on it.
-     - pa_high at tt and ss_hot folded against unfolded (doc/failures.md); the CI run's time in the README.
+     - pa_high at tt and ss_hot folded against unfolded, equal to five digits (doc/failures.md); the CI run of f5cccd5 took 1186 s against 4495 s, with each bench's cost in the README.
    * - W9
      - The test signal's crest factor was 4.93 dB over 768 chips, short of the specification's 5.7 dB, and was stated only as peak over rms.
      - minor

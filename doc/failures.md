@@ -109,6 +109,8 @@ All figures here are on the schematic at tt with the kit's mismatch models, 20 s
   | hv cascode 25% wider, with the one-floor law | 6.75 / 5.74 | 36.45 / 34.60 | 10.75 dBm, 49.5% | 35.9% | no |
   | the two taken, sweep through the limiter (whole model bench) | 6.74 / 6.38 | 35.73 / 33.71 | 10.37 dBm, 50.5% | 37.9% | |
 
+  lr_eff (pa_low at ss_hot, extracted core) read 21.79% before the levers, 21.74% with the trap alone, 21.72% with the one-floor law alone and 21.75% with both in the CI run of f5cccd5. It was not run for the pumped rail or the wider cascode.
+
   With the two levers taken, the phase from 0.5 to 1.0 V fell from 10 to 11 degrees to 4.5 to 6.7 degrees at every corner, and ACPR1 reads 35.34, 33.71, 35.73 and 35.33 dBc at tt, ss_hot, ss_cold and ff_cold (model bench through signoff sim, extracted core). The row is met at every corner. The aim of 35 dBc is missed at ss_hot by 1.25 dB. At ss_hot the lower half now sets ACPR1: holding the phase at its 0.5 V value below 0.5 V gives 37.6 dBc, above 0.5 V 35.8 dBc, and everywhere 39.8 dBc. Most of it lies between 0.1 and 0.2 V (6.7 degrees), where the cascode sits in triode on its floor.
 - **A charge pump for cas_bias did not fit the drive row** (lever on a pumped rail, extracted core). A doubler clocked at 1.95 GHz did not pump within budget, because with a vdd swing the hv switches barely turn on and the lv drivers cost 0.4 to 1.25 mW. Divided by eight, the pump reached 1.96 V at ss_cold and 2.44 V at ff_cold and cut the upper phase slope to 5.6 degrees at ss_cold, but drive_power read 9.23 mW at tt against 9 mW, because the row counts vmod as well as vdd, and the whole sweep found no operating point at ss_cold with the dynamic divider at rest. Not taken.
 - **An ideal 2.4 V rail for cas_bias with the law kept** gave 7.96 degrees from 0.5 to 1.0 V at ss_cold, but cost 1.7 points of drain efficiency at 1.0 V and 1.8 points at 0.5 V, because the floor rose with the mirror's larger Vsd (scratch sweep, extracted core).

@@ -50,3 +50,12 @@ def test_junctions_follow_their_terminal():
 def test_garbled_netlists_fail(broken, message):
     with pytest.raises(fold_extracted.FoldError, match=message):
         fold_extracted.fold(broken)
+
+
+def test_turned_finger_with_one_junction_keeps_no_empty_value():
+    text = ("* fold test\n.subckt cell d g s b\n"
+            "X0 s g d b sg13_lv_nmos as=0.5p w=2u l=0.13u pre_layout=0\n"
+            "X1 d g s b sg13_lv_nmos ad=0.5p w=2u l=0.13u pre_layout=0\n.ends cell\n")
+    folded, devices, kept = fold_extracted.fold(text)
+    assert (devices, kept) == (2, 1)
+    assert "None" not in folded and "m=2" in folded

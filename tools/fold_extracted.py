@@ -8,6 +8,7 @@ from pathlib import Path
 # Junction parameters that travel with the terminal they belong to when a finger is turned round
 DRAIN_KEYS = ("ad", "pd")
 SOURCE_KEYS = ("as", "ps")
+SWAPPED = {**dict(zip(DRAIN_KEYS, SOURCE_KEYS)), **dict(zip(SOURCE_KEYS, DRAIN_KEYS))}
 SYMMETRIC_MODELS = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"}
 
 
@@ -16,7 +17,7 @@ class FoldError(RuntimeError):
 
 
 def parse_instance(line):
-    """Name, nets, model and ordered parameters of one X line, with no continuation."""
+    """Nets, model and ordered parameters of one X line, with no continuation."""
     words = line.split()
     positional = [word for word in words[1:] if "=" not in word]
     parameters = OrderedDict()
@@ -30,7 +31,7 @@ def parse_instance(line):
         raise FoldError(f"no nets or model in: {line}")
     if "m" in parameters:
         raise FoldError(f"an extracted line already carries m: {line}")
-    return words[0], positional[:-1], positional[-1], parameters
+    return positional[:-1], positional[-1], parameters
 
 
 def canonical(nets, model, parameters):
@@ -43,16 +44,15 @@ def canonical(nets, model, parameters):
         source = (nets[2],) + tuple(parameters.get(key, "") for key in SOURCE_KEYS)
         if source < drain:
             nets[0], nets[2] = nets[2], nets[0]
-            for d_key, s_key in zip(DRAIN_KEYS, SOURCE_KEYS):
-                parameters[d_key], parameters[s_key] = parameters.get(s_key), parameters.get(d_key)
-    return tuple(nets), model, tuple(parameters.items())
+            parameters = OrderedDict((SWAPPED.get(key, key), value) for key, value in parameters.items())
+    return tuple(nets), model, parameters
 
 
 def fold(text):
     lines = text.splitlines()
     if any(line.startswith("+") for line in lines):
         raise FoldError("continuation lines are not expected in Magic's netlist")
-    groups, order, out, body = OrderedDict(), [], [], False
+    groups, out, body = OrderedDict(), [], False
     fingers = instances = 0
     for line in lines:
         lower = line.lower()
@@ -61,28 +61,25 @@ def fold(text):
             out.append(line)
             continue
         if lower.startswith(".ends"):
-            for key in order:
-                nets, model, parameters = key
-                count = groups[key]
-                words = [f"X{instances}", *nets, model] + [f"{k}={v}" for k, v in parameters]
+            for (nets, model, _), (count, parameters) in groups.items():
+                words = [f"X{instances}", *nets, model] + [f"{k}={v}" for k, v in parameters.items()]
                 instances += 1
                 out.append(" ".join(words) + (f" m={count}" if count > 1 else ""))
             out.append(line)
             body = False
             continue
         if body and line[:1] in ("X", "x"):
-            name, nets, model, parameters = parse_instance(line)
-            key = canonical(nets, model, parameters)
-            if key not in groups:
-                groups[key] = 0
-                order.append(key)
-            groups[key] += 1
+            # equal fingers match whatever order their parameters came in; the first one's order is written
+            nets, model, parameters = canonical(*parse_instance(line))
+            key = (nets, model, tuple(sorted(parameters.items())))
+            count, first = groups.get(key, (0, parameters))
+            groups[key] = (count + 1, first)
             fingers += 1
             continue
         out.append(line)
     if not fingers:
         raise FoldError("no device instance found")
-    return "\n".join(out) + "\n", fingers, len(order)
+    return "\n".join(out) + "\n", fingers, len(groups)
 
 
 def main(argv):

@@ -73,8 +73,8 @@ def am_pm(sweeps, path, source):
     # each corner's phase against its own high-range phase at the top of the sweep
     relative = {}
     for corner, data in sweeps.items():
-        top_v, top_phase = max((v, p) for r, v, p in zip(data["range"], data["vdrain_v"], data["phase_deg"])
-                               if r == "high")
+        _, top_phase = max((v, p) for r, v, p in zip(data["range"], data["vdrain_v"], data["phase_deg"])
+                           if r == "high")
         relative[corner] = dict(data, phase_rel_deg=[p - top_phase for p in data["phase_deg"]])
     sweep_pair(relative, path, source, ("amp_v", "rf_out amplitude (V peak)"),
                ("phase_rel_deg", "rf_out phase, 0 at 1.0 V (deg)"),

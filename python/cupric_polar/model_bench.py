@@ -109,8 +109,8 @@ def control(saves, stop, record):
 
 # vdrain is loaded by a copy of pass_stage itself, so that the carrier's ripple sees the circuit's own
 # bypass, divider, Miller capacitor and pass device. Its gate is held through 2 kohm at a level that
-# keeps the pass device conducting, so that its capacitances are those of a device in saturation,
-# and pbias and release are held where the bias block puts them with the pass device released.
+# keeps the pass device conducting, so that its capacitances are those of a device in saturation.
+# release sits at vmod, as once the pass device is released, and pbias at a fixed 0.9 V below vmod.
 PASS_NETWORK = [
     "xpass pass_gate vmod 0 env_div fb_div vdrain pbias vmod vmod 0 pass_stage",
     "vgate gate_s 0 {vmod-0.75}", "rgate gate_s pass_gate 2k",
@@ -118,7 +118,7 @@ PASS_NETWORK = [
 ]
 
 def sweep_deck(corner, range_name):
-    """pa_core with load_net and 50 ohm, the carrier from a pulse source, vdrain a staircase."""
+    """pa_core with load_net and 50 ohm, the carrier through rf_limiter, vdrain a staircase."""
     high = range_name == "high"
     corners, ends = stair_times(SWEEP_LEVELS[range_name], SWEEP_FIRST, SWEEP_RAMP, SWEEP_SETTLE)
     lines = common_lines(corner, f"model bench: pa_core against drain supply, {range_name} range", ["pa_core.spice"])

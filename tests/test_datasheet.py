@@ -48,7 +48,13 @@ def test_row_appears_with_its_value_at_its_corner(sheet):
     assert line["ss_hot"] == "9.6"
     assert line["ss_cold"] == "not run"
     assert line["view"] == "extracted"
-    assert line["status"] == "met on the schematic"
+    assert line["status"] == "met on the extracted core"
+
+
+def test_status_names_the_view(sheet):
+    assert table_line(sheet, "env_noload_pm")["status"] == "unmet on the schematic"
+    assert "met on the schematic" not in table_line(sheet, "hr_drain_eff")["status"]
+    assert table_line(sheet, "acpr1")["status"].endswith("on the model")
 
 
 def test_row_absent_from_values_reads_not_run(sheet):
@@ -58,20 +64,24 @@ def test_row_absent_from_values_reads_not_run(sheet):
     assert table_line(sheet, "drive_power")["ss_hot"] == "-"  # judged at tt alone
 
 
-def test_unmet_row_with_its_best_figure(sheet):
+def test_unmet_row_with_its_worst_figure(sheet):
     unmet = sheet.split("## Unmet rows")[1]
     line = table_line(unmet, "env_noload_pm")
-    assert line["best figure"] == "35.1 deg at tt"
+    assert line["worst figure"] == "33.1 deg at ff_cold"
+    assert line["missed at"] == "ff_cold, tt"
     assert line["status"] == "unmet on the schematic; not run at ss_hot, ss_cold"
-    assert table_line(unmet, "acpr2")["best figure"] == "not run"
+    assert table_line(unmet, "acpr2")["worst figure"] == "not run"
 
 
 def test_power_over_all_rails(sheet):
     rails = sheet.split("## Output power over all rails")[1]
-    line = table_line(rails.split("| low | 1.0")[0], "high")
+    line = table_line(rails.split("| high | 0.5")[0], "high")
     assert line["over all rails (%)"] == "18.8"  # 12.59 mW over 8.4 + 0.9 + 57.6 mW
     assert line["drain eff. (%)"] == "49.6"
     assert "3 mA bleed" in rails
+    low = next(line for line in rails.splitlines() if line.startswith("| low | 0.2 |"))
+    assert low.rstrip(" |").endswith("| 1.3")  # 0.129 mW over 3.0 + 0.9 + 6.2 mW
+    assert "| low | 1.0" not in rails
 
 
 def test_bench_figures_and_absent_bench(sheet):

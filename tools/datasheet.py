@@ -33,6 +33,7 @@ DATA_COLUMNS = {
                   "p_vdrain_mw", "p_vdd_mw", "p_vmod_mw", "p_vpass_mw"],
 }
 TEXT_COLUMNS = {"range"}
+OPTIONAL_COLUMNS = {"model_pout_dbm", "model_phase_deg"}  # empty where the model has no such level
 
 PINS = [
     ("rf_in", "in", "phase carrier at 1920 to 1980 MHz, -3 to +3 dBm available from 50 ohm"),
@@ -180,6 +181,9 @@ def read_data(run, corner, name):
             if field in TEXT_COLUMNS:
                 columns[field].append(text.strip())
                 continue
+            if field in OPTIONAL_COLUMNS and not text.strip():
+                columns[field].append(None)
+                continue
             try:
                 value = float(text)
             except ValueError:
@@ -224,6 +228,16 @@ def bench_view(config, bench):
         cells = entry.get("cell", [])
         holds = bool(set([cells] if isinstance(cells, str) else cells) & config["drawn"])
     return "extracted" if holds else "schematic"
+
+
+VIEW_PHRASES = {"extracted": "on the extracted core", "schematic": "on the schematic", "model": "on the model",
+                "model against extracted": "on the model against the extracted core"}
+
+
+def status_text(status, view):
+    """signoff's verdict with the view that was simulated in place of its own 'on the schematic'."""
+    phrase = VIEW_PHRASES.get(view, f"on {view}")
+    return re.sub(r"\bon the schematic\b", phrase, status)
 
 
 def row_view(config, name, entries):
@@ -318,8 +332,9 @@ def rows_section(config, values, status, corners):
             continue
         if other:
             notes.append(f"- {name} also has values at {', '.join(other)}.")
+        view = row_view(config, name, entries)
         lines.append([name, spec.get("about", ""), limit_text(spec)] + cells
-                     + [row_view(config, name, entries), status.get(name, "not in table.md")])
+                     + [view, status_text(status.get(name, "not in table.md"), view)])
     unknown = sorted(set(values) - set(config["rows"]))
     notes += [f"- values.csv holds row {name}, which the configuration does not define." for name in unknown]
     return table(["row", "condition", "limit"] + corners + ["view", "status"], lines) + ([""] + notes if notes else [])
@@ -333,8 +348,8 @@ def rails_section(run, corners):
     out = []
     for corner, (comment, data) in found:
         lines = []
-        for range_name in ("high", "low"):
-            for level in (1.0, 0.5, 0.2):
+        for range_name, range_levels in (("high", (1.0, 0.5, 0.2)), ("low", (0.5, 0.2))):
+            for level in range_levels:
                 index = next((i for i, (r, v) in enumerate(zip(data["range"], data["env_in_v"]))
                               if r == range_name and abs(v - level) < 1e-3), None)
                 if index is None:
@@ -369,12 +384,27 @@ def figure_from_rows(config, values, figure):
     return {}
 
 
+def worst_entry(spec, entries):
+    """The entry farthest outside the row's bounds, or nearest its bound (largest magnitude if it has none)."""
+    def badness(entry):
+        value = entry[1]
+        if "min" in spec and "max" in spec:
+            return (shortfall(spec, value), -min(value - spec["min"], spec["max"] - value))
+        if "min" in spec:
+            return (shortfall(spec, value), -value)
+        if "max" in spec:
+            return (shortfall(spec, value), value)
+        return (0.0, abs(value))
+    return max(entries, key=badness)
+
+
 def unmet_section(config, values, status, pending, corners):
     lines = []
     for name, spec in config["rows"].items():
         key = next((key for key in pending if key.endswith(f":spec:{name}")), None)
-        state = status.get(name, NOT_RUN if name not in values else "not in table.md")
         entries = values.get(name, [])
+        view = row_view(config, name, entries) if entries else "-"
+        state = status_text(status.get(name, NOT_RUN if name not in values else "not in table.md"), view)
         cells, _ = corner_cells(entries, corners, spec)
         missing = [corner for corner, cell in zip(corners, cells) if cell == NOT_RUN]
         if entries and missing:
@@ -382,16 +412,17 @@ def unmet_section(config, values, status, pending, corners):
         if state.startswith("met") and not missing and key is None:
             continue
         if entries:
-            where, value, unit, _ = min(entries, key=lambda entry: shortfall(spec, entry[1]))
-            best = f"{number(value)} {unit} at {where}"
+            where, value, unit, _ = worst_entry(spec, entries)
+            worst = f"{number(value)} {unit} at {where}"
+            misses = sorted({where for where, value, _, _ in entries if shortfall(spec, value) > 0})
         else:
-            best = NOT_RUN
+            worst, misses = NOT_RUN, []
         kind = "stretch" if spec.get("stretch") else "gating"
-        lines.append([name, kind, limit_text(spec), best, row_view(config, name, entries) if entries else "-",
-                      state, pending.get(key, "not listed as open") if key else "not listed as open"])
+        lines.append([name, kind, limit_text(spec), worst, ", ".join(misses) or "-", view, state,
+                      pending.get(key, "not listed as open") if key else "not listed as open"])
     if not lines:
         return ["Every row was met in this run."]
-    return table(["row", "kind", "limit", "best figure", "view", "status", "open item"], lines)
+    return table(["row", "kind", "limit", "worst figure", "missed at", "view", "status", "open item"], lines)
 
 
 def plots_section(doc):
@@ -468,11 +499,17 @@ def datasheet(run, config_path, pending_path, doc):
             f"- ACPR is the power in {acpr.BANDWIDTH / 1e6:.2f} MHz at 5 MHz and 10 MHz offsets on each side against "
             "the main channel, from an averaged periodogram (4-term Blackman-Harris window, 50% overlap, segments "
             f"of a power of two with bins of at most {acpr.RESOLUTION / 1e3:.0f} kHz), and the worse side is given.",
+            "- The mean Pout over the frame is the mean of the model's output power. Its drain power follows the "
+            "model's vdrain through the high-range sweep's drain power at that corner, and the efficiency is the "
+            "mean Pout over the mean drain power.",
             ""]
     figures = {corner: read_figures(run / "spec" / "model" / corner) for corner in corners}
     out += table(["figure"] + corners, [[label] + [number(figures[corner].get(name)) for corner in corners]
                                         for name, label in (("crest_factor_db", "crest factor, peak over rms (dB)"),
                                                             ("peak_mean_db", "peak over mean envelope (dB)"),
+                                                            ("avg_pout_dbm", "mean Pout over the frame, model (dBm)"),
+                                                            ("avg_drain_eff_pct",
+                                                             "mean Pout over mean drain power, model (%)"),
                                                             ("am_pm_upper_deg",
                                                              "phase change from 0.5 to 1.0 V, extracted (deg)"))]) + [""]
 
@@ -527,8 +564,8 @@ def datasheet(run, config_path, pending_path, doc):
     out += table(["figure", "value", "row"], lines) + [""]
 
     out += ["## Unmet rows", "",
-            "Every row that this run did not meet or did not reach, or that stands open, with its best figure over "
-            "the corners.", ""]
+            "Every row that this run did not meet or did not reach, or that stands open, with its worst figure over "
+            "the corners and samples and the places where it misses.", ""]
     out += unmet_section(config, values, status, pending, corners) + [""]
 
     out += ["## Plots", ""] + plots_section(doc)

@@ -33,7 +33,11 @@ AC_LEVELS = (0.1, 0.5, 1.0)
 AC_STOP = 200e6
 
 # WHOLE-CIRCUIT STAIRCASE
-STAIR_LEVELS = (0.2, 0.5, 1.0)  # RIPPLE_LEVELS among them
+# Low range comes first from cold, so that the range changes to high at 0.5 V with segments on
+# before the clamp releases, as the range controller orders it. The high-range levels keep 1.0 V
+# ahead of 0.2 V so that the phase reference is settled when it is measured.
+STAIR_LEVELS = (("low", 0.2), ("low", 0.5), ("high", 0.5), ("high", 1.0), ("high", 0.2))  # RIPPLE_LEVELS among them
+PHASE_REFERENCE = ("high", 1.0)
 STAIR_FIRST = 60e-9
 STAIR_RAMP = 5e-9
 STAIR_SETTLE = 45e-9
@@ -182,9 +186,11 @@ def ac_deck(corner, resistance):
 
 
 def stair_deck(corner):
-    """The whole circuit, high range, env_in stepped through STAIR_LEVELS, 0 dBm carrier."""
-    corners, ends = stair_times(STAIR_LEVELS, STAIR_FIRST, STAIR_RAMP, STAIR_SETTLE)
-    lines = common_lines(corner, "model bench: whole circuit, env_in staircase, high range",
+    """The whole circuit, env_in stepped through STAIR_LEVELS in both ranges, 0 dBm carrier."""
+    corners, ends = stair_times([level for _, level in STAIR_LEVELS], STAIR_FIRST, STAIR_RAMP, STAIR_SETTLE)
+    switch_at = ends[[name for name, _ in STAIR_LEVELS].index("high") - 1] + STAIR_RAMP / 2
+    upper = pwl([(0.0, 0.0), (switch_at, 0.0), (switch_at + 1e-9, 1.0)])
+    lines = common_lines(corner, "model bench: whole circuit, env_in staircase, low range then high range",
                          ["pa_core.spice", "env_amp.spice", "polar_analog.spice"])
     lines += [
         "* SUPPLIES",
@@ -194,9 +200,13 @@ def stair_deck(corner):
         "vvref vref_s 0 1.0", "rvref vref_s vref 100",
         "vcarrier carrier_s 0 sin(0 0.6325 1.95g)", "rcarrier carrier_s rf_in 50",
         "* CONTROL LEVELS, EACH FROM 1 KOHM",
+        "* segments 1 to 3 come on 1 ns before the clamp releases",
         "vlogic logic 0 {vdd}",
-        "rseg0 logic seg_en0 1k", "rseg1 logic seg_en1 1k", "rseg2 logic seg_en2 1k", "rseg3 logic seg_en3 1k",
-        "rclamp 0 clamp_lo 1k", "ren logic en 1k", "rpass logic pass_en 1k",
+        f"vupper upper_s 0 pwl({upper})", "eupper upper 0 upper_s 0 {vdd}",
+        f"vclamp clamp_s 0 pwl({pwl([(0.0, 1.0), (switch_at + 1e-9, 1.0), (switch_at + 2e-9, 0.0)])})",
+        "eclamp clamp_v 0 clamp_s 0 {vdd}",
+        "rseg0 logic seg_en0 1k", "rseg1 upper seg_en1 1k", "rseg2 upper seg_en2 1k", "rseg3 upper seg_en3 1k",
+        "rclamp clamp_v clamp_lo 1k", "ren logic en 1k", "rpass logic pass_en 1k",
         "xdut rf_in env_in vref rf_out seg_en0 seg_en1 seg_en2 seg_en3 clamp_lo en pass_en vdd vmod vpass 0 polar_analog",
         "rload rf_out 0 50", "",
         "* The operating point is found by a transient with the supplies ramped over 1 us and",
@@ -258,13 +268,13 @@ def sweep_figures(corner, range_name, ends):
         out = window.phasor(measure.column(record, "v(rf_out)"))
         carrier = window.phasor(measure.column(record, "v(carrier_s)"))
         supply = window.mean(measure.column(record, "v(vdrain)"))
-        drain = window.mean(measure.column(record, "v(vdrain)") * measure.column(record, "i(vfeed)"))
         feed = window.mean(measure.column(record, "i(vfeed)"))
+        drain = supply * feed
         if not (drain > 0 and feed > 0 and abs(out) > 0):
             raise BenchError(f"{range_name} range at {level} V: no drain power or no output")
         pout = abs(out) ** 2 / 100
         rows.append({"vdrain": supply, "amp": abs(out), "phase": math.degrees(np.angle(out / carrier)),
-                     "pout_dbm": measure.dbm(pout), "eff": 100 * pout / drain, "rdc": supply / feed,
+                     "pout_dbm": measure.dbm(pout), "eff": 100 * pout / drain, "drain_w": drain, "rdc": supply / feed,
                      "ripple_mv": 1e3 * abs(window.phasor(measure.column(record, "v(vdrain)")))})
     return unwrap_phases(rows)
 
@@ -289,18 +299,21 @@ def stair_figures(corner, ends):
     record = measure.read_wrdata(corner.folder / "stair.dat")
     time_s = measure.column(record, "time")
     rows = []
-    for level, end in zip(STAIR_LEVELS, ends):
+    for (range_name, level), end in zip(STAIR_LEVELS, ends):
         window = measure.Window(time_s, WINDOW_PERIODS, end=end)
         out = window.phasor(measure.column(record, "v(rf_out)"))
         source = window.phasor(measure.column(record, "v(carrier_s)"))
         vdrain = measure.column(record, "v(xdut.vdrain)")
-        power = {"vdrain": window.mean(vdrain * measure.column(record, "l.xdut.xload.xlf.l1#branch"))}
+        feed = measure.column(record, "l.xdut.xload.xlf.l1#branch")
+        power = {"vdrain": window.mean(vdrain) * window.mean(feed)}
         for rail, volts in (("vdd", corner.vdd), ("vmod", corner.vmod), ("vpass", corner.vmod)):
             power[rail] = measure.supplied_power(window, volts, measure.column(record, f"i(v{rail})"))
-        rows.append({"env_in": level, "vdrain": window.mean(vdrain), "pout_dbm": measure.dbm(abs(out) ** 2 / 100),
+        rows.append({"range": range_name, "env_in": level, "vdrain": window.mean(vdrain), "pout_dbm": measure.dbm(abs(out) ** 2 / 100),
                      "phase": math.degrees(np.angle(out / source)), "power": power,
                      "ripple_mv": 1e3 * abs(window.phasor(vdrain))})
-    return unwrap_phases(rows)
+    for range_name in ("low", "high"):
+        unwrap_phases([row for row in rows if row["range"] == range_name])
+    return rows
 
 
 # MODEL IN ICARUS
@@ -366,7 +379,7 @@ def model_acpr(corner, tables, advance_s):
     frequency, power = acpr.periodogram(output, fs)
     density = (power / (frequency[1] - frequency[0])) / (figures["main_power"] / acpr.BANDWIDTH)
     crest = {"crest_factor_db": acpr.crest_factor_db(signal), "peak_mean_db": acpr.peak_over_mean_db(signal)}
-    return figures, crest, frequency, 10 * np.log10(np.maximum(density, 1e-30))
+    return figures, crest, frequency, 10 * np.log10(np.maximum(density, 1e-30)), response[lead:, :2]
 
 
 # DATA FILES
@@ -375,6 +388,25 @@ def write_csv(path, corner, columns, rows):
     lines = [f"# corner {corner.name}, {corner.view}, model bench", ",".join(columns)]
     lines += [",".join(value if isinstance(value, str) else f"{value:.6g}" for value in row) for row in rows]
     path.write_text("\n".join(lines) + "\n")
+
+
+def model_rows(stair, levels):
+    """The model's level for each high-range staircase row, None for the low-range rows."""
+    found = iter(levels)
+    return [next(found) if row["range"] == "high" else None for row in stair]
+
+
+def signal_average(rows, vdrain, amplitude):
+    """Mean Pout of the model over the frame, and the drain efficiency of the means.
+
+    Drain power follows the model's vdrain through the high-range sweep's table, because the
+    model itself carries no supply current.
+    """
+    pout = np.mean(np.asarray(amplitude) ** 2 / 100)
+    drain = np.mean(np.interp(vdrain, [row["vdrain"] for row in rows], [row["drain_w"] for row in rows]))
+    if not (pout > 0 and drain > 0):
+        raise BenchError("the frame gives no output or no drain power")
+    return {"avg_pout_dbm": measure.dbm(pout), "avg_drain_eff_pct": 100 * pout / drain}
 
 
 def interpolate_row(rows, key, vdrain):
@@ -415,7 +447,7 @@ def main():
     # MODEL RUN ON THE TEST SIGNAL
     typical = model_fit.read_tables(ROOT / "model" / "tables_tt.txt")
     advance = model_fit.group_delay_s(typical["poles"], typical["scalars"]["env_delay_ns"] * 1e-9)
-    figures_acpr, crest, frequency, density = model_acpr(corner, tables, advance)
+    figures_acpr, crest, frequency, density, frame = model_acpr(corner, tables, advance)
 
     # FIGURES
     high = found["high"]
@@ -426,6 +458,7 @@ def main():
         "acpr1_lower_dbc": figures_acpr["acpr1_lower_dbc"], "acpr1_upper_dbc": figures_acpr["acpr1_upper_dbc"],
         "acpr2_lower_dbc": figures_acpr["acpr2_lower_dbc"], "acpr2_upper_dbc": figures_acpr["acpr2_upper_dbc"],
         **crest,
+        **signal_average(found["high"], frame[:, 0], frame[:, 1]),
         "k_spread_pct": 100 * (max(ratio) - min(ratio)) / max(ratio),
         "am_pm_deg": max(row["phase"] for row in high) - min(row["phase"] for row in high),
         "am_pm_upper_deg": abs(upper[1] - upper[0]),
@@ -442,17 +475,24 @@ def main():
     # MODEL AGAINST THE STAIRCASE, AT THE STAIRCASE'S OWN VDRAIN
     levels = []
     if stair is not None:
+        stair_high = [row for row in stair if row["range"] == "high"]
         scalars = model_fit.read_tables(tables)["scalars"]
-        levels = model_levels(corner, tables, [env_for_vdrain(scalars, row["vdrain"]) for row in stair])
-        reference, model_reference = stair[-1]["phase"], levels[-1][3]
+        levels = model_levels(corner, tables, [env_for_vdrain(scalars, row["vdrain"]) for row in stair_high])
+        pairs = list(zip(levels, stair_high))
+        at = [(row["range"], row["env_in"]) for row in stair_high].index(PHASE_REFERENCE)
+        reference, model_reference = stair_high[at]["phase"], levels[at][3]
         figures["pout_err_db"] = max(abs(10 * math.log10(model[2] ** 2 / 100 * 1e3) - row["pout_dbm"])
-                                     for model, row in zip(levels, stair))
+                                     for model, row in pairs)
         figures["phase_err_deg"] = max(abs((model[3] - model_reference) - (row["phase"] - reference))
-                                       for model, row in zip(levels[:-1], stair[:-1]))
-        figures["model_vdrain_err_mv"] = 1e3 * max(abs(model[1] - row["vdrain"]) for model, row in zip(levels, stair))
+                                       for k, (model, row) in enumerate(pairs) if k != at)
+        figures["model_vdrain_err_mv"] = 1e3 * max(abs(model[1] - row["vdrain"]) for model, row in pairs)
+        for row in stair:
+            rails = {rail: 1e3 * row["power"][rail] for rail in ("vdd", "vmod", "vpass")}
+            label = f"{row['range'][0]}r_{row['env_in'] * 10:02.0f}"
+            figures[f"rails_eff_{label}_pct"] = acpr.efficiency_pct(row["pout_dbm"], rails)
         errors = []
         for level in RIPPLE_LEVELS:
-            row = next(row for row in stair if row["env_in"] == level)
+            row = next(row for row in stair_high if row["env_in"] == level)
             swept = interpolate_row(high, "ripple_mv", row["vdrain"])
             figures[f"stair_ripple_{level * 10:02.0f}_mv"] = row["ripple_mv"]
             errors.append(100 * abs(swept - row["ripple_mv"]) / row["ripple_mv"])
@@ -473,10 +513,10 @@ def main():
         write_csv(folder / "staircase.csv", corner,
                   ["range", "env_in_v", "vdrain_v", "pout_dbm", "phase_deg", "model_pout_dbm", "model_phase_deg",
                    "p_vdrain_mw", "p_vdd_mw", "p_vmod_mw", "p_vpass_mw"],
-                  [("high", row["env_in"], row["vdrain"], row["pout_dbm"], row["phase"],
-                    10 * math.log10(model[2] ** 2 / 100 * 1e3), model[3],
+                  [(row["range"], row["env_in"], row["vdrain"], row["pout_dbm"], row["phase"],
+                    *(("", "") if model is None else (10 * math.log10(model[2] ** 2 / 100 * 1e3), model[3])),
                     *(1e3 * row["power"][rail] for rail in ("vdrain", "vdd", "vmod", "vpass")))
-                   for model, row in zip(levels, stair)])
+                   for model, row in zip(model_rows(stair, levels), stair)])
 
     own = resource.getrusage(resource.RUSAGE_SELF)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)

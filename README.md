@@ -219,6 +219,14 @@ Tools: ngspice, xschem, Magic, netgen, KLayout, Icarus Verilog, Yosys, OpenROAD 
 | clamp_wait_slip | the range controller loads the segment count into the clamp wait | logic_bench |
 | gate_line_short | the final stages' lines stop short of the switch gates | LVS of switch_core |
 
+Three benches in the configuration feed no row and CI does not run them. They are design aids, kept for sizing a block on its own:
+
+| bench | what it shows | why CI leaves it out |
+|---|---|---|
+| driver | the limiter's start-up without a carrier and the low-range drive with segments 1 to 3 off | the same start-up and drive run in place in carrier_off and pa_low, whose rows (no_carrier_feed, forced_rest_current, lr_eff) judge them |
+| pa_switch | the switch core, cas_bias and load network alone, swept in drain supply from ideal edges | the model bench sweeps the same blocks behind the real limiter and predriver at every corner, and pa_high and pa_low judge the whole circuit |
+| pa_cas_bias | the cascode gate law, its tracking bandwidth and its current into vdrain without a carrier | its figures are read by hand while the law is tuned; the crossings run it, and carrier_off (row no_carrier_low_cap) judges the current into vdrain in place |
+
 Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is an open item in `signoff/pending`, which lists every row not yet met with its best figure and every part of the specification not yet built or not yet met.
 
 ## Documents

@@ -131,7 +131,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - The bleed and the pass device's drop are counted by no row, so Pout over all rails is near 19% at tt.
      - minor
      - The datasheet gives Pout over all rails with the bleed stated.
-     - The model bench's whole-circuit staircase records every rail at 0.2, 0.5 and 1.0 V in high range; low range has no such run yet (open item rails_low_range).
+     - The model bench's whole-circuit staircase records every rail at 0.2 and 0.5 V in low range and at 0.5, 1.0 and 0.2 V in high range, and the datasheet gives Pout over all rails for each (1.5% and 7.0% in low range, 1.3%, 7.0% and 20.8% in high range at tt, model bench run on 8f633f3 with the extracted core).
    * - V6
      - Drawn cell by cell, the drain bus, strap and gate feeds would not be extracted.
      - serious

@@ -110,6 +110,22 @@ def test_losses_of_a_known_network():
         window.mean(record["v(vdrain)"] * record["i_feed"]), rel=1e-9)
 
 
+@pytest.mark.parametrize("sign", [1, -1])
+def test_drain_power_leaves_the_carrier_ripple_out(sign):
+    record = tone_record([1.0])
+    time = record["time"]
+    carrier = np.cos(2 * math.pi * F0 * time + 0.7)
+    # 50 mV and 8 mA of carrier on the drain supply and the feed current, in phase or in antiphase
+    record["v(vdrain)"] = 1.0 + 0.05 * carrier
+    record["i_feed"] = 20e-3 + sign * 8e-3 * carrier
+    figures = measure.pa_figures(record)
+    assert figures["drain_mw"] == pytest.approx(20.0, rel=1e-4)
+    assert figures["drain_eff_pct"] == pytest.approx(50.0, abs=0.01)
+    assert figures["ripple_mw"] == pytest.approx(-sign * 0.05 * 8e-3 / 2 * 1e3, rel=1e-3)
+    terms = ("core", "lf", "ls", "lo", "load_f0", "load_harm", "ripple", "rest")
+    assert sum(figures[f"{name}_mw"] for name in terms) == pytest.approx(figures["drain_mw"], rel=1e-9)
+
+
 @pytest.mark.parametrize("name", ["v(mid)", "i_series", "i_shunt"])
 def test_losses_need_the_load_branch(name):
     record, _ = network_record()

@@ -82,6 +82,15 @@ def output_power(window, v_out, r_out=50.0, harmonic=1):
     return abs(window.phasor(v_out, harmonic)) ** 2 / (2 * r_out)
 
 
+def drain_power(window, vdrain, feed):
+    """Drain supply power, mean supply times mean feed current over whole periods.
+
+    The mean of their product would add the carrier's ripple term, which is power that the feed
+    coil exchanges with the vdrain network at 1.95 GHz and no part of what the supply delivers.
+    """
+    return window.mean(vdrain) * window.mean(feed)
+
+
 def supplied_power(window, volts, source_current):
     """Power that a source delivers; ngspice counts a source's current into its positive node."""
     return -window.mean(np.asarray(volts) * np.asarray(source_current))
@@ -96,7 +105,7 @@ def pa_figures(record, periods=20, r_out=50.0, frequency=F0, end=None):
     """
     window = Window(column(record, "time"), periods, frequency, end)
     fundamental = output_power(window, column(record, "v(rf_out)"), r_out)
-    drain = window.mean(column(record, "v(vdrain)") * column(record, "i_feed"))
+    drain = drain_power(window, column(record, "v(vdrain)"), column(record, "i_feed"))
     if not drain > 0:
         raise RecordError(f"drain supply power of {drain:g} W")
     drive = supplied_power(window, column(record, "v(vdd)"), column(record, "i(vvdd)"))
@@ -142,7 +151,9 @@ def losses(window, record, r_out=50.0):
     """Where the drain supply power goes, each term a mean of v times i over the window, in W.
 
     Only node voltages and coil currents are used, so that an extracted core can be measured too.
-    The rest is what no term claims (C0's series resistance and the integration error).
+    The ripple term is the carrier power that the feed coil returns into the vdrain network, and the
+    rest is what no term claims (C0's series resistance and the integration error). The terms add
+    up to the drain supply power.
     """
     vdrain, drain = column(record, "v(vdrain)"), column(record, "v(drain)")
     mid, out = column(record, "v(mid)"), column(record, "v(rf_out)")
@@ -156,7 +167,8 @@ def losses(window, record, r_out=50.0):
         "load_f0": output_power(window, out, r_out),
     }
     terms["load_harm"] = window.mean(out * out) / r_out - terms["load_f0"]
-    terms["rest"] = window.mean(vdrain * feed) - sum(terms.values())
+    terms["ripple"] = drain_power(window, vdrain, feed) - window.mean(vdrain * feed)
+    terms["rest"] = drain_power(window, vdrain, feed) - sum(terms.values())
     return terms
 
 

@@ -258,7 +258,7 @@ def sweep_figures(corner, range_name, ends):
         out = window.phasor(measure.column(record, "v(rf_out)"))
         carrier = window.phasor(measure.column(record, "v(carrier_s)"))
         supply = window.mean(measure.column(record, "v(vdrain)"))
-        drain = window.mean(measure.column(record, "v(vdrain)") * measure.column(record, "i(vfeed)"))
+        drain = measure.drain_power(window, measure.column(record, "v(vdrain)"), measure.column(record, "i(vfeed)"))
         feed = window.mean(measure.column(record, "i(vfeed)"))
         if not (drain > 0 and feed > 0 and abs(out) > 0):
             raise BenchError(f"{range_name} range at {level} V: no drain power or no output")
@@ -294,7 +294,7 @@ def stair_figures(corner, ends):
         out = window.phasor(measure.column(record, "v(rf_out)"))
         source = window.phasor(measure.column(record, "v(carrier_s)"))
         vdrain = measure.column(record, "v(xdut.vdrain)")
-        power = {"vdrain": window.mean(vdrain * measure.column(record, "l.xdut.xload.xlf.l1#branch"))}
+        power = {"vdrain": measure.drain_power(window, vdrain, measure.column(record, "l.xdut.xload.xlf.l1#branch"))}
         for rail, volts in (("vdd", corner.vdd), ("vmod", corner.vmod), ("vpass", corner.vmod)):
             power[rail] = measure.supplied_power(window, volts, measure.column(record, f"i(v{rail})"))
         rows.append({"env_in": level, "vdrain": window.mean(vdrain), "pout_dbm": measure.dbm(abs(out) ** 2 / 100),

@@ -1,5 +1,5 @@
 carrier_off: whole circuit, carrier removed, range changed without carrier, limiter output forced high
-.param envelope=1.0 seg_upper=1 clamp_level=0 rsource=50 step_at=1u step_size=0 range_at=50n force_at=350n
+.param envelope=1.0 seg_upper=1 clamp_level=0 rsource=50 step_at=1u step_size=0 range_at=50n force_at=350n vref=1.0
 .lib cornerMOSlv.lib mos_tt
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ

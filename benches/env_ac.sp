@@ -1,6 +1,6 @@
 env_ac: envelope amplifier response and loop gain into the PA's measured load
 .param rpa=35
-.param envelope=1.0 seg_upper=1 clamp_level=0 rsource=50 step_at=1u step_size=0 range_at=1u
+.param envelope=1.0 seg_upper=1 clamp_level=0 rsource=50 step_at=1u step_size=0 range_at=1u vref=1.0
 .lib cornerMOSlv.lib mos_tt
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
@@ -19,6 +19,7 @@ rcarrier carrier_s rf_in 50
 * SUPPLIES AND INPUTS OF THE COPY, RAISED ONCE THE WHOLE CIRCUIT IS DONE
 .csparam copy_vmod={vmod}
 .csparam copy_vdd={vdd}
+.csparam copy_vref={vref}
 vmod vmod_e 0 0
 vpass vpass_e 0 0
 vdd_e vdd_e 0 0
@@ -68,7 +69,7 @@ end
 alter vmod dc = $&copy_vmod
 alter vpass dc = $&copy_vmod
 alter vdd_e dc = $&copy_vdd
-alter vref_e dc = 1.0
+alter vref_e dc = $&copy_vref
 save all
 op
 set keep = "{$curplot}"

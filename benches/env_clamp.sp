@@ -1,5 +1,5 @@
 env_clamp: drain supply against env_in in both ranges, DC
-.param rpa=35
+.param rpa=35 vref=1.0
 .lib cornerMOSlv.lib mos_tt
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
@@ -16,7 +16,7 @@ env_clamp: drain supply against env_in in both ranges, DC
 vdd vdd 0 {vdd}
 vmod vmod 0 {vmod}
 vpass vpass 0 {vmod}
-vref vref_s 0 1.0
+vref vref_s 0 {vref}
 rref vref_s vref 100
 ven en_s 0 {vdd}
 ren en_s en 1k

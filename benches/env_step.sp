@@ -1,5 +1,5 @@
 env_step: whole circuit, envelope step 0.2 V to 1.0 V from the source resistance, 5 ns edge
-.param envelope=0.2 seg_upper=1 clamp_level=0 rsource=50 step_at=50n step_size=0.8 range_at=1u
+.param envelope=0.2 seg_upper=1 clamp_level=0 rsource=50 step_at=50n step_size=0.8 range_at=1u vref=1.0
 .lib cornerMOSlv.lib mos_tt
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ

@@ -1,5 +1,5 @@
 pa_low: whole circuit, low range (segment 0, clamp_lo), env_in 1.0 V, 0 dBm carrier
-.param envelope=1.0 seg_upper=0 clamp_level=1 rsource=50 step_at=1u step_size=0 range_at=1u
+.param envelope=1.0 seg_upper=0 clamp_level=1 rsource=50 step_at=1u step_size=0 range_at=1u vref=1.0
 .lib cornerMOSlv.lib mos_tt
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ

@@ -22,7 +22,7 @@ vvpass vpass 0 {vmod}
 venv env_base 0 {envelope}
 vstep env_s env_base pwl(0 0 {step_at} 0 {step_at+5n} {step_size})
 renv env_s env_in {rsource}
-vvref vref_s 0 1.0
+vvref vref_s 0 {vref}
 rvref vref_s vref 100
 
 * CONTROL LEVELS, EACH FROM 1 KOHM

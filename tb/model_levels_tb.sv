@@ -1,4 +1,4 @@
-// Holds env_in at each given level in high range and prints the model's settled outputs.
+// Holds env_in at each given level, in high range unless +low_range, and prints the model's settled outputs.
 `timescale 1ns/1ps
 
 module model_levels_tb;
@@ -16,9 +16,10 @@ module model_levels_tb;
   initial begin
     if (!$value$plusargs("levels=%d", levels))
       $fatal(1, "model_levels_tb: +levels is needed");
-    vref = 1.0;
-    seg_en = 4'b1111;
-    clamp_lo = 1'b0;
+    if (!$value$plusargs("vref=%f", vref))
+      vref = 1.0;
+    clamp_lo = $test$plusargs("low_range");
+    seg_en = clamp_lo ? 4'b0001 : 4'b1111;
     en = 1'b1;
     pass_en = 1'b1;
     for (int k = 0; k < levels; k++) begin

@@ -1,6 +1,8 @@
+import importlib.util
 import math
 import shutil
 import subprocess
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -13,7 +15,7 @@ FREQUENCY = np.logspace(5, math.log10(2e8), 160)
 
 TABLE = """# hand-written table for the tests
 clamp_low 0.5
-clamp_high 1.15
+clamp_high 1.1
 floor_v 0.1
 env_gain 1.0
 env_offset_v 0.0
@@ -81,7 +83,7 @@ def test_interpolation_at_known_points(tmp_path):
 def test_written_table_reads_back(tmp_path):
     path = tmp_path / "tables.txt"
     points = {"low": [(0.1, 0.04, -10.0), (0.5, 0.2, -4.0)], "high": [(0.1, 0.1, -20.0), (1.0, 1.1, 0.0)]}
-    scalars = dict(zip(model_fit.SCALARS, (0.5, 1.15, 0.1, 1.0, 0.0, 4.0, 1.0)))
+    scalars = dict(zip(model_fit.SCALARS, (0.5, 1.1, 0.1, 1.0, 0.0, 4.0, 1.0)))
     model_fit.write_tables(path, "a test", scalars, [(36e6, 0.7)], points)
     table = model_fit.read_tables(path)
     assert table["poles"] == [(36e6, 0.7)]
@@ -110,21 +112,96 @@ def test_missing_table_fails(tmp_path):
 
 def test_committed_table_reads():
     table = model_fit.read_tables(ROOT / "model" / "tables_tt.txt")
+    assert table["scalars"]["clamp_low"] == pytest.approx(model_fit.CLAMP_LOW, abs=1e-6)
+    assert table["scalars"]["clamp_high"] == pytest.approx(model_fit.CLAMP_HIGH, abs=1e-6)
 
-    # the clamp's taps: 5 and 11 units of a 25-unit string against the 2/5 divider of env_in
-    assert table["scalars"]["clamp_low"] == pytest.approx((5 / 25) / (2 / 5))
-    assert table["scalars"]["clamp_high"] == pytest.approx((11 / 25) / (2 / 5))
+
+# CLAMP AGAINST THE CIRCUIT
+
+def resistor_fractions(netlist, top, bottom):
+    """Node voltages of the rppd network in a netlisted leaf, top at 1 and bottom at 0, by nodal analysis."""
+    resistors = []
+    for line in netlist.split("\n"):
+        words = line.split()
+        if len(words) > 4 and words[4] == "rppd":
+            size = dict(word.split("=") for word in words[5:] if "=" in word)
+            resistors.append((words[1], words[2], float(size["l"]) / float(size["w"])))
+    # only the network that hangs from top, not other rppd in the cell
+    reached, grown = {top}, True
+    while grown:
+        grown = False
+        for a, b, _ in resistors:
+            for here, there in ((a, b), (b, a)):
+                if here in reached and here != bottom and there not in reached:
+                    reached.add(there)
+                    grown = True
+    resistors = [resistor for resistor in resistors if resistor[0] in reached and resistor[1] in reached]
+    nodes = sorted(reached - {top, bottom})
+    index = {node: k for k, node in enumerate(nodes)}
+    conductance, current = np.zeros((len(nodes), len(nodes))), np.zeros(len(nodes))
+    fixed = {top: 1.0, bottom: 0.0}
+    for a, b, squares in resistors:
+        g = 1 / squares
+        for here, there in ((a, b), (b, a)):
+            if here in index:
+                conductance[index[here], index[here]] += g
+                if there in index:
+                    conductance[index[here], index[there]] -= g
+                else:
+                    current[index[here]] += g * fixed[there]
+    return dict(zip(nodes, np.linalg.solve(conductance, current)))
+
+
+def netlisted(cell, tmp_path):
+    if not shutil.which("xschem"):
+        pytest.fail("xschem is not installed")
+    spec = importlib.util.spec_from_file_location("netlist", ROOT / "tools" / "netlist.py")
+    netlister = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(netlister)
+    netlister.netlist(cell, tmp_path)
+    return (tmp_path / f"{cell}.spice").read_text()
+
+
+def test_clamp_ratios_are_the_circuit_taps(tmp_path):
+    clamp = netlisted("clamp", tmp_path)
+    taps = resistor_fractions(clamp, "vref", "vss")
+    # the tap that each range switches onto the reference input: SL's gate is lo, SH's is lo_b
+    selected = {}
+    for line in clamp.split("\n"):
+        words = line.split()
+        if len(words) > 5 and words[1] == "ref" and words[2] in ("lo", "lo_b"):
+            selected[words[2]] = words[3]
+    assert set(selected) == {"lo", "lo_b"}
+    divider = resistor_fractions(netlisted("pass_stage", tmp_path), "env_in", "vss")["env_div"]
+    assert model_fit.CLAMP_LOW == pytest.approx(taps[selected["lo"]] / divider, rel=1e-6)
+    assert model_fit.CLAMP_HIGH == pytest.approx(taps[selected["lo_b"]] / divider, rel=1e-6)
+
+
+@pytest.mark.parametrize("vref", [0.99, 1.0, 1.01])
+@pytest.mark.parametrize("row, extra", [("hr_clamp", ()), ("lr_clamp_sweep", ("+low_range",))])
+def test_model_clamp_holds_the_clamp_rows(tmp_path, vref, row, extra):
+    """env_in at the highest vmod: the model's drain supply sits at its clamp, within the circuit's row."""
+    rows = tomllib.loads((ROOT / "signoff" / "cupric_polar.toml").read_text())["spec"]
+    limit = next(spec["max"] for spec in rows if spec["name"] == row)
+    text = (ROOT / "model" / "tables_tt.txt").read_text()
+    scalars = model_fit.read_tables(ROOT / "model" / "tables_tt.txt")["scalars"]
+    ratio = model_fit.CLAMP_LOW if extra else model_fit.CLAMP_HIGH
+    result = run_levels(tmp_path, text, [0.3, 1.95], extra=(f"+vref={vref}", *extra))
+    assert result.returncode == 0, result.stdout + result.stderr
+    vdrain = [float(line.split()[2]) for line in result.stdout.split("\n") if line.startswith("level ")]
+    assert vdrain[1] == pytest.approx(scalars["env_gain"] * ratio * vref + scalars["env_offset_v"], abs=1e-6)
+    assert vdrain[0] < vdrain[1] <= limit
 
 
 # THE MODEL IN ICARUS
 
-def run_levels(tmp_path, table_text, levels):
+def run_levels(tmp_path, table_text, levels, extra=()):
     if not shutil.which("iverilog"):
         pytest.fail("iverilog is not installed")
     binary = tmp_path / "levels"
     subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(ROOT / "model" / "cupric_polar.sv"),
                     str(ROOT / "tb" / "model_levels_tb.sv")], check=True)
-    arguments = [f"+levels={len(levels)}"] + [f"+level{k}={level}" for k, level in enumerate(levels)]
+    arguments = [f"+levels={len(levels)}"] + [f"+level{k}={level}" for k, level in enumerate(levels)] + list(extra)
     if table_text is not None:
         (tmp_path / "tables.txt").write_text(table_text)
         arguments.append(f"+model_tables={tmp_path / 'tables.txt'}")
@@ -139,8 +216,8 @@ def test_model_settles_on_table_points(tmp_path):
     rows = [[float(word) for word in line.split()[1:]] for line in result.stdout.split("\n")
             if line.startswith("level ")]
     assert rows[0] == pytest.approx([0.75, 0.75, 0.85, -4.0], abs=1e-4)
-    # high-range clamp at 1.15 vref, amplitude at the last point's ratio
-    assert rows[1] == pytest.approx([2.0, 1.15, 1.265, 0.0], abs=1e-4)
+    # high-range clamp at 1.1 vref, amplitude at the last point's ratio
+    assert rows[1] == pytest.approx([2.0, 1.1, 1.21, 0.0], abs=1e-4)
 
 
 @pytest.mark.parametrize("table_text", [None, TABLE.replace("end\n", ""), TABLE.replace("0.6 -8", "0.6 -8 x")])

@@ -6,8 +6,15 @@ from pathlib import Path
 
 import numpy as np
 
-CLAMP_LOW = 0.5  # of vref, low range (tap 5 of 25)
-CLAMP_HIGH = 1.10  # of vref, high range (tap 11 of 25 against the 2/5 divider)
+# CLAMP TAPS
+# The clamp compares env_div, 2/5 of env_in, with taps of a 25-unit rppd string on vref, so each
+# level in units of vref is the tap's share of the string over the divider's ratio.
+CLAMP_STRING_UNITS = 25
+CLAMP_LOW_TAP = 5
+CLAMP_HIGH_TAP = 11
+ENV_DIVIDER = 2 / 5
+CLAMP_LOW = CLAMP_LOW_TAP / CLAMP_STRING_UNITS / ENV_DIVIDER  # of vref, low range
+CLAMP_HIGH = CLAMP_HIGH_TAP / CLAMP_STRING_UNITS / ENV_DIVIDER  # of vref, high range
 FIT_LIMIT_HZ = 100e6
 BYPASS_F = 20e-12  # envelope amplifier bypass on vdrain
 FIT_LEVEL = 0.5  # V, the AC level whose response sets the poles; near the test signal's rms envelope

@@ -1,4 +1,4 @@
-env_ac: envelope amplifier response and loop gain into the PA's measured load
+env_ac: envelope amplifier response and loop gain into the PA's measured load at each level
 .param rpa=35
 .param envelope=1.0 seg_upper=1 clamp_level=0 rsource=50 step_at=1u step_size=0 range_at=1u vref=1.0
 .lib cornerMOSlv.lib mos_tt
@@ -9,8 +9,7 @@ env_ac: envelope amplifier response and loop gain into the PA's measured load
 .options method=gear reltol=1e-4
 
 * WHOLE CIRCUIT, FOR THE PA'S DC RESISTANCE
-* It runs first at 1.0 V, high range, with a 0 dBm carrier, while the copy below is
-* unpowered. Its sources are then set to zero and the copy's raised, because the
+* It runs first, in high range with a 0 dBm carrier, while the copy below is unpowered. Its sources are then set to zero and the copy's raised, because the
 * operating point of both circuits powered together does not converge, while each
 * one's alone does.
 vcarrier carrier_s 0 sin(0 0.6325 1.95g)
@@ -53,16 +52,38 @@ rpa drain_e 0 {rpa}
 .control
 set num_threads=1
 
-* PA DC RESISTANCE, 25 TO 30 NS AFTER THE CARRIER STARTS
+* PA DC RESISTANCE AT EACH LEVEL
+* env_in steps down from 1.0 V through 0.5 V to 0.1 V, 30 ns a level, and the PA's resistance at
+* each is its mean supply over its mean feed current in the last 20 periods of the level. The
+* resistance falls from about 39 to 22 ohm over that range, so one value would misplace the
+* vdrain pole at the low levels.
+alter @vstep[pwl] = [ 0 0 30n 0 31n -0.5 60n -0.5 61n -0.9 ]
 save v(xdut.vdrain) l.xdut.xload.xlf.l1#branch
-tran 5p 30n 0 5p
-* stays 0 unless both measures succeed in this run
-let measured = 0
-meas tran supply avg v(xdut.vdrain) from=25n to=30n
-meas tran feed avg l.xdut.xload.xlf.l1#branch from=25n to=30n
-let measured = supply / feed
-set pa_rdc = "$&measured"
-alter rpa = $pa_rdc
+tran 5p 90n 0 5p
+let levels = vector(3)
+let levels[0] = 0.1
+let levels[1] = 0.5
+let levels[2] = 1.0
+let level_end = vector(3)
+let level_end[0] = 90n
+let level_end[1] = 60n
+let level_end[2] = 30n
+let window = 20 / 1.95g
+let rdc = vector(3)
+let vlevel = vector(3)
+* stays 0 unless every measure succeeds in this run
+let rdc_ok = 0
+foreach k 0 1 2
+  let stop = level_end[$k]
+  let start = stop - window
+  meas tran supply_$k avg v(xdut.vdrain) from=$&start to=$&stop
+  meas tran feed_$k avg l.xdut.xload.xlf.l1#branch from=$&start to=$&stop
+  let rdc[$k] = supply_$k / feed_$k
+  let vlevel[$k] = supply_$k
+  let rdc_ok = rdc_ok + (feed_$k gt 0)
+end
+set rdc_plot = "{$curplot}"
+
 foreach source vvdd vvmod vvpass vlogic vvref venv
   alter $source dc = 0
 end
@@ -73,10 +94,10 @@ alter vref_e dc = $&copy_vref
 save all
 op
 set keep = "{$curplot}"
-let levels = vector(3)
-let levels[0] = 0.1
-let levels[1] = 0.5
-let levels[2] = 1.0
+let levels = {$rdc_plot}.levels
+let rdc = {$rdc_plot}.rdc
+let vlevel = {$rdc_plot}.vlevel
+let rdc_ok = {$rdc_plot}.rdc_ok
 let bw = vector(3)
 let fc = vector(3)
 let pm = vector(3)
@@ -88,7 +109,9 @@ let ok = 0
 
 foreach k 0 1 2
   let lev = {$keep}.levels[$k]
+  let load = {$keep}.rdc[$k]
   alter venv_e dc = $&lev
+  alter rpa = $&load
   op
   let {$keep}.vd[$k] = v(vdrain)
   let {$keep}.pw[$k] = -v(vmod_e) * i(vmod) * 1e3
@@ -149,9 +172,14 @@ foreach k 0 1 2
 end
 
 setplot $keep
-print levels vd bw fc pm fcg pmg pw
-if ok = 9 and $pa_rdc gt 0
-  echo "pa_rdc_ohm = $pa_rdc"
+print levels vlevel rdc vd bw fc pm fcg pmg pw
+if ok = 9 and rdc_ok = 3
+  let rdc01_ohm = rdc[0]
+  let rdc05_ohm = rdc[1]
+  let rdc10_ohm = rdc[2]
+  echo "pa_rdc01_ohm = $&rdc01_ohm"
+  echo "pa_rdc05_ohm = $&rdc05_ohm"
+  echo "pa_rdc10_ohm = $&rdc10_ohm"
   let bw_mhz = vecmin(bw)
   let pm_vfb_deg = vecmin(pm)
   let pm_gate_deg = vecmin(pmg)

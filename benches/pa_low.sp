@@ -16,7 +16,7 @@ set num_threads=1
 save v(rf_out) v(xdut.vdrain) v(env_in) v(xdut.drain) v(xdut.xcore.x) v(xdut.xcore.gate0) v(vdd) v(vmod) i(vvdd) i(vvmod) v(xdut.xload.mid) l.xdut.xload.xlf.l1#branch l.xdut.xload.xls.l1#branch l.xdut.xload.xlo.l1#branch
 * The envelope loop settles from the carrier's start with a tail of about 50 ns (the op-amp's lag
 * network), which left vdrain 5 mV high at 50 ns, so the run lasts 200 ns and keeps its last 20 ns.
-* A 5 ps step limit holds the CPU time near that of 50 ns at 2 ps.
+* A 5 ps step limit keeps the CPU time within about twice that of 50 ns at 2 ps.
 tran 5p 200n 180n 5p
 rusage time
 let i_feed = l.xdut.xload.xlf.l1#branch

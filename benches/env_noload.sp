@@ -36,7 +36,7 @@ iprobe 0 vfb dc 0 ac 0
 xopamp vset vfb gate_o vdrain pbias nbias vmod 0 opamp
 vgate gate_o gate dc 0 ac 0
 igate 0 gate dc 0 ac 0
-xpass gate release env_in env_div fb_div vdrain pbias vpass vmod 0 pass_stage
+xpass gate release env_in env_div fb_div vdrain pbias vpass vmod 0 vref pass_stage
 
 * IDLE PA
 * Without a carrier the switch is off, so the feed coil ends in the shunt

@@ -6,6 +6,6 @@ xclamp env_div fb_div vref lo lo_b hold vset vfb pbias vmod vss clamp
 
 xopamp vset vfb gate vdrain pbias nbias vmod vss opamp
 
-xpass gate release env_in env_div fb_div vdrain pbias vpass vmod vss pass_stage
+xpass gate release env_in env_div fb_div vdrain pbias vpass vmod vss vref pass_stage
 
 .ends env_amp

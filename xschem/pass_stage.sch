@@ -14,6 +14,7 @@ C {devices/ipin.sym} -300 240 0 0 {name=p7 lab=pbias}
 C {devices/iopin.sym} -300 280 0 0 {name=p8 lab=vpass}
 C {devices/iopin.sym} -300 320 0 0 {name=p9 lab=vmod}
 C {devices/iopin.sym} -300 360 0 0 {name=p10 lab=vss}
+C {devices/ipin.sym} -300 400 0 0 {name=p11 lab=vref}
 C {sg13g2_pr/sg13_hv_pmos.sym} 100 60 0 0 {name=MP l=0.4u w=2400u ng=120 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 120 30 0 0 {name=l1 sig_type=std_logic lab=vpass}
 C {devices/lab_pin.sym} 80 60 0 1 {name=l2 sig_type=std_logic lab=gate}
@@ -38,24 +39,18 @@ C {sg13g2_pr/cap_cmim.sym} 1380 60 0 0 {name=CU model=cap_cmim w=52e-6 l=52e-6 m
 C {devices/lab_pin.sym} 1380 30 0 0 {name=l13 sig_type=std_logic lab=release_slow}
 C {devices/lab_pin.sym} 1380 90 0 0 {name=l14 sig_type=std_logic lab=vss}
 T {soft release, no drain overshoot} 1320 110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1700 60 0 0 {name=MS l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1700 60 0 0 {name=MS l=0.4u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1720 30 0 0 {name=l15 sig_type=std_logic lab=vpass}
 C {devices/lab_pin.sym} 1680 60 0 1 {name=l16 sig_type=std_logic lab=gate}
 C {devices/lab_pin.sym} 1720 90 0 0 {name=l17 sig_type=std_logic lab=sense}
 C {devices/lab_pin.sym} 1720 60 0 0 {name=l18 sig_type=std_logic lab=vpass}
-T {1/1200 of the pass device} 1640 110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 100 300 0 0 {name=MA l=1u w=6u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 120 270 0 0 {name=l19 sig_type=std_logic lab=sense}
-C {devices/lab_pin.sym} 80 300 0 1 {name=l20 sig_type=std_logic lab=sense}
-C {devices/lab_pin.sym} 120 330 0 0 {name=l21 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 120 300 0 0 {name=l22 sig_type=std_logic lab=vss}
-T {3:1 into MB} 40 350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 420 300 0 0 {name=MB l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {one finger of MP (1/120), so the ratio holds at every corner} 1640 110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 300 0 0 {name=MB l=1u w=16u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 440 270 0 0 {name=l23 sig_type=std_logic lab=limit}
-C {devices/lab_pin.sym} 400 300 0 1 {name=l24 sig_type=std_logic lab=sense}
+C {devices/lab_pin.sym} 400 300 0 1 {name=l24 sig_type=std_logic lab=trip}
 C {devices/lab_pin.sym} 440 330 0 0 {name=l25 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 440 300 0 0 {name=l26 sig_type=std_logic lab=vss}
-T {trips at 20 uA, 70 mA} 360 350 0 0 0.2 0.2 {}
+T {twice MLM, outpulls MR once sense passes vref/2} 360 350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 740 300 0 0 {name=MR l=1u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 760 270 0 0 {name=l27 sig_type=std_logic lab=vmod}
 C {devices/lab_pin.sym} 720 300 0 1 {name=l28 sig_type=std_logic lab=pbias}
@@ -68,10 +63,13 @@ C {devices/lab_pin.sym} 1040 300 0 1 {name=l32 sig_type=std_logic lab=limit}
 C {devices/lab_pin.sym} 1080 330 0 0 {name=l33 sig_type=std_logic lab=gate}
 C {devices/lab_pin.sym} 1080 300 0 0 {name=l34 sig_type=std_logic lab=vpass}
 T {outpulls M9 when limiting} 1000 350 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1380 300 0 0 {name=CL model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1380 270 0 0 {name=l35 sig_type=std_logic lab=limit}
-C {devices/lab_pin.sym} 1380 330 0 0 {name=l36 sig_type=std_logic lab=vss}
-T {pole of the limit loop} 1320 350 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1240 300 0 0 {name=RZ w=1e-6 l=96e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1240 270 0 0 {name=l35 sig_type=std_logic lab=limit}
+T {25 kohm, zero near 7 MHz, damps the limit loop} 1270 300 0 0 0.2 0.2 {}
+N 1240 330 1240 390 {lab=limit_zero}
+C {sg13g2_pr/cap_cmim.sym} 1240 420 0 0 {name=CL model=cap_cmim w=25e-6 l=25e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1240 450 0 0 {name=l36 sig_type=std_logic lab=vss}
+T {0.94 pF, dominant pole of the limit loop} 1270 420 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1700 300 0 0 {name=RE1 w=1e-6 l=115e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1700 270 0 0 {name=l37 sig_type=std_logic lab=env_in}
 C {devices/lab_pin.sym} 1700 330 0 0 {name=l38 sig_type=std_logic lab=e1}
@@ -178,3 +176,58 @@ C {coil.sym} 1700 1260 0 0 {name=XLT l=0.55n}
 C {devices/lab_pin.sym} 1700 1230 0 0 {name=l91 sig_type=std_logic lab=trap}
 C {devices/lab_pin.sym} 1700 1290 0 0 {name=l92 sig_type=std_logic lab=vss}
 T {0.55 nH strap at the feed return, series resonant with CB1 and CB2 at 1.95 GHz} 1640 1310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 100 1600 0 0 {name=MLT l=1u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 120 1570 0 0 {name=l93 sig_type=std_logic lab=vmod}
+C {devices/lab_pin.sym} 80 1600 0 1 {name=l94 sig_type=std_logic lab=pbias}
+C {devices/lab_pin.sym} 120 1600 0 0 {name=l95 sig_type=std_logic lab=vmod}
+T {20 uA tail, equal to MR} 140 1590 0 0 0.2 0.2 {}
+N 120 1630 120 1650 {lab=tail}
+N 120 1650 120 1670 {lab=tail}
+N 120 1650 160 1650 {lab=tail}
+N 160 1650 320 1650 {lab=tail}
+N 320 1650 320 1670 {lab=tail}
+N 320 1650 360 1650 {lab=tail}
+C {sg13g2_pr/sg13_hv_pmos.sym} 100 1700 0 0 {name=MLS l=1u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 80 1700 0 1 {name=l96 sig_type=std_logic lab=sense}
+N 120 1700 160 1700 {lab=tail}
+N 160 1650 160 1700 {lab=tail}
+T {wide pMOS pair for a low Vsg, inputs at vref/2} 140 1710 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 1700 0 0 {name=MLR l=1u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 280 1700 0 1 {name=l98 sig_type=std_logic lab=limit_ref}
+N 320 1700 360 1700 {lab=tail}
+N 360 1650 360 1700 {lab=tail}
+N 120 1730 120 1750 {lab=dump}
+N 120 1750 120 1770 {lab=dump}
+N 80 1750 120 1750 {lab=dump}
+N 80 1750 80 1800 {lab=dump}
+N 320 1730 320 1750 {lab=trip}
+N 320 1750 320 1770 {lab=trip}
+N 280 1750 320 1750 {lab=trip}
+N 280 1750 280 1800 {lab=trip}
+N 320 1750 400 1750 {lab=trip}
+C {devices/lab_pin.sym} 400 1750 0 1 {name=l100 sig_type=std_logic lab=trip}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 1800 0 0 {name=MLD l=1u w=8u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 120 1830 0 0 {name=l101 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 120 1800 0 0 {name=l102 sig_type=std_logic lab=vss}
+T {diode as MLM so the pair's drains match, wide for a low Vgs at ss} 140 1850 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 1800 0 0 {name=MLM l=1u w=8u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 320 1830 0 0 {name=l103 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 320 1800 0 0 {name=l104 sig_type=std_logic lab=vss}
+T {unit of MB, a diode load so the limit node is the only slow one} 340 1850 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 600 1600 0 0 {name=RV1 w=1e-6 l=192e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 600 1570 0 0 {name=l105 sig_type=std_logic lab=vref}
+N 600 1630 600 1670 {lab=ref_mid}
+C {sg13g2_pr/rppd.sym} 600 1700 0 0 {name=RV2 w=1e-6 l=192e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+N 600 1730 600 1750 {lab=limit_ref}
+N 600 1750 600 1770 {lab=limit_ref}
+N 600 1750 660 1750 {lab=limit_ref}
+C {devices/lab_pin.sym} 660 1750 0 1 {name=l106 sig_type=std_logic lab=limit_ref}
+C {sg13g2_pr/rppd.sym} 600 1800 0 0 {name=RV3 w=1e-6 l=192e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+N 600 1830 600 1870 {lab=ref_low}
+C {sg13g2_pr/rppd.sym} 600 1900 0 0 {name=RV4 w=1e-6 l=192e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 600 1930 0 0 {name=l107 sig_type=std_logic lab=vss}
+T {vref/2 from four 50 kohm units, 5 uA off vref} 640 1690 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 900 1700 0 0 {name=RSN w=20e-6 l=70e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 900 1670 0 0 {name=l108 sig_type=std_logic lab=sense}
+C {devices/lab_pin.sym} 900 1730 0 0 {name=l109 sig_type=std_logic lab=vss}
+T {0.9 kohm, vref/2 at a 66 mA limit (tt)} 840 1750 0 0 0.2 0.2 {}

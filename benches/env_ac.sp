@@ -41,7 +41,7 @@ iprobe 0 vfb dc 0 ac 0
 xopamp vset vfb gate_o vdrain pbias nbias vmod_e 0 opamp
 vgate gate_o gate dc 0 ac 0
 igate 0 gate dc 0 ac 0
-xpass gate release env_e_in env_div fb_div vdrain pbias vpass_e vmod_e 0 pass_stage
+xpass gate release env_e_in env_div fb_div vdrain pbias vpass_e vmod_e 0 vref_e pass_stage
 
 * PA STAND-IN
 * The load network as drawn, with the switch replaced by its measured DC resistance

@@ -111,10 +111,11 @@ def control(saves, stop, record):
 # bypass, divider, Miller capacitor and pass device. Its gate is held through 2 kohm at a level that
 # keeps the pass device conducting, so that its capacitances are those of a device in saturation.
 # release sits at vmod, as once the pass device is released, and pbias at a fixed 0.9 V below vmod.
+# vref sits at 1.0 V, so that the current limit stays off at the sweep's load currents.
 PASS_NETWORK = [
-    "xpass pass_gate vmod 0 env_div fb_div vdrain pbias vmod vmod 0 pass_stage",
+    "xpass pass_gate vmod 0 env_div fb_div vdrain pbias vmod vmod 0 pass_vref pass_stage",
     "vgate gate_s 0 {vmod-0.75}", "rgate gate_s pass_gate 2k",
-    "vpbias pbias 0 {vmod-0.9}",
+    "vpbias pbias 0 {vmod-0.9}", "vpass_vref pass_vref 0 1.0",
 ]
 
 def sweep_deck(corner, range_name):

@@ -41,13 +41,27 @@ meas tran full_load_a avg i(vpass) from=2.5u to=2.9u
 meas tran full_load_v avg v(vdrain) from=2.5u to=2.9u
 meas tran stuck_a avg i(vpass) from=5.5u to=5.9u
 meas tran short_a avg i(vpass) from=8.5u to=8.9u
+
+* a limit loop that rings or cycles shows as a ripple on the settled current
+meas tran stuck_pp_a pp i(vpass) from=5.5u to=5.9u
+meas tran short_pp_a pp i(vpass) from=8.5u to=8.9u
+meas tran stuck_peak_a min i(vpass) from=3u to=5.9u
+meas tran short_peak_a min i(vpass) from=6u to=8.9u
 let full_load_ma = -1e3 * full_load_a
 let stuck_ma = -1e3 * stuck_a
 let short_ma = -1e3 * short_a
+let stuck_pp_ma = 1e3 * stuck_pp_a
+let short_pp_ma = 1e3 * short_pp_a
+let stuck_peak_ma = -1e3 * stuck_peak_a
+let short_peak_ma = -1e3 * short_peak_a
 echo "full_load_ma = $&full_load_ma"
 echo "full_load_v = $&full_load_v"
 echo "stuck_ma = $&stuck_ma"
 echo "short_ma = $&short_ma"
+echo "stuck_pp_ma = $&stuck_pp_ma"
+echo "short_pp_ma = $&short_pp_ma"
+echo "stuck_peak_ma = $&stuck_peak_ma"
+echo "short_peak_ma = $&short_peak_ma"
 rusage time
 .endc
 .end

@@ -62,10 +62,11 @@ range_change: $(BENCH_INPUTS) gates
 	signoff sim crossings/range_change.toml range_change --corner tt --samples 0 > build/range_change/summary.txt; \
 	  status=$$?; cat build/range_change/summary.txt; exit $$status
 
-# each block's shortest bench and the PA benches at the crossing corners, outside CI;
+# each block's shortest bench, the whole circuit with its limiter output forced high (carrier_off)
+# and the PA benches at the crossing corners, outside CI;
 # corners of one bench run in turn, since they share its run folder
 CROSSING_CORNERS := ff_hot_low ss_bcs ff_wcs
-CROSSING_BENCHES := limiter pa_cas_bias startup env_clamp env_limit env_noload pa_high pa_low
+CROSSING_BENCHES := limiter pa_cas_bias startup env_clamp env_limit env_noload carrier_off pa_high pa_low
 crossings: $(CROSSING_BENCHES:%=build/crossings/%.log)
 	cat $^ | grep -E '^(row|crossing:|[a-z_]+ [a-z_]+:)' > build/crossings/summary.txt
 	cat build/crossings/summary.txt

@@ -75,8 +75,8 @@ The plan was reviewed before design work by reviewers who had only the requireme
    * - R13
      - The vdrain pole was placed with a 50 ohm PA resistance.
      - minor
-     - env_ac measures the PA's DC resistance from a whole-circuit transient and loads the amplifier with it.
-     - env_ac prints pa_rdc_ohm (34.8 ohm at tt).
+     - env_ac measures the PA's DC resistance at each level from a whole-circuit staircase and loads the amplifier with it (W4).
+     - env_ac prints pa_rdc01_ohm, pa_rdc05_ohm and pa_rdc10_ohm (21.8, 34.4 and 39.9 ohm at tt).
    * - R14
      - Seven whole-circuit runs a corner would break the CPU budget.
      - serious
@@ -153,6 +153,26 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - serious
      - The sweep loads vdrain with a copy of pass_stage itself, its pass device held conducting through 2 kohm, drives pa_core through the limiter from a 50 ohm sine as the whole circuit does, and the model is compared with the staircase at the staircase's measured vdrain. In the CI run of f5cccd5 the sweep's ripple at 1.0 V is within 1.2% of the staircase's at every corner, and the model is within 0.07 dB and 0.84 degrees of it.
      - The model bench prints the sweep's and the staircase's ripple at 0.5 and 1.0 V and their worst difference (row sweep_ripple, at most 10%, every corner); pa_high and pa_low print vdrain_ripple_mv.
+   * - W3
+     - The pass device's current limit followed the constant-gm unit current as 1/(mu R^2): into a short it gave 114 mA at ff_hot_low, 83 mA at ss_bcs and 51 mA at ff_wcs, so a switch stuck on at ff_hot_low, asking about 111 mA, was not limited.
+     - serious
+     - One finger of the pass device (1/120 of it) senses its current into an rppd, and a pMOS pair compares that drop with vref/2 from an rppd string, so the limit is a resistor ratio times vref. The new loop is about five times faster and oscillated into a short at 24 MHz until a 25 kohm and 0.94 pF zero was put on the limit node (doc/failures.md).
+     - env_limit rows limit_stuck and limit_short (50 to 80 mA, every corner); single-bench runs on the schematic of fb57c0d read 59.8 to 76.0 mA over the CI corners and the crossings ff_hot_low, ss_bcs and ff_wcs. carrier_off joins the crossings; forced_rest_current stays met (79.6 mA at ff_cold on the extracted core, thin).
+   * - W4
+     - env_ac loaded all three levels with the PA's resistance at 1.0 V, taken before vdrain had settled (39 to 53 ohm), while the PA presents about 22 ohm at 0.1 V, so env_bw read high at the low level.
+     - minor
+     - A whole-circuit staircase from 1.0 through 0.5 to 0.1 V, 30 ns a level, gives the mean supply over the mean feed current in the last 20 periods of each level, and each AC run is loaded with its own.
+     - env_ac prints the three resistances. At tt (single-bench run of fb57c0d, extracted core) it reads 26.44, 34.93 and 35.88 MHz, 0.7 to 1.1% under the model bench's AC run (26.63, 35.32, 36.15 MHz), within the 5% aimed for; 19.5 MHz at ss_hot.
+   * - W5
+     - Every bench held vref at exactly 1.000 V, while the pins allow 0.99 to 1.01 V, and the model's high clamp was 1.15 vref against the circuit's 1.10.
+     - minor
+     - env_clamp and pa_low run at vref 0.99, 1.00 and 1.01 V at every corner. pa_low missed lr_drain_cap at ss_cold and 1.01 V (0.512 V) because it read vdrain inside the loop's settling tail; it now runs 200 ns and reads the last 20 ns. The model's clamp ratios are computed from the clamp's string taps and the env_in divider.
+     - Rows lr_drain_cap, lr_eff, lr_clamp_sweep and hr_clamp at the three vref values (at tt and ss_hot: 0.495 to 0.506 V in pa_low, extracted core; lr_clamp_sweep at most 0.5051 V and hr_clamp at most 1.1103 V over the four corners, schematic); model tests hold the model's clamp against the netlisted taps and the hr_clamp and lr_clamp_sweep limits.
+   * - W6
+     - Drain power was the mean of v(vdrain) times the feed current, which counts the 1.95 GHz ripple term as supplied power (25.66 against 26.08 mW at tt).
+     - minor
+     - Drain power is the mean supply times the mean feed current over whole periods, in pa_high, pa_low and the model bench, and the ripple term is a loss of its own in the breakdown.
+     - A measure test feeds a synthetic record with an in-phase ripple of each sign and checks the known drain power and ripple term.
    * - W7
      - CI took 4495 s, because Magic writes the core's 642 fingers as separate devices and every whole-circuit bench simulates all of them.
      - serious

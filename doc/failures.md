@@ -45,6 +45,12 @@ Each entry is a failure met while the circuit was designed, with its cause and t
 - **The carrier on vdrain was 79 to 123 mV** (pa_high, ss_hot to ff_cold, extracted core), from the feed coil's RF current in the pass stage's 23 pF bypass. A bypass behind a series rppd or a short line was worked out on paper and not taken, because with the pass node's 23 pF kept the series element must be well above 3.6 ohm, which drops about 0.1 V and loses about 3 mW at 30 mA. Fix: two of the four bypass capacitors return to vss through a 0.55 nH strap (a Q = 15 coil), series resonant at 2.00 GHz at tt, 1.90 GHz with the wcs capacitors and 2.10 GHz with the bcs ones. The impedance at vdrain at 1.95 GHz went from 0.60 - j2.92 to 0.52 + j0.27 ohm at ss_hot, and stays under 4 ohm at 2 f0 and 3 f0. pa_high reads 14.1, 15.5 and 32.4 mV of ripple at ss_hot, tt and ff_cold, with Pout and efficiency unchanged to 0.03 dB and 0.2 point, and env_ac and env_noload unchanged to the third digit. At ff_cold the strap resonates 8% above the carrier.
 - **vdrain_error_mv measures settling, not a static error.** With the carrier on vdrain cut about five times, pa_high's error moved only from 13.9 to 12.5 mV at ss_hot. Run to 300 ns, vdrain falls from 1011.5 mV at 40 ns to 1000.4 mV at 280 ns with a time constant of about 70 ns, set by the op-amp's lag network (RL, CL), while pa_high reads it 40 to 50 ns after the carrier starts. With no carrier the static error is 0.4 mV, and with 27 mA of carrier forced into vdrain about 2 mV, of which about 1.7 mV is rectification in the clamp's feedback switch. The lag network belongs to the loop's phase budget and was not changed.
 - **No low-pass after the feedback tap.** A pole strong enough to matter at 1.95 GHz would cost 5 to 7 degrees near the 20 to 40 MHz crossover, where env_noload is already short. The trap removes the carrier at its source, and the clamp's feedback switch with the op-amp's input capacitance already filters fb_div to vfb by about five times.
+- **The limit from vref oscillated into a short** (env_limit, tt, schematic). With 0.15 pF on the limit node the new loop, about five times the old one's gain, rang at 24 MHz with 38 mA peak to peak. Fix: 25 kohm in series with 0.94 pF on the limit node. 50 kohm left too much gain at high frequency, and ff_cold still oscillated (56 mA peak to peak).
+- **The limit comparator sat in triode at ss_bcs.** The first cut had 2/1 um hv diode loads, an 8 um pair and the input at vref/3, so the diodes' 1.0 V of Vgs put the pair's drains within 0.1 V of their sources. The offset was 33 to 49 mV and the short current stayed at the pass device's own 81 mA. Fix: a 40 um pair, 8 um diodes and the input at vref/2.
+- **A 2 um sense finger beside 20 um pass fingers** made the sense ratio follow the corner (56.6 to 81.6 mA). Fix: the sense device is one whole finger, 1/120 of the pass device.
+- **env_ac overstated the bandwidth at 0.1 V** (29.06 against 26.4 MHz at tt). Every level was loaded with the 39 ohm taken at 1.0 V instead of about 22 ohm. Fix: a whole-circuit staircase gives each level its own resistance.
+- **The clamp comparator's offset came from its mirror, not its pair** (env_clamp, 20 mismatch samples at tt). A pair 16 times larger left the worst sample 28.5 mV over the clamp, a mirror 16 times larger brought it to 8.6 mV. Fix: pair 20/1 um and mirror 16/4 um (7.2 mV). The low-range step's vdrain peak rose from 0.612 to 0.669 V, and at ss_hot one sample still reads 0.51088 V (open item clamp_offset). A 24/6 um mirror reached 3.7 mV but peaked at 0.720 V, and a doubled tail removed the excess only by tripping 6 to 10 mV early.
+- **lr_drain_cap missed at ss_cold with vref at 1.01 V** (pa_low, 0.51201 V, extracted core). pa_low read vdrain 40 to 50 ns after the carrier started, inside the loop's settling tail of about 50 ns, which adds about 5 mV at tt. Fix: pa_low runs 200 ns at a 5 ps step limit and reads the last 20 ns (0.50537 V there).
 
 ## Mismatch
 

@@ -10,7 +10,7 @@ The corners in CI pair slow devices with slow passives and low supplies, and fas
 
 ## Results
 
-All figures come from one `make crossings` run of this revision. The benches that hold the switch core (limiter, pa_high, pa_low) simulated its extracted netlist; the rest are schematic. signoff's own lines in that run say "on the schematic" for every row, also where the extracted core was simulated.
+Most figures come from one `make crossings` run of the revision before the current limit was set from vref and the clamp comparator grew. The env_limit and carrier_off lines come from single `signoff sim` runs at each crossing of the circuit of fb57c0d, which holds both changes, and the clamp rows were not rerun at the crossings after the comparator grew. The benches that hold the switch core (limiter, pa_high, pa_low) simulated its extracted netlist; the rest are schematic. signoff's own lines in that run say "on the schematic" for every row, also where the extracted core was simulated.
 
 | bench | figure | ff_hot_low | ss_bcs | ff_wcs |
 |---|---|---|---|---|
@@ -19,7 +19,8 @@ All figures come from one `make crossings` run of this revision. The benches tha
 | startup | bias settling (at most 5 us) | 0.11 us | 0.09 us | 0.20 us |
 | env_clamp | low-range sweep, highest vdrain (at most 0.51 V) | 0.502 V | 0.502 V | 0.500 V |
 | env_clamp | high-range sweep, highest vdrain (at most 1.15 V) | 1.099 V | 1.102 V | 1.099 V |
-| env_limit | pass current into a short | 114 mA | 83 mA | 51 mA |
+| env_limit | pass current, switch stuck on and into a short (50 to 80 mA) | 71.5 and 75.1 mA | 71.5 and 76.0 mA | 59.8 and 60.8 mA |
+| carrier_off | pass current with the limiter forced high (at most 80 mA) | 49.0 mA | 40.9 mA | 64.8 mA |
 | env_noload | no-load margin (at least 45 deg) | 36.8 deg, missed | 39.0 deg, missed | 33.9 deg, missed |
 | pa_high | Pout at 1.0 V (at least 9 dBm) | 10.59 dBm | 9.41 dBm | 11.77 dBm |
 | pa_high | drain efficiency (at least 35%) | 46.4% | 44.9% | 50.2% |

@@ -4,9 +4,9 @@ LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 CORNER ?= tt
 
-.PHONY: all netlist test pa_high sim signoff power_up layout fold crossings range_change clean flow gates gates_check logic_tb gate_sim
+.PHONY: all netlist test pa_high sim signoff power_up layout fold crossings range_change clean flow gates gates_check logic_tb gate_sim cosim
 
-all: netlist layout fold gates
+all: netlist layout fold cosim
 
 netlist: $(NETLISTS)
 
@@ -55,12 +55,10 @@ signoff: $(BENCH_INPUTS)
 power_up: $(BENCH_INPUTS)
 	signoff sim $(CONFIG) power_up --corner $(CORNER)
 
-# whole circuit under the controller's gate netlist, high range to low and back, at tt,
-# outside CI (more than two CPU hours)
-range_change: $(BENCH_INPUTS) gates
-	mkdir -p build/range_change
-	signoff sim crossings/range_change.toml range_change --corner tt --samples 0 > build/range_change/summary.txt; \
-	  status=$$?; cat build/range_change/summary.txt; exit $$status
+# whole circuit under the controller in d_cosim, high to low range and back, then power-down;
+# in CI at tt and ss_hot, here at any corner: make range_change CORNER=ss_hot
+range_change: $(BENCH_INPUTS) cosim
+	signoff sim $(CONFIG) range_change --corner $(CORNER)
 
 # each block's shortest bench and the PA benches at the crossing corners, outside CI;
 # corners of one bench run in turn, since they share its run folder
@@ -107,7 +105,20 @@ $(FLOW_REPORTS)/6_drc_density.lyrdb: $(FLOW_RESULTS)/6_final.gds
 	klayout -zz -rd in_gds=$< -rd report_file=$(CURDIR)/$@ \
 	  -r $(FLOW_HOME)/platforms/ihp-sg13g2/drc/sg13g2_minimal.lydrc > build/flow/drc_density.log 2>&1
 
-# the routed gate netlist as SPICE instances of the kit's cells
+# the routed gate netlist in Icarus, for ngspice's d_cosim in the range_change bench
+COSIM_CELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+cosim: build/logic/range_ctrl_cosim.vvp
+
+# Icarus prints a "sorry" for every edge-sensitive ifnone path in the cell models; the
+# specify blocks are not used, so its log is kept and shown only if the compile fails.
+build/logic/range_ctrl_cosim.vvp: tb/range_ctrl_cosim.sv $(FLOW_RESULTS)/6_final.v
+	mkdir -p build/logic
+	iverilog -g2012 -s range_ctrl_cosim -o $@ $^ $(COSIM_CELLS)/sg13g2_stdcell.v $(COSIM_CELLS)/sg13g2_udp.v \
+	  > build/logic/range_ctrl_cosim.log 2>&1 || { cat build/logic/range_ctrl_cosim.log; rm -f $@; exit 1; }
+
+# The routed gate netlist as SPICE instances of the kit's cells. No CI bench uses it since
+# range_change runs the controller in d_cosim; gates_check keeps it as a transistor-level
+# check of the cells' reset and first power-up steps, outside CI.
 gates: build/logic/range_ctrl.spice
 
 build/logic/range_ctrl.spice: $(FLOW_RESULTS)/6_final.v tools/gates_spice.py

@@ -9,6 +9,7 @@ from . import measure
 
 STEP_AT = 50e-9  # env_step: the envelope edge starts here
 WINDOW_PERIODS = 39  # 20 ns at 1.95 GHz
+LOGIC_LEVEL = 0.6  # range_change: half the typical vdd on the controller's outputs
 
 
 def pa_high(record):
@@ -34,18 +35,33 @@ def env_step(record):
 
 
 def range_change(record):
-    """Output power settled in low range, just before segments 1 to 3 come back, and in high range at the end."""
+    """Output power and drain supply settled in low range, just before segments 1 to 3 come back,
+    and in high range, just before the power-down turns every segment off."""
     time, out = measure.column(record, "time"), measure.column(record, "v(rf_out)")
-    segments = measure.column(record, "v(xdut.seg_en1)")
-    low_at = measure.crossings(time, segments, 0.6, rising=False)
-    high_at = measure.crossings(time, segments, 0.6, rising=True)
-    if not len(low_at) or not len(high_at) or high_at[-1] < low_at[0]:
-        raise measure.RecordError("segments 1 to 3 do not go off and come back in the record")
-    low = measure.Window(time, WINDOW_PERIODS, end=high_at[-1])
-    high = measure.Window(time, WINDOW_PERIODS)
+    upper = measure.column(record, "v(xdut.seg_en1)")
+    lowest = measure.column(record, "v(xdut.seg_en0)")
+    vdrain = measure.column(record, "v(xdut.xanalog.vdrain)")
+
+    low_at = measure.crossings(time, upper, LOGIC_LEVEL, rising=False)
+    if not len(low_at):
+        raise measure.RecordError("segments 1 to 3 never go off in the record")
+    back_at = measure.crossings(time, upper, LOGIC_LEVEL, rising=True)
+    back_at = back_at[back_at > low_at[0]]
+    if not len(back_at):
+        raise measure.RecordError("segments 1 to 3 do not come back after low range")
+    off_at = measure.crossings(time, lowest, LOGIC_LEVEL, rising=False)
+    off_at = off_at[off_at > back_at[0]]
+    if not len(off_at):
+        raise measure.RecordError("segment 0 does not go off after high range returns")
+
+    low = measure.Window(time, WINDOW_PERIODS, end=back_at[0])
+    high = measure.Window(time, WINDOW_PERIODS, end=off_at[0])
+    if low.start < low_at[0] or high.start < back_at[0]:
+        raise measure.RecordError(f"a range is held for less than the {WINDOW_PERIODS} periods that it is measured over")
     return {"pout_low_dbm": measure.dbm(measure.output_power(low, out)),
             "pout_high_dbm": measure.dbm(measure.output_power(high, out)),
-            "lo_vdrain_v": low.mean(measure.column(record, "v(xdut.xanalog.vdrain)"))}
+            "lo_vdrain_v": low.mean(vdrain),
+            "hi_vdrain_v": high.mean(vdrain)}
 
 
 BENCHES = {"pa_high": pa_high, "pa_low": pa_low, "env_step": env_step, "range_change": range_change}

@@ -178,6 +178,11 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - serious
      - All fingers of a device sit on the same nets in a capacitance-only extraction, so make fold merges equal fingers into one instance with m and keeps every capacitor and every instance parameter (pre_layout=0 above all). The configuration signs off on this netlist through the cell's extracted key, and LVS and the capacitance check run on it.
      - pa_high at tt and ss_hot folded against unfolded, equal to five digits (doc/failures.md); the CI run of f5cccd5 took 1186 s against 4495 s, with each bench's cost in the README.
+   * - W8
+     - The range change on transistors had never finished: the controller as 2500 standard-cell transistors beside the extracted core needed more than two CPU hours, so the range pins were proven only on the model and the gate-level logic.
+     - serious
+     - The controller's routed gate netlist runs in Icarus through ngspice's d_cosim, behind bridges at vdd with 100 ps edges, beside the whole analog on transistors with the folded extracted core, and the power-up is counted with the carrier off. The standard-cell transistor form stays as make gates_check, outside CI.
+     - range_change at tt and ss_hot in CI (rows range_low_vdrain, range_drain_peak, range_clamp_wait, range_pout_high, range_pout_low, power_down_drain, power_down_vdrain). In single-bench runs of 7b2dc43's circuit the clamp wait is 325.5 ns, the drain peaks at 2.19 and 1.95 V, Pout after the return is 10.96 and 9.58 dBm, and range_low_vdrain misses (0.543 and 0.548 V against 0.51 V, open item). A run takes 21 to 26 CPU minutes against a 15-minute aim (open item range_change_cpu).
    * - W9
      - The test signal's crest factor was 4.93 dB over 768 chips, short of the specification's 5.7 dB, and was stated only as peak over rms.
      - minor

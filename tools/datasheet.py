@@ -538,17 +538,21 @@ def datasheet(run, config_path, pending_path, doc):
 
     out += ["## Range change", "",
             "Going to low range, the controller asserts the clamp and waits a counted 300 ns or more before it "
-            "turns segments 1 to 3 off. Going to high range it turns the segments on before it releases the clamp.",
+            "turns segments 1 to 3 off. Going to high range it turns the segments on before it releases the clamp. "
+            "The bench runs the whole circuit on transistors with the controller's routed gate netlist in Icarus "
+            "(ngspice d_cosim), at tt and ss_hot: power-up with the carrier off, high range to low and back with "
+            "the carrier on, then the power-down with the carrier on.",
             ""]
-    change = [("lo_vdrain_max_v", "highest vdrain once low range is set (V)"),
-              ("drain_peak_v", "drain peak during the change (V)"),
-              ("pout_high_dbm", "Pout in high range (dBm)"), ("pout_low_dbm", "Pout in low range (dBm)")]
-    from_rows = {name: figure_from_rows(config, values, f"range_change.{name}") for name, _ in change}
-    lines, found = bench_table(config, run, "range_change", change, corners)
-    if any(from_rows.values()):
-        lines = table(["figure"] + corners, [[label] + [number(from_rows[name].get(corner)) for corner in corners]
-                                             for name, label in change])
-        found = True
+    change = [("clamp_wait_ns", "clamp wait on the controller's outputs (ns)"),
+              ("lo_vdrain_max_v", "highest vdrain once low range is set (V)"),
+              ("lo_vdrain_late_max_v", "highest vdrain from 20 ns after low range is set (V)"),
+              ("drain_peak_v", "drain peak during the changes (V)"),
+              ("pout_high_dbm", "Pout in high range after the return (dBm)"),
+              ("pout_low_dbm", "Pout in low range (dBm)"),
+              ("off_drain_peak_v", "drain peak through the power-down (V)"),
+              ("off_vdrain_max_v", "highest vdrain through the power-down (V)")]
+    change_corners = [corner for corner in corners if (run / "spec" / "range_change" / corner).is_dir()]
+    lines, found = bench_table(config, run, "range_change", change, change_corners)
     out += ((lines + ["", f"View: {bench_view(config, 'range_change')}."]) if found
             else [f"range_change: {NOT_RUN}."]) + [""]
 

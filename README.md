@@ -60,7 +60,7 @@ The leaves are xschem schematics in `xschem/`, switch_core is also drawn by `lay
 | en | en | bias on |
 | pass_en | pass_en | releases the pass device once the bias has settled; until then its gate is held at vpass |
 
-The block benches drive `polar_analog` with static control levels through 1 kohm, so that each runs only the sequence it needs. The range_change bench runs the whole `cupric_polar` with the controller as its gate netlist on the kit's standard cells.
+The block benches drive `polar_analog` with static control levels through 1 kohm, so that each runs only the sequence it needs. The range_change bench runs the whole `cupric_polar` on transistors, with the controller's routed gate netlist in Icarus through ngspice's d_cosim.
 
 ## Results
 
@@ -167,7 +167,8 @@ A request that arrives during a sequence is taken once that sequence has finishe
 
 - `tools/logic_tb.sh` (bench logic_tb) runs `tb/logic_tb.sv` in Icarus with the controller driving the real-number model at env_in 1.0 V. A monitor checks every output change against the sequences and their counts. The cases cover each sequence, requests during each wait, and resets during power-up, during the clamp wait and during power-down. It prints failures (row logic_bench), unknown_outputs at and after reset (row logic_reset) and the model's highest vdrain once segments 1 to 3 are off. Bench logic_gates runs the same testbench on the routed gate netlist with the kit's zero-delay cell models.
 - `make flow` runs the stock OpenROAD flow from `flow/range_ctrl/` with the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners, a 5% early and late derate, and 0.25 ns of setup and 0.1 ns of hold uncertainty. `tools/logic_flow.sh` (bench logic_flow) prints the worst slacks of both corners and the count of routing, antenna and DRC violations (rows logic_setup, logic_hold, logic_route). The kit's DRC deck runs with its chip-level density rules off, because only the chip's fill can meet them (open item range_ctrl_density).
-- `make gates` writes `build/logic/range_ctrl.spice` from the flow's `6_final.v` as SPICE instances of the kit's standard cells. The range_change bench runs the whole `cupric_polar` with it: power-up from cold, then with the carrier on, high range to low and back. It takes more than two CPU hours at tt (its one run stopped at a 120-minute limit, so its rows have no figure yet), so it runs outside CI by `make range_change`, with its rows in `crossings/range_change.toml`.
+- `make cosim` compiles the flow's `6_final.v` with the kit's Verilog cell models and a wrapper (`tb/range_ctrl_cosim.sv`) that gathers the pins into one input and one output vector, for ngspice's d_cosim with Icarus. The range_change bench holds it in a `range_ctrl` subcircuit of its own, behind bridges at the corner's vdd (one threshold at vdd/2, 100 ps output edges and 0.35 ns of clock-to-output delay), and runs the whole `cupric_polar` with the folded extracted core at tt and ss_hot in CI. The controller counts the power-up with the carrier off, so that the time step can grow. The carrier then starts, range_hi falls, low range is held for three cycles once segments 1 to 3 are off, range_hi rises, high range is held for seven cycles, and en_req falls so that the power-down runs with the carrier on. Rows range_low_vdrain, range_drain_peak, range_clamp_wait, range_pout_high, range_pout_low, power_down_drain and power_down_vdrain read it. A run takes about 21 to 26 CPU minutes.
+- `make gates` writes `build/logic/range_ctrl.spice` from the same `6_final.v` as SPICE instances of the kit's standard cells, and `make gates_check` runs its reset and power-up in ngspice at tt. They stay outside CI as a check of the cells on transistors, since the whole circuit with these 2500 transistors needs more than two CPU hours.
 
 ## Real-number model
 
@@ -199,17 +200,18 @@ Tools: ngspice, xschem, Magic, netgen, KLayout, Icarus Verilog, Yosys, OpenROAD 
     make sim BENCH=env_ac CORNER=ss_hot
     make power_up       # whole circuit from cold at tt
     make crossings      # each block's shortest bench at the crossing corners, outside CI (doc/crossings.md)
-    make flow gates     # range_ctrl through the stock OpenROAD flow, and its gate netlist as SPICE
+    make flow cosim     # range_ctrl through the stock OpenROAD flow, and its gate netlist for d_cosim
+    make gates_check    # the gate netlist as SPICE cells, reset and power-up in ngspice (outside CI)
     make logic_tb       # the controller's self-checking testbench around the model, in Icarus
     make sim BENCH=model CORNER=tt   # tables, fit, ACPR and model agreement at one corner
     make datasheet      # doc/datasheet.md and its plots from a whole signoff run
-    make range_change   # whole circuit under the controller, high to low range and back, at tt (outside CI, hours)
+    make range_change CORNER=ss_hot   # whole circuit under the controller in d_cosim, both range changes and the power-down
 
 `signoff sim signoff/cupric_polar.toml pa_high --corner ss_hot --schematic` runs the schematic core instead of the extracted one.
 
 ## Sign-off
 
-`.ci/run` installs what it uses, netlists the leaves, draws and extracts the switch core and folds its netlist, runs range_ctrl through the flow and writes its gate netlist, runs `make test`, then `signoff run` on each configuration in `signoff/`, writes the datasheet from that run, and prints the open items. The locked corners and rows are in `signoff/cupric_polar.limits.toml`. `signoff/cupric_polar.toml` adds the cells, the drawn core's layout key and its folded netlist as the extracted key (which signoff matches against the schematic and whose capacitance it checks against Magic's), the benches, rows of the project's own for the design-review cases, mismatch and the range change, and the planted faults. `signoff/switch_core.toml` (kind analog) holds the drawn core to DRC, LVS and its own row, core_on_drop, with a planted layout fault.
+`.ci/run` installs what it uses, netlists the leaves, draws and extracts the switch core and folds its netlist, runs range_ctrl through the flow and compiles its gate netlist for d_cosim, runs `make test`, then `signoff run` on each configuration in `signoff/`, writes the datasheet from that run, and prints the open items. The locked corners and rows are in `signoff/cupric_polar.limits.toml`. `signoff/cupric_polar.toml` adds the cells, the drawn core's layout key and its folded netlist as the extracted key (which signoff matches against the schematic and whose capacitance it checks against Magic's), the benches, rows of the project's own for the design-review cases, mismatch and the range change, and the planted faults. `signoff/switch_core.toml` (kind analog) holds the drawn core to DRC, LVS and its own row, core_on_drop, with a planted layout fault.
 
 | planted fault | slip | caught by |
 |---|---|---|

@@ -136,7 +136,7 @@ All figures here are on the schematic at tt with the kit's mismatch models, 20 s
 ## Range controller
 
 - **A power-up in ngspice on the kit's standard cells is slow.** The gate netlist alone took 787 CPU seconds for 11 us of clock at tt, and the whole circuit with it is slower still. The counted waits were cut from 256 and 16 cycles to 160 (5.21 us, over the 5 us bias row) and 10 (326 ns, over the 300 ns the clamp needs, since carrier_off reads vdrain below 0.51 V 250 ns after clamp_lo), and the run's step is left to the error control with a 1 ns limit, because a 20 ps limit before the carrier would have cost about half a million steps.
-- **Still open: range_change did not finish.** Its one run at tt (0.85 us of carrier after the controller's 6.9 us power-up, signoff sim) stopped at its 120-minute limit. With the carrier on, every 5 ps step evaluates the 2500 transistors of the standard cells as well as the extracted core, so the cells cost about as much as the amplifier. KLU in place of the default solver cut the cells' own 2 us power-up run by 11% (477 to 423 CPU seconds on a loaded machine), too little to bring the run into CI. The bench now runs outside CI by make range_change with a 360-minute limit, and its rows have no figure yet.
+- **range_change did not finish with the cells on transistors.** Its one run at tt (0.85 us of carrier after the controller's 6.9 us power-up, signoff sim) stopped at its 120-minute limit. With the carrier on, every 5 ps step evaluates the 2500 transistors of the standard cells as well as the extracted core, so the cells cost about as much as the amplifier. KLU in place of the default solver cut the cells' own 2 us power-up run by 11% (477 to 423 CPU seconds on a loaded machine), too little to bring the run into CI. The fix that followed is the next note.
 - **The range change under the controller's standard cells never finished** (range_change, tt). 2500 transistors of logic beside the extracted core took more than two CPU hours. Fix: the routed gate netlist runs in Icarus through d_cosim, and the power-up is counted with the carrier off, which takes about 47 s of the run.
 - **XSPICE lowered trtol to 1 for the whole circuit.** Any A device makes ngspice reduce trtol, which would hold the analog at a far smaller step than the other whole-circuit benches take. Fix: `set xtrtol=7` in the deck.
 - **Icarus under d_cosim took a cell model as its top.** ivlng takes the first root module, and uncompiled cell modules are roots too. Fix: compile with `iverilog -s range_ctrl_cosim`.

@@ -141,5 +141,6 @@ All figures here are on the schematic at tt with the kit's mismatch models, 20 s
 - **XSPICE lowered trtol to 1 for the whole circuit.** Any A device makes ngspice reduce trtol, which would hold the analog at a far smaller step than the other whole-circuit benches take. Fix: `set xtrtol=7` in the deck.
 - **Icarus under d_cosim took a cell model as its top.** ivlng takes the first root module, and uncompiled cell modules are roots too. Fix: compile with `iverilog -s range_ctrl_cosim`.
 - **The clock passed through an unknown level into the cell flip-flops.** An adc_bridge with in_low below in_high leaves a band that reads as X, and the kit's flip-flop models latch it. Fix: one threshold at vdd/2.
-- **vdrain rises about 45 mV when segments 1 to 3 go off** (range_change, 0.543 V at tt and 0.548 V at ss_hot, extracted core). vdrain has settled at 0.500 V with about 10 mV of carrier ripple by the end of the clamp wait, but the PA's current then steps down faster than the envelope loop follows, for 4 to 6 ns. From 20 ns on it reads at most 0.509 V. Not fixed yet (open row range_low_vdrain).
+- **vdrain rises when segments 1 to 3 go off** (range_change, 0.543 V at tt and 0.548 V at ss_hot against 0.51 V, extracted core). Split from the tt record with a one-period moving average: the settled supply is 0.4993 V, the turn-off adds 34.4 mV of period-averaged step and the carrier ripple 9.6 mV at that moment. The step peaks 1.7 ns after the edge and is gone in about 6 ns, far faster than the 25 MHz envelope loop, so it is the feed coil's current charging vdrain. From 20 ns on vdrain reads at most 0.509 V, the settled supply plus one segment's ripple, which leaves under 1 mV of the cap for any step. Open row range_low_vdrain.
+  - Attempt 1, not taken: the controller turned segments 3, 2 and 1 off one per clock (RTL in d_cosim, range_change at tt, 1416 CPU s). The steps were 7.8, 10.5 and 16.3 mV, the last (two segments to one) the largest, and the loop settled between them. lo_vdrain_max_v fell to 0.5249 V, still a miss, and a power-down or range request during the shed waited about 65 ns more. With three or four segments on, the ripple alone already lifts vdrain to 0.511 to 0.513 V, so no turn-off order can meet the row as measured. A lower low-range clamp level with pout_low checked, or less ripple and step on vdrain, are the levers left.
 - **The power-down lifts vdrain to 1.44 V at tt and 1.41 V at ss_hot for about 20 ns** (range_change). The controller turns every segment off while the clamp is still released, so the load is dropped at 1.0 V, and clamp_lo follows one cycle later. The drain peaks at only 2.0 V, since the switch is off. Not changed. Asserting clamp_lo first and turning the segments off after the drain wait, as the change to low range does, would remove it.

@@ -141,30 +141,30 @@ C {devices/lab_pin.sym} 1680 1020 0 1 {name=l64 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} 1720 1050 0 0 {name=l65 sig_type=std_logic lab=ctail}
 C {devices/lab_pin.sym} 1720 1020 0 0 {name=l66 sig_type=std_logic lab=vmod}
 T {40 uA, decides within 5 ns} 1640 1070 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 100 1260 0 0 {name=MA l=1u w=20u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 100 1260 0 0 {name=MA l=0.5u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 120 1230 0 0 {name=l67 sig_type=std_logic lab=ctail}
 C {devices/lab_pin.sym} 80 1260 0 1 {name=l68 sig_type=std_logic lab=env_div}
 C {devices/lab_pin.sym} 120 1290 0 0 {name=l69 sig_type=std_logic lab=cmir}
 C {devices/lab_pin.sym} 120 1260 0 0 {name=l70 sig_type=std_logic lab=vmod}
-T {pair, 20 um2: offset against speed} 40 1310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 420 1260 0 0 {name=MB l=1u w=20u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {pair, short L for speed} 40 1310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 420 1260 0 0 {name=MB l=0.5u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 440 1230 0 0 {name=l71 sig_type=std_logic lab=ctail}
 C {devices/lab_pin.sym} 400 1260 0 1 {name=l72 sig_type=std_logic lab=ref}
 C {devices/lab_pin.sym} 440 1290 0 0 {name=l73 sig_type=std_logic lab=c1}
 C {devices/lab_pin.sym} 440 1260 0 0 {name=l74 sig_type=std_logic lab=vmod}
-T {pair, 20 um2: offset against speed} 360 1310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 740 1260 0 0 {name=MC l=4u w=16u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {pair, short L for speed} 360 1310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 740 1260 0 0 {name=MC l=1u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 760 1230 0 0 {name=l75 sig_type=std_logic lab=cmir}
 C {devices/lab_pin.sym} 720 1260 0 1 {name=l76 sig_type=std_logic lab=cmir}
 C {devices/lab_pin.sym} 760 1290 0 0 {name=l77 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 760 1260 0 0 {name=l78 sig_type=std_logic lab=vss}
-T {mirror load, 64 um2 sets the offset} 680 1310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1060 1260 0 0 {name=MD l=4u w=16u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {mirror load, 20 uA} 680 1310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1060 1260 0 0 {name=MD l=1u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1080 1230 0 0 {name=l79 sig_type=std_logic lab=c1}
 C {devices/lab_pin.sym} 1040 1260 0 1 {name=l80 sig_type=std_logic lab=cmir}
 C {devices/lab_pin.sym} 1080 1290 0 0 {name=l81 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1080 1260 0 0 {name=l82 sig_type=std_logic lab=vss}
-T {mirror load, 64 um2 sets the offset} 1000 1310 0 0 0.2 0.2 {}
+T {mirror load, 20 uA} 1000 1310 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1380 1260 0 0 {name=ME l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1400 1230 0 0 {name=l83 sig_type=std_logic lab=c2}
 C {devices/lab_pin.sym} 1360 1260 0 1 {name=l84 sig_type=std_logic lab=c1}

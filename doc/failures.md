@@ -49,7 +49,7 @@ Each entry is a failure met while the circuit was designed, with its cause and t
 - **The limit comparator sat in triode at ss_bcs.** The first cut had 2/1 um hv diode loads, an 8 um pair and the input at vref/3, so the diodes' 1.0 V of Vgs put the pair's drains within 0.1 V of their sources. The offset was 33 to 49 mV and the short current stayed at the pass device's own 81 mA. Fix: a 40 um pair, 8 um diodes and the input at vref/2.
 - **A 2 um sense finger beside 20 um pass fingers** made the sense ratio follow the corner (56.6 to 81.6 mA). Fix: the sense device is one whole finger, 1/120 of the pass device.
 - **env_ac overstated the bandwidth at 0.1 V** (29.06 against 26.4 MHz at tt). Every level was loaded with the 39 ohm taken at 1.0 V instead of about 22 ohm. Fix: a whole-circuit staircase gives each level its own resistance.
-- **The clamp comparator's offset came from its mirror, not its pair** (env_clamp, 20 mismatch samples at tt). A pair 16 times larger left the worst sample 28.5 mV over the clamp, a mirror 16 times larger brought it to 8.6 mV. Fix: pair 20/1 um and mirror 16/4 um (7.2 mV). The low-range step's vdrain peak rose from 0.612 to 0.669 V, and at ss_hot one sample still reads 0.51088 V (open item clamp_offset). A 24/6 um mirror reached 3.7 mV but peaked at 0.720 V, and a doubled tail removed the excess only by tripping 6 to 10 mV early.
+- **The clamp comparator's offset came from its mirror, not its pair** (env_clamp, 20 mismatch samples at tt). A pair 16 times larger left the worst sample 28.5 mV over the clamp, a mirror 16 times larger brought it to 8.6 mV. Attempt 1, taken out: pair 20/1 um and mirror 16/4 um (7.2 mV, lr_clamp_sweep_mm 0.5083 V at tt). The low-range step's vdrain peak rose from 0.612 to 0.669 V, and the CI run of 3297a2c showed two costs. ACPR at ss_hot fell to 31.58 dBc (acpr1) and 41.94 dBc (acpr2), while the same model bench at ss_hot on the circuit without the larger clamp (sweep only, after the revert) gave 33.71 and 45.87 dBc, and the high-range sweep of sample 6 lost its operating point at the clamp_lo change. The comparator went back to 10/0.5 um and 4/1 um, and row lr_clamp_sweep_mm is open (0.5295 V in sample 4). A 24/6 um mirror reached 3.7 mV but peaked at 0.720 V, and a doubled tail removed the excess only by tripping 6 to 10 mV early.
 - **lr_drain_cap missed at ss_cold with vref at 1.01 V** (pa_low, 0.51201 V, extracted core). pa_low read vdrain 40 to 50 ns after the carrier started, inside the loop's settling tail of about 50 ns, which adds about 5 mV at tt. Fix: pa_low runs 200 ns at a 5 ps step limit and reads the last 20 ns (0.50537 V there).
 
 ## Mismatch

@@ -167,7 +167,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - Every bench held vref at exactly 1.000 V, while the pins allow 0.99 to 1.01 V, and the model's high clamp was 1.15 vref against the circuit's 1.10.
      - minor
      - env_clamp and pa_low run at vref 0.99, 1.00 and 1.01 V at every corner. pa_low missed lr_drain_cap at ss_cold and 1.01 V (0.512 V) because it read vdrain inside the loop's settling tail; it now runs 200 ns and reads the last 20 ns. The model's clamp ratios are computed from the clamp's string taps and the env_in divider.
-     - Rows lr_drain_cap, lr_eff, lr_clamp_sweep and hr_clamp at the three vref values (at tt and ss_hot: 0.495 to 0.506 V in pa_low, extracted core; lr_clamp_sweep at most 0.5051 V and hr_clamp at most 1.1103 V over the four corners, schematic); model tests hold the model's clamp against the netlisted taps and the hr_clamp and lr_clamp_sweep limits.
+     - Rows lr_drain_cap, lr_eff, lr_clamp_sweep and hr_clamp at the three vref values. Single-bench runs with the larger clamp comparator that was later taken out read 0.495 to 0.506 V in pa_low at tt and ss_hot (extracted core), and at most 0.5051 V on lr_clamp_sweep and 1.1103 V on hr_clamp over the four corners (schematic). With the comparator as it is, env_clamp at tt reads at most 0.5045 V and 1.1095 V (signoff sim of 632e6c9's circuit); model tests hold the model's clamp against the netlisted taps and the hr_clamp and lr_clamp_sweep limits.
    * - W6
      - Drain power was the mean of v(vdrain) times the feed current, which counts the 1.95 GHz ripple term as supplied power (25.66 against 26.08 mW at tt).
      - minor

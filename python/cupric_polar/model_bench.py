@@ -263,20 +263,21 @@ def unwrap_phases(rows):
 def sweep_figures(corner, range_name, ends):
     record = measure.read_wrdata(corner.folder / f"sweep_{range_name}.dat")
     time_s = measure.column(record, "time")
+    vdrain, feed_current = measure.column(record, "v(vdrain)"), measure.column(record, "i(vfeed)")
     rows = []
     for level, end in zip(SWEEP_LEVELS[range_name], ends):
         window = measure.Window(time_s, WINDOW_PERIODS, end=end)
         out = window.phasor(measure.column(record, "v(rf_out)"))
         carrier = window.phasor(measure.column(record, "v(carrier_s)"))
-        supply = window.mean(measure.column(record, "v(vdrain)"))
-        feed = window.mean(measure.column(record, "i(vfeed)"))
-        drain = measure.drain_power(window, measure.column(record, "v(vdrain)"), measure.column(record, "i(vfeed)"))
+        supply = window.mean(vdrain)
+        feed = window.mean(feed_current)
+        drain = measure.drain_power(window, vdrain, feed_current)
         if not (drain > 0 and feed > 0 and abs(out) > 0):
             raise BenchError(f"{range_name} range at {level} V: no drain power or no output")
         pout = abs(out) ** 2 / 100
         rows.append({"vdrain": supply, "amp": abs(out), "phase": math.degrees(np.angle(out / carrier)),
                      "pout_dbm": measure.dbm(pout), "eff": 100 * pout / drain, "drain_w": drain, "rdc": supply / feed,
-                     "ripple_mv": 1e3 * abs(window.phasor(measure.column(record, "v(vdrain)")))})
+                     "ripple_mv": 1e3 * abs(window.phasor(vdrain))})
     return unwrap_phases(rows)
 
 

@@ -64,7 +64,7 @@ The block benches drive `polar_analog` with static control levels through 1 kohm
 
 ## Results
 
-The last whole CI run, of commit 3297a2c on a clean clone, took 4471 s and ended SIGNOFF FAIL. acpr1 and acpr2 missed at ss_hot (31.58 and 41.94 dBc), and one mismatch sample of env_clamp lost its operating point. Both came from a larger clamp comparator, which was then taken out again (doc/failures.md), and the commits after that run have had single-bench runs only. Its other new rows held: limit_stuck and limit_short read 59.9 to 74.4 mA over the four CI corners, release_recovery held, and range_change ran at tt and ss_hot with the controller in d_cosim, meeting every row except range_low_vdrain (0.543 and 0.548 V, open). The tables below are still those of the run of f5cccd5.
+The last whole CI run, of commit 28924b9 on a clean clone, took 3536 s and ended SIGNOFF FAIL. Every failed row of the spec check is an open item, and acpr1 and acpr2 hold at every corner again (33.71 dBc at ss_hot, the worst). The planted fault miller_cap_slip failed to run: with the op-amp's Miller capacitor doubled, the model bench's AC deck found no operating point, so the fault could not show acpr2_tt failing. The run before it, of 3297a2c, had missed ACPR at ss_hot through a larger clamp comparator, which was taken out (doc/failures.md). In the run of 28924b9, limit_stuck and limit_short read 59.9 to 74.4 mA over the four CI corners, release_recovery held, and range_change ran at tt and ss_hot with the controller in d_cosim, meeting every row except range_low_vdrain (0.543 and 0.548 V, open). doc/datasheet.md comes from that run. The tables below are still those of the run of f5cccd5.
 
 The figures below come from the CI run of commit f5cccd5 on a clean clone (`.ci/run`, which runs `signoff run signoff/cupric_polar.toml`; report `build/signoff/cupric_polar/report.json`, table `spec/table.md`). In that run every bench that holds the switch core simulated its extracted netlist (capacitance only, equal fingers folded), and the rest of the circuit is schematic with estimated wire loads. signoff's table labels every figure "schematic"; its notes list the cells that were simulated from SPICE, and switch_core is not among them. The "view" column says which applies.
 

@@ -55,10 +55,11 @@ signoff: $(BENCH_INPUTS)
 power_up: $(BENCH_INPUTS)
 	signoff sim $(CONFIG) power_up --corner $(CORNER)
 
-# whole circuit under the controller in d_cosim, high to low range and back, then power-down;
+# whole circuit under the controller in d_cosim: high range to low (range_change), low to high
+# (range_return) and a power-down from high range (power_down), each with the carrier on;
 # in CI at tt and ss_hot, here at any corner: make range_change CORNER=ss_hot
 range_change: $(BENCH_INPUTS) cosim
-	signoff sim $(CONFIG) range_change --corner $(CORNER)
+	signoff sim $(CONFIG) range_change range_return power_down --corner $(CORNER)
 
 # each block's shortest bench, the whole circuit with its limiter output forced high (carrier_off)
 # and the PA benches at the crossing corners, outside CI;

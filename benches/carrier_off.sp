@@ -22,7 +22,7 @@ xforce xdut.carrier force logic logic sg13_lv_pmos w=40u l=0.13u ng=8 m=1
 .control
 set num_threads=1
 save v(xdut.vdrain) v(xdut.drain) v(xdut.xcore.gate1) v(xdut.xcore.gate0) l.xdut.xload.xlf.l1#branch i(vvpass)
-tran 5p 380n 0 10p
+tran 5p 380n 0 0.1n
 rusage time
 let feed = l.xdut.xload.xlf.l1#branch
 

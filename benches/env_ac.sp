@@ -1,19 +1,55 @@
 env_ac: envelope amplifier response and loop gain into the PA's measured load at each level
-.param rpa=35
-.param envelope=1.0 seg_upper=1 clamp_level=0 rsource=50 step_at=1u step_size=0 range_at=1u vref=1.0
+.param rpa=35 vref=1.0
 .lib cornerMOSlv.lib mos_tt
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
-.include whole_circuit.inc
+.include ../build/netlist/rf_limiter.spice
+.include ../build/netlist/seg_predriver.spice
+.include ../build/netlist/switch_core.spice
+.include ../build/netlist/cas_bias.spice
+.include ../build/netlist/coil.spice
+.include ../build/netlist/load_net.spice
+.include ../build/netlist/bias.spice
+.include ../build/netlist/opamp.spice
+.include ../build/netlist/clamp.spice
+.include ../build/netlist/pass_stage.spice
+.include ../spice/pa_core.spice
 .options method=gear reltol=1e-4
 
-* WHOLE CIRCUIT, FOR THE PA'S DC RESISTANCE
-* It runs first, in high range with a 0 dBm carrier, while the copy below is unpowered. Its sources are then set to zero and the copy's raised, because the
-* operating point of both circuits powered together does not converge, while each
-* one's alone does.
+* PA AGAINST DRAIN SUPPLY, FOR ITS DC RESISTANCE
+* pa_core with its load network and 50 ohm, a 0 dBm carrier through rf_limiter, high range,
+* and its drain supply a stiff staircase: vdrain's own trap and bypass hold it nearly still at
+* the carrier, while a source through 20 nH and 50 ohm, loaded by pass_stage's capacitance,
+* read 0.081 V over the window of its 0.1 V level, 5 to 15 ns after its step. At tt (signoff
+* sim, extracted core) the resistances, 21.6, 33.2 and 39.6 ohm, are within 3.3% of those
+* that the CI run of 28924b9 read over the last 20 periods of a whole-circuit run with 30 ns a
+* level (21.3, 34.3 and 39.9 ohm), and the bandwidth within 0.2%, for half the CPU time.
+* The envelope amplifier's copy below is unpowered while this runs; the sources here are then
+* set to zero and the copy's raised, because the operating point of both powered together
+* does not converge, while each one's alone does.
+vvdd vdd 0 {vdd}
+vvmod vmod 0 {vmod}
 vcarrier carrier_s 0 sin(0 0.6325 1.95g)
 rcarrier carrier_s rf_in 50
+xlimiter rf_in carrier vdd 0 rf_limiter
+vlogic logic 0 {vdd}
+rseg0 logic seg_en0 1k
+rseg1 logic seg_en1 1k
+rseg2 logic seg_en2 1k
+rseg3 logic seg_en3 1k
+rclamp 0 clamp_lo 1k
+vsupply vsw 0 pwl(0 1.0 30.3n 1.0 31.3n 0.5 46.6n 0.5 47.6n 0.1)
+xcore carrier seg_en0 seg_en1 seg_en2 seg_en3 clamp_lo drain_s vsw vdd vmod 0 pa_core
+vfeed vsw feed 0
+xload_s drain_s feed rf_out 0 load_net
+rload rf_out 0 50
+
+* The operating point is found by a transient with the supplies ramped over 1 us and held to
+* 3 us, as in the whole-circuit benches.
+.control
+optran 1 0 0 10n 3u 1u
+.endc
 
 * SUPPLIES AND INPUTS OF THE COPY, RAISED ONCE THE WHOLE CIRCUIT IS DONE
 .csparam copy_vmod={vmod}
@@ -53,21 +89,20 @@ rpa drain_e 0 {rpa}
 set num_threads=1
 
 * PA DC RESISTANCE AT EACH LEVEL
-* env_in steps down from 1.0 V through 0.5 V to 0.1 V, 30 ns a level, and the PA's resistance at
-* each is its mean supply over its mean feed current in the last 20 periods of the level. The
-* resistance falls from about 39 to 22 ohm over that range, so one value would misplace the
-* vdrain pole at the low levels.
-alter @vstep[pwl] = [ 0 0 30n 0 31n -0.5 60n -0.5 61n -0.9 ]
-save v(xdut.vdrain) l.xdut.xload.xlf.l1#branch
-tran 5p 90n 0 5p
+* The drain supply steps down from 1.0 V through 0.5 V to 0.1 V, and the PA's resistance at each
+* level is its mean supply over its mean feed current in the last 20 periods of the level, at
+* least 5 ns after the step. The resistance falls from about 39 to 22 ohm over that range, so
+* one value would misplace the vdrain pole at the low levels.
+save v(vsw) i(vfeed)
+tran 5p 62.9n 0 5p
 let levels = vector(3)
 let levels[0] = 0.1
 let levels[1] = 0.5
 let levels[2] = 1.0
 let level_end = vector(3)
-let level_end[0] = 90n
-let level_end[1] = 60n
-let level_end[2] = 30n
+let level_end[0] = 62.9n
+let level_end[1] = 46.6n
+let level_end[2] = 30.3n
 let window = 20 / 1.95g
 let rdc = vector(3)
 let vlevel = vector(3)
@@ -76,15 +111,15 @@ let rdc_ok = 0
 foreach k 0 1 2
   let stop = level_end[$k]
   let start = stop - window
-  meas tran supply_$k avg v(xdut.vdrain) from=$&start to=$&stop
-  meas tran feed_$k avg l.xdut.xload.xlf.l1#branch from=$&start to=$&stop
+  meas tran supply_$k avg v(vsw) from=$&start to=$&stop
+  meas tran feed_$k avg i(vfeed) from=$&start to=$&stop
   let rdc[$k] = supply_$k / feed_$k
   let vlevel[$k] = supply_$k
   let rdc_ok = rdc_ok + (feed_$k gt 0)
 end
 set rdc_plot = "{$curplot}"
 
-foreach source vvdd vvmod vvpass vlogic vvref venv
+foreach source vvdd vvmod vlogic vsupply
   alter $source dc = 0
 end
 alter vmod dc = $&copy_vmod

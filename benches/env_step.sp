@@ -14,7 +14,8 @@ rcarrier carrier_s rf_in 50
 .control
 set num_threads=1
 save v(rf_out) v(xdut.vdrain)
-tran 2p 150n 0 2p
+* A 5 ps step limit, as in the model bench's staircase, where it moved Pout by 0.02 dB from a 2 ps one.
+tran 5p 150n 0 5p
 rusage time
 let v(vdrain) = v(xdut.vdrain)
 set wr_singlescale

@@ -48,7 +48,7 @@ rload rf_out 0 50
 .control
 set num_threads=1
 save v(xdut.vdrain) v(xdut.drain) v(rf_out)
-tran 10p 2.56u 0 20p uic
+tran 10p 2.56u 0 1n uic
 rusage time
 meas tran vdrain_before_pass_v max v(xdut.vdrain) from=0.6u to=1u
 meas tran vdrain_peak_v max v(xdut.vdrain) from=0 to=2.5u

@@ -75,7 +75,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
    * - R13
      - The vdrain pole was placed with a 50 ohm PA resistance.
      - minor
-     - env_ac measures the PA's DC resistance at each level from a whole-circuit staircase and loads the amplifier with it (W4).
+     - env_ac measures the PA's DC resistance at each level from a drain-supply staircase under pa_core and loads the amplifier with it (W4).
      - env_ac prints pa_rdc01_ohm, pa_rdc05_ohm and pa_rdc10_ohm (21.8, 34.4 and 39.9 ohm at tt).
    * - R14
      - Seven whole-circuit runs a corner would break the CPU budget.
@@ -161,13 +161,13 @@ The plan was reviewed before design work by reviewers who had only the requireme
    * - W4
      - env_ac loaded all three levels with the PA's resistance at 1.0 V, taken before vdrain had settled (39 to 53 ohm), while the PA presents about 22 ohm at 0.1 V, so env_bw read high at the low level.
      - minor
-     - A whole-circuit staircase from 1.0 through 0.5 to 0.1 V, 30 ns a level, gives the mean supply over the mean feed current in the last 20 periods of each level, and each AC run is loaded with its own.
-     - env_ac prints the three resistances. At tt (single-bench run of fb57c0d, extracted core) it reads 26.44, 34.93 and 35.88 MHz, 0.7 to 1.1% under the model bench's AC run (26.63, 35.32, 36.15 MHz), within the 5% aimed for; 19.5 MHz at ss_hot.
+     - pa_core with its load network and the carrier through rf_limiter, its drain supply a stiff staircase from 1.0 through 0.5 to 0.1 V, gives the mean supply over the mean feed current in the last 20 periods of each level, and each AC run is loaded with its own. A whole-circuit staircase with 30 ns a level did the same at twice the CPU time.
+     - env_ac prints the three resistances. With the whole-circuit staircase at tt (single-bench run of fb57c0d, extracted core) it read 26.44, 34.93 and 35.88 MHz, 0.7 to 1.1% under the model bench's AC run (26.63, 35.32, 36.15 MHz), within the 5% aimed for; 19.5 MHz at ss_hot. With the stiff-supply staircase at tt (signoff sim, extracted core) the resistances are 21.6, 33.2 and 39.6 ohm against 21.3, 34.3 and 39.9 ohm from the whole circuit in the CI run of 28924b9, and env_bw 26.72 against 26.68 MHz.
    * - W5
      - Every bench held vref at exactly 1.000 V, while the pins allow 0.99 to 1.01 V, and the model's high clamp was 1.15 vref against the circuit's 1.10.
      - minor
-     - env_clamp and pa_low run at vref 0.99, 1.00 and 1.01 V at every corner. pa_low missed lr_drain_cap at ss_cold and 1.01 V (0.512 V) because it read vdrain inside the loop's settling tail; it now runs 200 ns and reads the last 20 ns. The model's clamp ratios are computed from the clamp's string taps and the env_in divider.
-     - Rows lr_drain_cap, lr_eff, lr_clamp_sweep and hr_clamp at the three vref values. Single-bench runs with the larger clamp comparator that was later taken out read 0.495 to 0.506 V in pa_low at tt and ss_hot (extracted core), and at most 0.5051 V on lr_clamp_sweep and 1.1103 V on hr_clamp over the four corners (schematic). With the comparator as it is, env_clamp at tt reads at most 0.5045 V and 1.1095 V (signoff sim of 632e6c9's circuit); model tests hold the model's clamp against the netlisted taps and the hr_clamp and lr_clamp_sweep limits.
+     - env_clamp and pa_low run at vref 0.99, 1.00 and 1.01 V at every corner. pa_low missed lr_drain_cap at ss_cold and 1.01 V (0.512 V) because it read vdrain inside the loop's settling tail. It ran 200 ns and read the last 20 ns; it now loads vdrain with 43 ohm, about the PA's DC resistance, through the operating point and drops it as the carrier starts, so that the loop starts near its settled state, and reads 80 to 100 ns. The model's clamp ratios are computed from the clamp's string taps and the env_in divider.
+     - Rows lr_drain_cap (at 1.00 V) and lr_drain_cap_vref (at 0.99 and 1.01 V), and lr_clamp_sweep and hr_clamp at the three vref values; lr_eff holds at 1.00 V. At tt with the preload (signoff sim, extracted core) pa_low reads 0.4945, 0.4995 and 0.5045 V, and vdrain stays within 0.1 mV of its 200 ns value from 30 ns on. Single-bench runs with the larger clamp comparator that was later taken out read 0.495 to 0.506 V in pa_low at tt and ss_hot (extracted core), and at most 0.5051 V on lr_clamp_sweep and 1.1103 V on hr_clamp over the four corners (schematic). With the comparator as it is, env_clamp at tt reads at most 0.5045 V and 1.1095 V (signoff sim of 632e6c9's circuit); model tests hold the model's clamp against the netlisted taps and the hr_clamp and lr_clamp_sweep limits.
    * - W6
      - Drain power was the mean of v(vdrain) times the feed current, which counts the 1.95 GHz ripple term as supplied power (25.66 against 26.08 mW at tt).
      - minor
@@ -182,7 +182,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - The range change on transistors had never finished: the controller as 2500 standard-cell transistors beside the extracted core needed more than two CPU hours, so the range pins were proven only on the model and the gate-level logic.
      - serious
      - The controller's routed gate netlist runs in Icarus through ngspice's d_cosim, behind bridges at vdd with 100 ps edges, beside the whole analog on transistors with the folded extracted core, and the power-up is counted with the carrier off. The standard-cell transistor form stays as make gates_check, outside CI.
-     - range_change at tt and ss_hot in CI (rows range_low_vdrain, range_drain_peak, range_clamp_wait, range_pout_high, range_pout_low, power_down_drain, power_down_vdrain). In single-bench runs of 7b2dc43's circuit the clamp wait is 325.5 ns, the drain peaks at 2.19 and 1.95 V, Pout after the return is 10.96 and 9.58 dBm, and range_low_vdrain misses (0.543 and 0.548 V against 0.51 V, open item). A run takes 21 to 26 CPU minutes against a 15-minute aim (open item range_change_cpu).
+     - Three runs at tt and ss_hot in CI, each from cold with the same host: range_change from high range to low (rows range_low_vdrain, range_drain_peak, range_clamp_wait, range_pout_low), range_return from low range to high (rows range_return_drain_peak, range_pout_high) and power_down from high range with the carrier on (rows power_down_drain, power_down_vdrain). Until they were split, one run went through all three in turn. In single-bench runs of 7b2dc43's circuit the clamp wait is 325.5 ns, the drain peaks at 2.19 and 1.95 V, Pout after the return is 10.96 and 9.58 dBm, and range_low_vdrain misses (0.543 and 0.548 V against 0.51 V, open item). As one run it took 21 to 26 CPU minutes. As three runs at tt (signoff sim of this circuit) the figures come back the same, clamp wait 325.5 ns, range_low_vdrain 0.5431 V, drain peaks 2.19 and 2.18 V, Pout 10.96 dBm after the return and 2.02 V of drain peak through the power-down, in 776, 714 and 670 CPU s, against a 15-minute aim for all of it (open item range_change_cpu).
    * - W9
      - The test signal's crest factor was 4.93 dB over 768 chips, short of the specification's 5.7 dB, and was stated only as peak over rms.
      - minor

@@ -540,21 +540,25 @@ def datasheet(run, config_path, pending_path, doc):
             "Going to low range, the controller asserts the clamp and waits a counted 300 ns or more before it "
             "turns segments 1 to 3 off. Going to high range it turns the segments on before it releases the clamp. "
             "The bench runs the whole circuit on transistors with the controller's routed gate netlist in Icarus "
-            "(ngspice d_cosim), at tt and ss_hot: power-up with the carrier off, high range to low and back with "
-            "the carrier on, then the power-down with the carrier on.",
+            "(ngspice d_cosim), at tt and ss_hot, in three runs from cold with the carrier off through the power-up "
+            "and on after it: range_change goes from high range to low, range_return from low range (entered at "
+            "power-up) to high, and power_down powers down from high range.",
             ""]
-    change = [("clamp_wait_ns", "clamp wait on the controller's outputs (ns)"),
-              ("lo_vdrain_max_v", "highest vdrain once low range is set (V)"),
-              ("lo_vdrain_late_max_v", "highest vdrain from 20 ns after low range is set (V)"),
-              ("drain_peak_v", "drain peak during the changes (V)"),
-              ("pout_high_dbm", "Pout in high range after the return (dBm)"),
-              ("pout_low_dbm", "Pout in low range (dBm)"),
-              ("off_drain_peak_v", "drain peak through the power-down (V)"),
-              ("off_vdrain_max_v", "highest vdrain through the power-down (V)")]
-    change_corners = [corner for corner in corners if (run / "spec" / "range_change" / corner).is_dir()]
-    lines, found = bench_table(config, run, "range_change", change, change_corners)
-    out += ((lines + ["", f"View: {bench_view(config, 'range_change')}."]) if found
-            else [f"range_change: {NOT_RUN}."]) + [""]
+    for bench, figures in (("range_change", [("clamp_wait_ns", "clamp wait on the controller's outputs (ns)"),
+                                             ("lo_vdrain_max_v", "highest vdrain once low range is set (V)"),
+                                             ("lo_vdrain_late_max_v", "highest vdrain from 20 ns after low range is set (V)"),
+                                             ("drain_peak_v", "drain peak from the carrier's start (V)"),
+                                             ("pout_low_dbm", "Pout in low range (dBm)")]),
+                           ("range_return", [("release_wait_ns", "from segments on to the clamp's release (ns)"),
+                                             ("drain_peak_v", "drain peak from the carrier's start (V)"),
+                                             ("pout_high_dbm", "Pout in high range after the return (dBm)")]),
+                           ("power_down", [("drain_wait_ns", "from segments off to pass_en low (ns)"),
+                                           ("off_drain_peak_v", "drain peak through the power-down (V)"),
+                                           ("off_vdrain_max_v", "highest vdrain through the power-down (V)")])):
+        bench_corners = [corner for corner in corners if (run / "spec" / bench / corner).is_dir()]
+        lines, found = bench_table(config, run, bench, figures, bench_corners)
+        out += ([f"{bench}:", ""] + lines + ["", f"View: {bench_view(config, bench)}."] if found
+                else [f"{bench}: {NOT_RUN}."]) + [""]
 
     out += ["## Offset and envelope floor", "",
             "The op-amp's input offset is untrimmed, and it sets the lowest envelope that the drain supply can "

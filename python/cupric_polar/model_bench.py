@@ -5,6 +5,7 @@ import os
 import resource
 import subprocess
 import sys
+import threading
 import time
 from pathlib import Path
 
@@ -16,9 +17,10 @@ ROOT = Path(__file__).resolve().parents[2]
 F0 = measure.F0
 PERIOD = 1 / F0
 WINDOW_PERIODS = 20
-# signoff counts this bench as one job and runs the corners at once, so it runs one ngspice job
-# at a time unless MODEL_BENCH_JOBS asks for more
-JOBS = 1
+# The staircase and both sweeps run at once, one ngspice thread each: beside signoff's other runs
+# this only shares the cores, and a rerun at one corner alone (a planted fault's) ends with the
+# staircase instead of after all three. MODEL_BENCH_JOBS sets another count.
+JOBS = 3
 
 # PA SWEEP STAIRCASE
 SWEEP_LEVELS = {"high": tuple(round(0.1 * k, 1) for k in range(1, 11)), "low": (0.1, 0.2, 0.3, 0.4, 0.5)}
@@ -172,7 +174,10 @@ def ac_deck(corner, resistance):
         "xenv env_in vref vdrain en pass_en clamp_lo vdd vmod vpass 0 env_amp",
         "* LOAD NETWORK WITH THE PA AS ITS DC RESISTANCE",
         "xload drain vdrain out 0 load_net", "rout out 0 50", "rpa drain 0 35", "",
-        ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+        "* Each operating point comes from a transient with the supplies ramped over 1 us and held to",
+        "* 3 us, as in the whole-circuit decks: with the op-amp's compensation four times too large,",
+        "* source stepping and the default transient fallback found none at 0.1 V.",
+        ".control", "optran 1 0 0 10n 3u 1u", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
     ]
     for k, (level, ohms) in enumerate(zip(AC_LEVELS, resistance)):
         lines += [
@@ -222,17 +227,23 @@ def stair_deck(corner):
 
 # RUNS
 
-def run_decks(corner, decks, started=None):
-    """Run (name, text, then) decks, at most corner.jobs at once; then(name) may return more decks."""
+# every ngspice process that the bench starts, so that a failure ends the others
+STARTED = []
+
+
+def run_decks(corner, decks, jobs):
+    """Run (name, text, then) decks, at most jobs at once; then(name) may return more decks."""
     waiting, running, failures = list(decks), {}, []
     while waiting or running:
-        while waiting and len(running) < corner.jobs:
+        while waiting and len(running) < jobs:
             name, text, then = waiting.pop(0)
             deck = corner.folder / f"{name}.sp"
             deck.write_text(text)
             log = open(corner.folder / f"{name}.log", "w")
-            running[name] = (subprocess.Popen(["ngspice", "-b", deck.name], cwd=corner.folder, stdout=log,
-                                              stderr=subprocess.STDOUT), log, then)
+            process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=corner.folder, stdout=log,
+                                       stderr=subprocess.STDOUT)
+            STARTED.append(process)
+            running[name] = (process, log, then)
             print(f"model bench: {name} started", file=sys.stderr)
         time.sleep(1)
         for name, (process, log, then) in list(running.items()):
@@ -427,16 +438,26 @@ def main():
                                [row["rdc"] for row in found["high"]])
         return [("ac", ac_deck(corner, resistance), None)]
 
+    # The staircase runs beside the sweeps, the fit and the model's ACPR, which need none of it.
     high_text, sweep_ends["high"] = sweep_deck(corner, "high")
     low_text, sweep_ends["low"] = sweep_deck(corner, "low")
     decks = [("sweep_high", high_text, after_high), ("sweep_low", low_text, None)]
+    stair_run, stair_failed = None, []
     if not corner.sweep_only:
         stair_text, stair_ends = stair_deck(corner)
-        decks.insert(0, ("stair", stair_text, None))
-    run_decks(corner, decks)
+        if corner.jobs > 1:
+            def run_stair():
+                try:
+                    run_decks(corner, [("stair", stair_text, None)], 1)
+                except BenchError as error:
+                    stair_failed.append(error)
+            stair_run = threading.Thread(target=run_stair)
+            stair_run.start()
+        else:
+            decks.insert(0, ("stair", stair_text, None))
+    run_decks(corner, decks, max(1, corner.jobs - (stair_run is not None)))
     found["low"] = sweep_figures(corner, "low", sweep_ends["low"])
     responses, dc = ac_figures(corner)
-    stair = None if corner.sweep_only else stair_figures(corner, stair_ends)
 
     # FIT AND TABLES
     source = f"model bench run at {corner.name} in {folder.name}, {corner.view}"
@@ -449,6 +470,14 @@ def main():
     typical = model_fit.read_tables(ROOT / "model" / "tables_tt.txt")
     advance = model_fit.group_delay_s(typical["poles"], typical["scalars"]["env_delay_ns"] * 1e-9)
     figures_acpr, crest, frequency, density, frame = model_acpr(corner, tables, advance)
+
+    stair = None
+    if not corner.sweep_only:
+        if stair_run is not None:
+            stair_run.join()
+        if stair_failed:
+            raise stair_failed[0]
+        stair = stair_figures(corner, stair_ends)
 
     # FIGURES
     high = found["high"]
@@ -533,4 +562,7 @@ if __name__ == "__main__":
     try:
         main()
     except (BenchError, measure.RecordError, model_fit.TableError, ValueError, OSError) as error:
+        for process in STARTED:
+            if process.poll() is None:
+                process.kill()
         sys.exit(f"model bench: {error}")

@@ -35,11 +35,9 @@ def env_step(record):
 
 
 def range_change(record):
-    """Output power and drain supply settled in low range, just before segments 1 to 3 come back,
-    and in high range, just before the power-down turns every segment off."""
+    """Output power and drain supply settled in low range, just before segments 1 to 3 come back."""
     time, out = measure.column(record, "time"), measure.column(record, "v(rf_out)")
     upper = measure.column(record, "v(xdut.seg_en1)")
-    lowest = measure.column(record, "v(xdut.seg_en0)")
     vdrain = measure.column(record, "v(xdut.xanalog.vdrain)")
 
     low_at = measure.crossings(time, upper, LOGIC_LEVEL, rising=False)
@@ -49,22 +47,32 @@ def range_change(record):
     back_at = back_at[back_at > low_at[0]]
     if not len(back_at):
         raise measure.RecordError("segments 1 to 3 do not come back after low range")
-    off_at = measure.crossings(time, lowest, LOGIC_LEVEL, rising=False)
-    off_at = off_at[off_at > back_at[0]]
-    if not len(off_at):
-        raise measure.RecordError("segment 0 does not go off after high range returns")
 
     low = measure.Window(time, WINDOW_PERIODS, end=back_at[0])
-    high = measure.Window(time, WINDOW_PERIODS, end=off_at[0])
-    if low.start < low_at[0] or high.start < back_at[0]:
-        raise measure.RecordError(f"a range is held for less than the {WINDOW_PERIODS} periods that it is measured over")
-    return {"pout_low_dbm": measure.dbm(measure.output_power(low, out)),
-            "pout_high_dbm": measure.dbm(measure.output_power(high, out)),
-            "lo_vdrain_v": low.mean(vdrain),
-            "hi_vdrain_v": high.mean(vdrain)}
+    if low.start < low_at[0]:
+        raise measure.RecordError(f"low range is held for less than the {WINDOW_PERIODS} periods that it is measured over")
+    return {"pout_low_dbm": measure.dbm(measure.output_power(low, out)), "lo_vdrain_v": low.mean(vdrain)}
 
 
-BENCHES = {"pa_high": pa_high, "pa_low": pa_low, "env_step": env_step, "range_change": range_change}
+def range_return(record):
+    """Output power and drain supply settled in high range again, over the record's last periods."""
+    time, out = measure.column(record, "time"), measure.column(record, "v(rf_out)")
+    upper = measure.column(record, "v(xdut.seg_en1)")
+    vdrain = measure.column(record, "v(xdut.xanalog.vdrain)")
+
+    back_at = measure.crossings(time, upper, LOGIC_LEVEL, rising=True)
+    if not len(back_at):
+        raise measure.RecordError("segments 1 to 3 never come on in the record")
+    if upper[-1] < LOGIC_LEVEL:
+        raise measure.RecordError("segments 1 to 3 are off at the end of the record")
+    high = measure.Window(time, WINDOW_PERIODS)
+    if high.start < back_at[-1]:
+        raise measure.RecordError(f"high range is held for less than the {WINDOW_PERIODS} periods that it is measured over")
+    return {"pout_high_dbm": measure.dbm(measure.output_power(high, out)), "hi_vdrain_v": high.mean(vdrain)}
+
+
+BENCHES = {"pa_high": pa_high, "pa_low": pa_low, "env_step": env_step, "range_change": range_change,
+           "range_return": range_return}
 
 
 def main(argv):

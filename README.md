@@ -117,7 +117,7 @@ The model bench in the same CI run, against the extracted switch core at each co
 
 The 10 ms frame gives 5.31 dB of peak over rms and 5.66 dB of peak over the mean envelope. ACPR1 was short at the slow corners in the revision before this one, set by the phase slope above half envelope. Two levers fixed it, a carrier trap on vdrain and one vcas floor for both ranges with a steeper high-range tap. At ss_hot, 0.71 dB over the row, the half below 0.5 V now sets it, and the attempts are in `doc/failures.md`. The range controller in the same run: logic_tb 0 failures and 0 unknown outputs, and the stock flow 24.14 ns of setup slack, 0.096 ns of hold slack and no routing or DRC violation.
 
-pa_high also prints where the drain power goes. At ss_hot on the extracted core, of 20.0 mW: switch core 8.7 mW, Lf 1.6 mW, Lo 0.3 mW, Ls 0.06 mW, fundamental in the load 9.2 mW, harmonics 0.11 mW, and 0.01 mW unclaimed. The drain is still at 1.45 V when the gate rises (150 ps edge). vdrain carries 14 mV of carrier and reads 13 mV above env_in, most of which is the envelope loop still settling when pa_high measures (design review V3).
+pa_high also prints where the drain power goes. At ss_hot on the extracted core, of 20.0 mW: switch core 8.7 mW, Lf 1.6 mW, Lo 0.3 mW, Ls 0.06 mW, fundamental in the load 9.2 mW, harmonics 0.11 mW, and 0.01 mW unclaimed. The drain is still at 1.45 V when the gate rises (150 ps edge). vdrain carries 14 mV of carrier and reads 13 mV above env_in, most of which is the envelope loop still settling when pa_high measures (design review V3). pa_high and pa_low now load vdrain with about the PA's DC resistance (42 and 43 ohm) through the operating point and drop it within 1 ns as the carrier starts, so that the loop starts near its settled state: pa_high then reads vdrain 0.5 mV above env_in at tt and 0.1 mV at ss_hot, and Pout 10.93 and 9.52 dBm, 0.13 and 0.10 dB under the CI run of 28924b9 (signoff sim, extracted core).
 
 ### CPU time
 
@@ -169,7 +169,7 @@ A request that arrives during a sequence is taken once that sequence has finishe
 
 - `tools/logic_tb.sh` (bench logic_tb) runs `tb/logic_tb.sv` in Icarus with the controller driving the real-number model at env_in 1.0 V. A monitor checks every output change against the sequences and their counts. The cases cover each sequence, requests during each wait, and resets during power-up, during the clamp wait and during power-down. It prints failures (row logic_bench), unknown_outputs at and after reset (row logic_reset) and the model's highest vdrain once segments 1 to 3 are off. Bench logic_gates runs the same testbench on the routed gate netlist with the kit's zero-delay cell models.
 - `make flow` runs the stock OpenROAD flow from `flow/range_ctrl/` with the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners, a 5% early and late derate, and 0.25 ns of setup and 0.1 ns of hold uncertainty. `tools/logic_flow.sh` (bench logic_flow) prints the worst slacks of both corners and the count of routing, antenna and DRC violations (rows logic_setup, logic_hold, logic_route). The kit's DRC deck runs with its chip-level density rules off, because only the chip's fill can meet them (open item range_ctrl_density).
-- `make cosim` compiles the flow's `6_final.v` with the kit's Verilog cell models and a wrapper (`tb/range_ctrl_cosim.sv`) that gathers the pins into one input and one output vector, for ngspice's d_cosim with Icarus. The range_change bench holds it in a `range_ctrl` subcircuit of its own, behind bridges at the corner's vdd (one threshold at vdd/2, 100 ps output edges and 0.35 ns of clock-to-output delay), and runs the whole `cupric_polar` with the folded extracted core at tt and ss_hot in CI. The controller counts the power-up with the carrier off, so that the time step can grow. The carrier then starts, range_hi falls, low range is held for three cycles once segments 1 to 3 are off, range_hi rises, high range is held for seven cycles, and en_req falls so that the power-down runs with the carrier on. Rows range_low_vdrain, range_drain_peak, range_clamp_wait, range_pout_high, range_pout_low, power_down_drain and power_down_vdrain read it. A run takes about 21 to 26 CPU minutes.
+- `make cosim` compiles the flow's `6_final.v` with the kit's Verilog cell models and a wrapper (`tb/range_ctrl_cosim.sv`) that gathers the pins into one input and one output vector, for ngspice's d_cosim with Icarus. The range_change bench holds it in a `range_ctrl` subcircuit of its own, behind bridges at the corner's vdd (one threshold at vdd/2, 100 ps output edges and 0.35 ns of clock-to-output delay), and runs the whole `cupric_polar` with the folded extracted core at tt and ss_hot in CI. The controller counts the power-up with the carrier off, so that the time step can grow, and three runs then share `benches/cupric_polar_host.inc`. In range_change the carrier starts, range_hi falls, and low range is held for three cycles once segments 1 to 3 are off (rows range_low_vdrain, range_clamp_wait, range_drain_peak, range_pout_low). In range_return the controller powers up in low range, the carrier starts, range_hi rises, and high range is held for seven cycles after the clamp's release (rows range_return_drain_peak, range_pout_high). In power_down the carrier starts in high range and en_req falls 4 ns later, so that the power-down runs with the carrier on (rows power_down_drain, power_down_vdrain). They were one run of 1.14 us of carrier, which CI started only after the locked rows' runs and which then set the length of the whole spec check; as three runs they take three cores at once.
 - `make gates` writes `build/logic/range_ctrl.spice` from the same `6_final.v` as SPICE instances of the kit's standard cells, and `make gates_check` runs its reset and power-up in ngspice at tt. They stay outside CI as a check of the cells on transistors, since the whole circuit with these 2500 transistors needs more than two CPU hours.
 
 ## Real-number model
@@ -189,7 +189,7 @@ The model bench (`python/cupric_polar/model_bench.py`) makes the tables at the c
 - The model then runs in Icarus on one 10 ms frame of the QPSK test signal (38400 chips at 3.84 Mcps, 64 samples a chip, root-raised-cosine roll-off 0.22, seed 1, peak envelope 1.0 V, clamped at 0.1 V and advanced by the tt group delay), and `python/cupric_polar/acpr.py` gives ACPR in 3.84 MHz at 5 and 10 MHz offsets from an averaged Blackman-Harris periodogram. The frame gives 5.31 dB of peak over rms and 5.66 dB of peak over the mean envelope, and the bench prints both. The specification asks for a crest factor near 5.7 dB, which QPSK with this pulse does not reach as peak over rms, and the signal is not shaped to reach it.
 - It prints AM/PM from 0.1 to 1.0 V, the phase change from 0.5 to 1.0 V (am_pm_upper_deg), which sets ACPR1, and the Vout/Vdd spread from 0.2 to 1.0 V ((max - min)/max).
 
-signoff counts the bench as one job and runs the four corners at once, so each corner's bench runs its ngspice decks one at a time (`MODEL_BENCH_JOBS` allows more when it runs alone). `MODEL_BENCH_SWEEP_ONLY=1` leaves out the staircase, for design work on the PA. `model/tables_tt.txt`, which logic_tb reads, is generated by `python/cupric_polar/model_fit.py` from a tt run.
+The staircase runs beside the two sweeps, the AC run, the fit and the model's ACPR, three ngspice processes of one thread each, so that a rerun at one corner alone (a planted fault's) ends with the staircase (`MODEL_BENCH_JOBS=1` runs the decks one at a time). `MODEL_BENCH_SWEEP_ONLY=1` leaves out the staircase, for design work on the PA. `model/tables_tt.txt`, which logic_tb reads, is generated by `python/cupric_polar/model_fit.py` from a tt run.
 
 ## Use
 
@@ -207,13 +207,13 @@ Tools: ngspice, xschem, Magic, netgen, KLayout, Icarus Verilog, Yosys, OpenROAD 
     make logic_tb       # the controller's self-checking testbench around the model, in Icarus
     make sim BENCH=model CORNER=tt   # tables, fit, ACPR and model agreement at one corner
     make datasheet      # doc/datasheet.md and its plots from a whole signoff run
-    make range_change CORNER=ss_hot   # whole circuit under the controller in d_cosim, both range changes and the power-down
+    make range_change CORNER=ss_hot   # whole circuit under the controller in d_cosim: range_change, range_return, power_down
 
 `signoff sim signoff/cupric_polar.toml pa_high --corner ss_hot --schematic` runs the schematic core instead of the extracted one.
 
 ## Sign-off
 
-`.ci/run` installs what it uses, netlists the leaves, draws and extracts the switch core and folds its netlist, runs range_ctrl through the flow and compiles its gate netlist for d_cosim, runs `make test`, then `signoff run` on each configuration in `signoff/`, writes the datasheet from that run, and prints the open items. The locked corners and rows are in `signoff/cupric_polar.limits.toml`. `signoff/cupric_polar.toml` adds the cells, the drawn core's layout key and its folded netlist as the extracted key (which signoff matches against the schematic and whose capacitance it checks against Magic's), the benches, rows of the project's own for the design-review cases, mismatch and the range change, and the planted faults. `signoff/switch_core.toml` (kind analog) holds the drawn core to DRC, LVS and its own row, core_on_drop, with a planted layout fault.
+`.ci/run` installs what it uses, netlists the leaves, draws and extracts the switch core and folds its netlist, runs range_ctrl through the flow and compiles its gate netlist for d_cosim, runs `make test`, then `signoff run` on each configuration in `signoff/` at once (each log printed whole when it ends), writes the datasheet from that run, and prints the open items. The locked corners and rows are in `signoff/cupric_polar.limits.toml`. `signoff/cupric_polar.toml` adds the cells, the drawn core's layout key and its folded netlist as the extracted key (which signoff matches against the schematic and whose capacitance it checks against Magic's), the benches, rows of the project's own for the design-review cases, mismatch and the range change, and the planted faults. `signoff/switch_core.toml` (kind analog) holds the drawn core to DRC, LVS and its own row, core_on_drop, with a planted layout fault.
 
 | planted fault | slip | caught by |
 |---|---|---|

@@ -144,3 +144,15 @@ All figures here are on the schematic at tt with the kit's mismatch models, 20 s
 - **vdrain rises when segments 1 to 3 go off** (range_change, 0.543 V at tt and 0.548 V at ss_hot against 0.51 V, extracted core). Split from the tt record with a one-period moving average: the settled supply is 0.4993 V, the turn-off adds 34.4 mV of period-averaged step and the carrier ripple 9.6 mV at that moment. The step peaks 1.7 ns after the edge and is gone in about 6 ns, far faster than the 25 MHz envelope loop, so it is the feed coil's current charging vdrain. From 20 ns on vdrain reads at most 0.509 V, the settled supply plus one segment's ripple, which leaves under 1 mV of the cap for any step. Open row range_low_vdrain.
   - Attempt 1, not taken: the controller turned segments 3, 2 and 1 off one per clock (RTL in d_cosim, range_change at tt, 1416 CPU s). The steps were 7.8, 10.5 and 16.3 mV, the last (two segments to one) the largest, and the loop settled between them. lo_vdrain_max_v fell to 0.5249 V, still a miss, and a power-down or range request during the shed waited about 65 ns more. With three or four segments on, the ripple alone already lifts vdrain to 0.511 to 0.513 V, so no turn-off order can meet the row as measured. A lower low-range clamp level with pout_low checked, or less ripple and step on vdrain, are the levers left.
 - **The power-down lifts vdrain to 1.44 V at tt and 1.41 V at ss_hot for about 20 ns** (range_change). The controller turns every segment off while the clamp is still released, so the load is dropped at 1.0 V, and clamp_lo follows one cycle later. The drain peaks at only 2.0 V, since the switch is off. Not changed. Asserting clamp_lo first and turning the segments off after the drain wait, as the change to low range does, would remove it.
+
+## CI time
+
+- **The planted Miller-capacitor fault gave no figure** (CI run of 28924b9, faults). With the op-amp's compensation capacitor four times too large, the model bench's AC deck found no operating point at 0.1 V: gmin and source stepping failed and ngspice's transient fallback stopped with "timestep too small", so acpr2_tt had no value and the fault was not shown caught. Fix: the AC deck finds each operating point by a transient with the supplies ramped over 1 us and held to 3 us, as the whole-circuit decks do. The three levels read the same vdrain as before at tt (0.1004, 0.500067 and 0.999845 V), and the patched copy reads acpr2_tt 38.94 dBc against 43 (signoff sim at tt; 47.99 dBc without the fault).
+- **CI took 3536 s on 8 cores** (run of 28924b9) against 40 minutes: spec check 2654 s, planted faults 697 s. Run by run, with every core loaded, pa_low took 4310 s (16 runs), range_change 3059 s (two), power_up 2282 s, env_step 1857 s, env_ac 1726 s, the model bench about 720 s a corner (run one deck after another), pa_high 1204 s and carrier_off 831 s. signoff starts runs in row order with the locked rows first, so range_change began 907 s in and ended the spec check. Each bench was cut apart from the others and checked by a single-bench run at tt against the figures of that CI run:
+  - pa_low loads vdrain with 43 ohm, about the PA's DC resistance, through the operating point and drops it as the carrier starts. vdrain no longer creeps for 200 ns: at tt it stays within 0.1 mV of its 200 ns value from 30 ns on, at ss_hot and ff_cold within 0.2 mV over 80 to 100 ns, so the run lasts 100 ns. Its run at vref 1.00 V named by `at` repeated the bench's own run and was dropped; lr_drain_cap holds the bench's own and lr_drain_cap_vref the two ends.
+  - env_ac takes the PA's DC resistance from pa_core on a stiff drain supply, 63 ns, instead of a whole-circuit staircase of 90 ns that also carried the envelope amplifier's copy (a dead copy cost as much as a powered one, 108 against 69 CPU s for 30 ns without it). 216 CPU s at tt, env_bw 26.72 against 26.68 MHz.
+  - power_up and carrier_off run most of their time with the carrier off, under a step limit of 20 and 10 ps. power_up now has a 1 ns limit, as range_change, and the truncation-error control still holds the step near 5 ps under the carrier: 178 against 601 CPU s, with the same drain peak (2.1837 V) and vdrain peak (1.0258 against 1.0259 V). carrier_off has 0.1 ns: 61 against 202 CPU s, its rows' figures within 0.02 mA and 0.1 mV; a 1 ns limit moved the mean vdrain after the carrier stops by 10 mV.
+  - env_step has a 5 ps step limit, as the model bench's staircase: restored_db 15.124 against 15.132 dB, and 50 ns of it took 89.5 against 147 CPU s with 2 ps.
+  - The range change under the controller is three runs from the same host include, so that they take three cores at once: range_change (high range to low), range_return (powered up in low range, then back to high) and power_down (from high range, 84 ns into the carrier). At tt they read the same figures as the one run (0.5431 V in low range, Pout 10.96 dBm after the return, clamp wait 325.5 ns) in 776, 714 and 670 CPU s, where the one run took 1738 s in the CI run; a first split into two runs still took 1328 s for its range changes, and range_change alone would then have ended the spec check.
+  - The model bench runs its staircase beside the sweeps, the fit and the model's ACPR in Icarus, so that a rerun at one corner (a planted fault's) ends with the staircase.
+- **pa_high read vdrain 13 to 22 mV above env_in** (CI run of 28924b9, every corner), which design review V3 took for a DC error. It was the envelope loop's settling tail inside pa_high's window of 40 to 50 ns: the carrier's start steps the PA's load onto a loop that had settled without it. Fix: pa_high loads vdrain with 42 ohm, about the PA's DC resistance at 1.0 V, through the operating point and drops it within 1 ns as the carrier starts. vdrain then reads 0.5 mV above env_in at tt and 0.1 mV at ss_hot, and Pout 10.93 and 9.52 dBm, 0.13 and 0.10 dB under the CI run (signoff sim, extracted core); hr_pout_1k reads 10.87 and 9.48 dBm.

@@ -162,7 +162,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - env_ac loaded all three levels with the PA's resistance at 1.0 V, taken before vdrain had settled (39 to 53 ohm), while the PA presents about 22 ohm at 0.1 V, so env_bw read high at the low level.
      - minor
      - pa_core with its load network and the carrier through rf_limiter, its drain supply a stiff staircase from 1.0 through 0.5 to 0.1 V, gives the mean supply over the mean feed current in the last 20 periods of each level, and each AC run is loaded with its own. A whole-circuit staircase with 30 ns a level did the same at twice the CPU time.
-     - env_ac prints the three resistances. With the whole-circuit staircase at tt (single-bench run of fb57c0d, extracted core) it read 26.44, 34.93 and 35.88 MHz, 0.7 to 1.1% under the model bench's AC run (26.63, 35.32, 36.15 MHz), within the 5% aimed for; 19.5 MHz at ss_hot. With the stiff-supply staircase at tt (signoff sim, extracted core) the resistances are 21.6, 33.2 and 39.6 ohm against 21.3, 34.3 and 39.9 ohm from the whole circuit in the CI run of 28924b9, and env_bw 26.72 against 26.68 MHz.
+     - env_ac prints the three resistances. With the whole-circuit staircase at tt (single-bench run of fb57c0d, extracted core) it read 26.44, 34.93 and 35.88 MHz, 0.7 to 1.1% under the model bench's AC run (26.63, 35.32, 36.15 MHz), within the 5% aimed for; 19.5 MHz at ss_hot. With the stiff-supply staircase at tt (signoff sim, extracted core) the resistances are 21.6, 33.2 and 39.6 ohm against 21.3, 34.3 and 39.9 ohm from the whole circuit in the CI run of 28924b9, and env_bw 26.72 against 26.68 MHz. The three bandwidths, 26.72, 35.28 and 36.46 MHz, are 0.8 to 1.5% under the model bench's AC run at tt (26.93, 35.81 and 36.75 MHz, signoff sim of the same circuit).
    * - W5
      - Every bench held vref at exactly 1.000 V, while the pins allow 0.99 to 1.01 V, and the model's high clamp was 1.15 vref against the circuit's 1.10.
      - minor

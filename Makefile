@@ -4,7 +4,8 @@ LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 CORNER ?= tt
 
-.PHONY: all netlist test pa_high sim signoff power_up layout fold crossings range_change clean flow gates gates_check logic_tb gate_sim cosim
+PHONY_PD := predistort_tables
+.PHONY: $(PHONY_PD) all netlist test pa_high sim signoff power_up layout fold crossings range_change clean flow gates gates_check logic_tb gate_sim cosim
 
 all: netlist layout fold cosim
 
@@ -76,6 +77,13 @@ build/crossings/%.log: $(NETLISTS) $(FOLDED)
 	  signoff sim crossings/crossings.toml $* --corner $$corner --samples 0 || echo "crossing: $* at $$corner exited $$?"; \
 	done > $@.part 2>&1
 	mv $@.part $@
+
+# PREDISTORTER
+# reset contents of both banks, trained on the typical corner's model tables
+predistort_tables: rtl/predistort_tables.svh
+
+rtl/predistort_tables.svh: model/tables_tt.txt python/cupric_polar/predistort.py python/cupric_polar/model_fit.py
+	PYTHONPATH=python $(PYTHON) -m cupric_polar.predistort $< $@
 
 # RANGE CONTROLLER
 # stock OpenROAD flow, run in place from FLOW_HOME with every output under build/flow

@@ -1,0 +1,156 @@
+"""Predistortion tables from the model tables, the block's interpolation, and its reset-contents file."""
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import model_fit
+
+# CODES
+CODE_BITS = 12
+FULL_CODE = (1 << CODE_BITS) - 1
+BREAKPOINTS = 17
+SEGMENT_BITS = 8  # env_code[11:8] picks the segment, env_code[7:0] the fraction
+PHASE_LSB_DEG = 360 / 4096
+PHASE_MIN, PHASE_MAX = -(1 << (CODE_BITS - 1)), (1 << (CODE_BITS - 1)) - 1
+DAC_FULL_SCALE_V = 1.0  # env_in at env_pd_code 4095
+SAMPLE_RATE = 61.44e6
+LATENCY_CLOCKS = 2
+
+# BANKS
+# Full scale of each range is the envelope at its clamp, so that low range never asks above 0.5 V.
+BANKS = (("high", 1.0), ("low", 0.5))
+
+
+class PredistortError(ValueError):
+    """Tables that give no monotonic amplitude to invert."""
+
+
+# STATIC RESPONSE OF THE MODEL
+
+def static_response(tables, range_name, env_in):
+    """Settled amplitude and phase of the model with env_in held, in one range at vref 1.0 V."""
+    scalars = tables["scalars"]
+    limit = scalars["clamp_low" if range_name == "low" else "clamp_high"]
+    level = max(min(env_in, limit), scalars["floor_v"])
+    vdrain = scalars["env_gain"] * level + scalars["env_offset_v"]
+    return model_fit.interpolate(tables["points"][range_name], vdrain)
+
+
+def _inverse(tables, range_name, amplitude, low, high):
+    """env_in in [low, high] at which the static amplitude equals amplitude, by bisection."""
+    if static_response(tables, range_name, low)[0] >= amplitude:
+        return low
+    if static_response(tables, range_name, high)[0] <= amplitude:
+        return high
+    for _ in range(60):
+        middle = (low + high) / 2
+        if static_response(tables, range_name, middle)[0] < amplitude:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
+
+
+# TRAINING
+
+def breakpoint_codes():
+    return np.arange(BREAKPOINTS) << SEGMENT_BITS
+
+
+def train(tables, range_name, full_scale_v):
+    """Envelope and phase entries of one bank, as integer codes.
+
+    Entry k serves env_code 256 k, a wanted amplitude of 256 k / 4095 of the amplitude at
+    full_scale_v. The envelope entry is the env_in that gives it, and the phase entry is minus
+    the phase there relative to full scale. Amplitudes under the floor's take the floor.
+    """
+    floor = tables["scalars"]["floor_v"]
+    amplitudes = np.array([static_response(tables, range_name, v)[0]
+                           for v in np.linspace(floor, full_scale_v, 200)])
+    if np.any(np.diff(amplitudes) <= 0):
+        raise PredistortError(f"the {range_name} range's amplitude does not rise with env_in")
+    full_amplitude, full_phase = static_response(tables, range_name, full_scale_v)
+
+    env_entries, phase_entries = [], []
+    for code in breakpoint_codes():
+        env_in = _inverse(tables, range_name, code / FULL_CODE * full_amplitude, floor, full_scale_v)
+        env_code = min(FULL_CODE, int(round(env_in / DAC_FULL_SCALE_V * FULL_CODE)))
+        phase = static_response(tables, range_name, env_code / FULL_CODE * DAC_FULL_SCALE_V)[1]
+        phase_code = int(round(-(phase - full_phase) / PHASE_LSB_DEG))
+        env_entries.append(env_code)
+        phase_entries.append(min(PHASE_MAX, max(PHASE_MIN, phase_code)))
+    return env_entries, phase_entries
+
+
+def train_banks(tables_path):
+    tables = model_fit.read_tables(tables_path)
+    return [train(tables, range_name, full_scale) for range_name, full_scale in BANKS]
+
+
+# THE BLOCK'S ARITHMETIC
+
+def interpolate(entries, codes):
+    """The block's output for each input code: entry i plus (difference x fraction + 128) >> 8."""
+    codes = np.asarray(codes, dtype=np.int64)
+    if np.any(codes < 0) or np.any(codes > FULL_CODE):
+        raise PredistortError("an input code is outside 0 to 4095")
+    entries = np.asarray(entries, dtype=np.int64)
+    index = codes >> SEGMENT_BITS
+    fraction = codes & ((1 << SEGMENT_BITS) - 1)
+    low, high = entries[index], entries[index + 1]
+    return low + (((high - low) * fraction + (1 << (SEGMENT_BITS - 1))) >> SEGMENT_BITS)
+
+
+def env_code(amplitude):
+    """Input code of a wanted amplitude, a fraction of full scale."""
+    return np.clip(np.round(np.asarray(amplitude) * FULL_CODE), 0, FULL_CODE).astype(np.int64)
+
+
+def env_volts(codes):
+    return np.asarray(codes) / FULL_CODE * DAC_FULL_SCALE_V
+
+
+def phase_degrees(codes):
+    return np.asarray(codes) * PHASE_LSB_DEG
+
+
+# RESET CONTENTS
+
+def _vector(entries, signed):
+    words = [f"12'h{value & FULL_CODE:03x}" if signed else f"12'd{value}" for value in reversed(entries)]
+    lines = ["    " + ", ".join(words[k:k + 6]) for k in range(0, len(words), 6)]
+    return "{\n" + ",\n".join(lines) + "\n  }"
+
+
+def write_reset_file(path, tables_path, banks):
+    """SystemVerilog localparams with each bank's entries packed, entry 0 in the low bits."""
+    lines = [f"// Generated by python/cupric_polar/predistort.py from {tables_path}; do not edit.",
+             "// Entry k serves env_code 256 k, and phase entries are two's complement.",
+             "// Bank 0 is high range and bank 1 low range."]
+    for bank, ((range_name, full_scale), (env_entries, phase_entries)) in enumerate(zip(BANKS, banks)):
+        lines.append(f"// bank {bank}: {range_name} range, full scale at env_in {full_scale} V")
+        lines.append(f"localparam logic [{BREAKPOINTS * CODE_BITS - 1}:0] RESET_ENV_BANK{bank} = "
+                     + _vector(env_entries, False) + ";")
+        lines.append(f"localparam logic [{BREAKPOINTS * CODE_BITS - 1}:0] RESET_PHASE_BANK{bank} = "
+                     + _vector(phase_entries, True) + ";")
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def main(argv):
+    if len(argv) != 3:
+        sys.exit("usage: python3 -m cupric_polar.predistort TABLES OUTPUT.svh")
+    try:
+        banks = train_banks(argv[1])
+    except (model_fit.TableError, PredistortError) as error:
+        sys.exit(f"predistort: {error}")
+    write_reset_file(argv[2], argv[1], banks)
+    for (range_name, _), (env_entries, phase_entries) in zip(BANKS, banks):
+        print(f"{range_name}: env {env_entries}")
+        print(f"{range_name}: phase {phase_entries}")
+
+
+if __name__ == "__main__":
+    main(sys.argv)

@@ -4,8 +4,7 @@ LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 CORNER ?= tt
 
-PHONY_PD := predistort_tables
-.PHONY: $(PHONY_PD) all netlist test pa_high sim signoff power_up layout fold crossings range_change clean flow gates gates_check logic_tb gate_sim cosim
+.PHONY: all netlist test pa_high sim signoff power_up layout fold crossings range_change clean flow gates gates_check logic_tb gate_sim cosim predistort_tables
 
 all: netlist layout fold cosim
 

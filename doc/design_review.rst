@@ -81,7 +81,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - Seven whole-circuit runs a corner would break the CPU budget.
      - serious
      - Whole-circuit runs are short (30 to 150 ns), the model bench uses one whole-circuit staircase, and each bench prints its CPU time.
-     - Every bench prints cpu_s; the sign-off report holds them at every corner. The model bench takes 18 to 25 CPU minutes a corner on the extracted core against its 5 minute aim, listed as open (model_cpu, ci_time).
+     - Every bench prints cpu_s; the sign-off report holds them at every corner. The model bench took 18 to 25 CPU minutes a corner on the unfolded extracted core against its 5 minute aim, and 307 to 439 CPU s on the folded core in the CI run of 5cf8230, still open (model_cpu). That whole CI run took 1166 s on 8 cores.
    * - S1
      - The rows that bind on the extracted layout are judged on schematics by a configuration of kind models.
      - serious
@@ -182,7 +182,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - The range change on transistors had never finished: the controller as 2500 standard-cell transistors beside the extracted core needed more than two CPU hours, so the range pins were proven only on the model and the gate-level logic.
      - serious
      - The controller's routed gate netlist runs in Icarus through ngspice's d_cosim, behind bridges at vdd with 100 ps edges, beside the whole analog on transistors with the folded extracted core, and the power-up is counted with the carrier off. The standard-cell transistor form stays as make gates_check, outside CI.
-     - Three runs at tt and ss_hot in CI, each from cold with the same host: range_change from high range to low (rows range_low_vdrain, range_drain_peak, range_clamp_wait, range_pout_low), range_return from low range to high (rows range_return_drain_peak, range_pout_high) and power_down from high range with the carrier on (rows power_down_drain, power_down_vdrain). Until they were split, one run went through all three in turn. In single-bench runs of 7b2dc43's circuit the clamp wait is 325.5 ns, the drain peaks at 2.19 and 1.95 V, Pout after the return is 10.96 and 9.58 dBm, and range_low_vdrain misses (0.543 and 0.548 V against 0.51 V, open item). As one run it took 21 to 26 CPU minutes. As three runs at tt (signoff sim of this circuit) the figures come back the same, clamp wait 325.5 ns, range_low_vdrain 0.5431 V, drain peaks 2.19 and 2.18 V, Pout 10.96 dBm after the return and 2.02 V of drain peak through the power-down, in 776, 714 and 670 CPU s, against a 15-minute aim for all of it (open item range_change_cpu).
+     - Three runs at tt and ss_hot in CI, each from cold with the same host: range_change from high range to low (rows range_low_vdrain, range_drain_peak, range_clamp_wait, range_pout_low), range_return from low range to high (rows range_return_drain_peak, range_pout_high) and power_down from high range with the carrier on (rows power_down_drain, power_down_vdrain). Until they were split, one run went through all three in turn. In single-bench runs of 7b2dc43's circuit the clamp wait is 325.5 ns, the drain peaks at 2.19 and 1.95 V, Pout after the return is 10.96 and 9.58 dBm, and range_low_vdrain misses (0.543 and 0.548 V against 0.51 V, open item). As one run it took 21 to 26 CPU minutes. As three runs at tt (signoff sim of this circuit) the figures come back the same, clamp wait 325.5 ns, range_low_vdrain 0.5431 V, drain peaks 2.19 and 2.18 V, Pout 10.96 dBm after the return and 2.02 V of drain peak through the power-down, in 776, 714 and 670 CPU s, against a 15-minute aim for all of it. In the CI run of 5cf8230 they took 389, 357 and 305 CPU s at tt and 290, 275 and 238 s at ss_hot, so tt is still over the aim (open item range_change_cpu).
    * - W9
      - The test signal's crest factor was 4.93 dB over 768 chips, short of the specification's 5.7 dB, and was stated only as peak over rms.
      - minor

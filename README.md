@@ -64,7 +64,7 @@ The block benches drive `polar_analog` with static control levels through 1 kohm
 
 ## Results
 
-The last whole CI run, of commit 28924b9 on a clean clone, took 3536 s and ended SIGNOFF FAIL. Every failed row of the spec check is an open item, and acpr1 and acpr2 hold at every corner again (33.71 dBc at ss_hot, the worst). The planted fault miller_cap_slip failed to run: with the op-amp's Miller capacitor doubled, the model bench's AC deck found no operating point, so the fault could not show acpr2_tt failing. The run before it, of 3297a2c, had missed ACPR at ss_hot through a larger clamp comparator, which was taken out (doc/failures.md). In the run of 28924b9, limit_stuck and limit_short read 59.9 to 74.4 mA over the four CI corners, release_recovery held, and range_change ran at tt and ss_hot with the controller in d_cosim, meeting every row except range_low_vdrain (0.543 and 0.548 V, open). doc/datasheet.md comes from that run. The tables below are still those of the run of f5cccd5.
+The last whole CI run, of commit 5cf8230 on a clean clone, took 1166 s on 8 cores and ended SIGNOFF OPEN: 50 of 54 spec items passed, and the four that failed are open items (range_low_vdrain, env_noload_pm, lv_gate_stress and lr_clamp_sweep_mm, with their worst figures in signoff/pending). All four planted faults were caught, miller_cap_slip among them, and switch_core ended SIGNOFF PASS. range_change, range_return and power_down ran at tt and ss_hot with the controller's routed gate netlist in d_cosim and the whole circuit on transistors with the extracted core. doc/datasheet.md comes from that run. The tables below are still those of the run of f5cccd5.
 
 The figures below come from the CI run of commit f5cccd5 on a clean clone (`.ci/run`, which runs `signoff run signoff/cupric_polar.toml`; report `build/signoff/cupric_polar/report.json`, table `spec/table.md`). In that run every bench that holds the switch core simulated its extracted netlist (capacitance only, equal fingers folded), and the rest of the circuit is schematic with estimated wire loads. signoff's table labels every figure "schematic"; its notes list the cells that were simulated from SPICE, and switch_core is not among them. The "view" column says which applies.
 
@@ -121,20 +121,24 @@ pa_high also prints where the drain power goes. At ss_hot on the extracted core,
 
 ### CPU time
 
-The CI run of f5cccd5 took 1186 s on 8 cores from the build to the datasheet (19 minutes 50 seconds with the package installs), against 4495 s before the fold. Of that, the build took about 2 minutes, signoff's spec check 730 s, its planted faults 330 s and the switch_core configuration under a minute. ngspice CPU time of each bench in that run, summed over its runs, with all cores loaded:
+The CI run of 5cf8230 took 1166 s on 8 cores from the build to the datasheet. Of that, signoff's spec check took 904 s and its planted faults 170 s, and the switch_core configuration ran beside them. ngspice CPU time of each bench in that run (the model bench's own cpu_s, which holds its Icarus runs too), summed over its runs, with all cores loaded:
 
 | bench | runs | CPU time, all runs | at tt |
 |---|---|---|---|
-| model (one command bench a corner, ngspice and Icarus) | 4 | 1160 s | 295 s |
-| power_up | 4 | 921 s | 233 s |
-| env_step | 5 | 878 s | 173 s |
-| env_ac | 4 | 572 s | 145 s |
-| pa_high (two source resistances) | 8 | 534 s | 62 s |
-| carrier_off | 4 | 362 s | 94 s |
-| pa_low | 4 | 253 s | 63 s |
-| limiter (four corners and ten mismatch samples) | 14 | 232 s | 17 s |
-| offset (20 mismatch samples) | 20 | 100 s | 6 s |
-| env_noload, env_clamp, startup | 32 | 72 s | under 10 s |
+| model (one command bench a corner) | 4 | 1447 s | 371 s |
+| env_ac | 4 | 787 s | 186 s |
+| pa_low (three vref values) | 12 | 775 s | 55 s |
+| range_change | 2 | 679 s | 389 s |
+| range_return | 2 | 632 s | 357 s |
+| env_step | 5 | 625 s | 150 s |
+| power_down | 2 | 543 s | 305 s |
+| pa_high (two source resistances) | 8 | 525 s | 58 s |
+| limiter (four corners and ten mismatch samples) | 14 | 253 s | 15 s |
+| power_up | 4 | 184 s | 50 s |
+| offset (20 mismatch samples) | 20 | 140 s | under 10 s |
+| carrier_off | 4 | 136 s | 39 s |
+| env_release | 4 | 120 s | 31 s |
+| env_noload, env_clamp, env_limit, startup | 44 | 159 s | under 15 s |
 
 The planted faults rerun the model bench twice at tt, env_clamp at four corners and the logic bench once.
 

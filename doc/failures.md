@@ -155,4 +155,5 @@ All figures here are on the schematic at tt with the kit's mismatch models, 20 s
   - env_step has a 5 ps step limit, as the model bench's staircase: restored_db 15.124 against 15.132 dB, and 50 ns of it took 89.5 against 147 CPU s with 2 ps.
   - The range change under the controller is three runs from the same host include, so that they take three cores at once: range_change (high range to low), range_return (powered up in low range, then back to high) and power_down (from high range, 84 ns into the carrier). At tt they read the same figures as the one run (0.5431 V in low range, Pout 10.96 dBm after the return, clamp wait 325.5 ns) in 776, 714 and 670 CPU s, where the one run took 1738 s in the CI run; a first split into two runs still took 1328 s for its range changes, and range_change alone would then have ended the spec check.
   - The model bench runs its staircase beside the sweeps, the fit and the model's ACPR in Icarus, so that a rerun at one corner (a planted fault's) ends with the staircase.
+  The CI run of 5cf8230 with all of these took 1166 s on 8 cores: spec check 904 s, planted faults 170 s. The three range-change runs took 389, 357 and 305 CPU s at tt, the model bench 307 to 439 s a corner, and pa_low 775 s over its 12 runs.
 - **pa_high read vdrain 13 to 22 mV above env_in** (CI run of 28924b9, every corner), which design review V3 took for a DC error. It was the envelope loop's settling tail inside pa_high's window of 40 to 50 ns: the carrier's start steps the PA's load onto a loop that had settled without it. Fix: pa_high loads vdrain with 42 ohm, about the PA's DC resistance at 1.0 V, through the operating point and drops it within 1 ns as the carrier starts. vdrain then reads 0.5 mV above env_in at tt and 0.1 mV at ss_hot, and Pout 10.93 and 9.52 dBm, 0.13 and 0.10 dB under the CI run (signoff sim, extracted core); hr_pout_1k reads 10.87 and 9.48 dBm.

@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import acpr, measure, model_fit
+from . import acpr, measure, model_fit, predistorted_stair
 
 ROOT = Path(__file__).resolve().parents[2]
 F0 = measure.F0
@@ -191,12 +191,28 @@ def ac_deck(corner, resistance):
     return "\n".join(lines)
 
 
-def stair_deck(corner):
-    """The whole circuit, env_in stepped through STAIR_LEVELS in both ranges, 0 dBm carrier."""
-    corners, ends = stair_times([level for _, level in STAIR_LEVELS], STAIR_FIRST, STAIR_RAMP, STAIR_SETTLE)
-    switch_at = ends[[name for name, _ in STAIR_LEVELS].index("high") - 1] + STAIR_RAMP / 2
-    upper = pwl([(0.0, 0.0), (switch_at, 0.0), (switch_at + 1e-9, 1.0)])
-    lines = common_lines(corner, "model bench: whole circuit, env_in staircase, low range then high range",
+def range_controls(levels, ends):
+    """PWL corners of the segment and clamp controls, 0 to 1, low range until the first high level."""
+    ranges = [name for name, _ in levels]
+    if "high" not in ranges:
+        raise BenchError("a staircase with no high-range level")
+    first_high = ranges.index("high")
+    if "low" in ranges[first_high:]:
+        raise BenchError("a staircase that returns to low range")
+    if first_high == 0:
+        return [(0.0, 1.0), (ends[-1], 1.0)], [(0.0, 0.0), (ends[-1], 0.0)]
+    switch_at = ends[first_high - 1] + STAIR_RAMP / 2
+    return ([(0.0, 0.0), (switch_at, 0.0), (switch_at + 1e-9, 1.0)],
+            [(0.0, 1.0), (switch_at + 1e-9, 1.0), (switch_at + 2e-9, 0.0)])
+
+
+def stair_deck(corner, levels=STAIR_LEVELS, record="stair.dat"):
+    """The whole circuit, env_in stepped through levels of (range, env_in), 0 dBm carrier."""
+    corners, ends = stair_times([level for _, level in levels], STAIR_FIRST, STAIR_RAMP, STAIR_SETTLE)
+    upper, clamp = range_controls(levels, ends)
+    from_low = levels[0][0] == "low"
+    title = "low range then high range" if from_low else "high range"
+    lines = common_lines(corner, f"model bench: whole circuit, env_in staircase, {title}",
                          ["pa_core.spice", "env_amp.spice", "polar_analog.spice"])
     lines += [
         "* SUPPLIES",
@@ -206,10 +222,10 @@ def stair_deck(corner):
         "vvref vref_s 0 1.0", "rvref vref_s vref 100",
         "vcarrier carrier_s 0 sin(0 0.6325 1.95g)", "rcarrier carrier_s rf_in 50",
         "* CONTROL LEVELS, EACH FROM 1 KOHM",
-        "* segments 1 to 3 come on 1 ns before the clamp releases",
+        *(["* segments 1 to 3 come on 1 ns before the clamp releases"] if from_low else []),
         "vlogic logic 0 {vdd}",
-        f"vupper upper_s 0 pwl({upper})", "eupper upper 0 upper_s 0 {vdd}",
-        f"vclamp clamp_s 0 pwl({pwl([(0.0, 1.0), (switch_at + 1e-9, 1.0), (switch_at + 2e-9, 0.0)])})",
+        f"vupper upper_s 0 pwl({pwl(upper)})", "eupper upper 0 upper_s 0 {vdd}",
+        f"vclamp clamp_s 0 pwl({pwl(clamp)})",
         "eclamp clamp_v 0 clamp_s 0 {vdd}",
         "rseg0 logic seg_en0 1k", "rseg1 upper seg_en1 1k", "rseg2 upper seg_en2 1k", "rseg3 upper seg_en3 1k",
         "rclamp clamp_v clamp_lo 1k", "ren logic en 1k", "rpass logic pass_en 1k",
@@ -221,7 +237,7 @@ def stair_deck(corner):
     ]
     saves = ["v(rf_out)", "v(carrier_s)", "v(env_in)", "v(xdut.vdrain)", "l.xdut.xload.xlf.l1#branch",
              "i(vvdd)", "i(vvmod)", "i(vvpass)"]
-    lines += control(saves, ends[-1] + 0.1e-9, "stair.dat")
+    lines += control(saves, ends[-1] + 0.1e-9, record)
     return "\n".join(lines), ends
 
 
@@ -259,6 +275,26 @@ def run_decks(corner, decks, jobs):
                 waiting += then(name)
     if failures:
         raise BenchError(f"ngspice failed in {', '.join(failures)}; see their logs in {corner.folder}")
+
+
+def start_deck(corner, name, text):
+    """Run one deck in a thread of its own; the wait() returned joins it and raises its failure."""
+    failed = []
+
+    def run():
+        try:
+            run_decks(corner, [(name, text, None)], 1)
+        except (BenchError, OSError) as error:
+            failed.append(error)
+
+    thread = threading.Thread(target=run)
+    thread.start()
+
+    def wait():
+        thread.join()
+        if failed:
+            raise BenchError(str(failed[0]))
+    return wait
 
 
 # MEASURES
@@ -308,11 +344,11 @@ def ac_figures(corner):
     return responses, dc
 
 
-def stair_figures(corner, ends):
-    record = measure.read_wrdata(corner.folder / "stair.dat")
+def stair_figures(corner, ends, levels=STAIR_LEVELS, record_name="stair.dat"):
+    record = measure.read_wrdata(corner.folder / record_name)
     time_s = measure.column(record, "time")
     rows = []
-    for (range_name, level), end in zip(STAIR_LEVELS, ends):
+    for (range_name, level), end in zip(levels, ends):
         window = measure.Window(time_s, WINDOW_PERIODS, end=end)
         out = window.phasor(measure.column(record, "v(rf_out)"))
         source = window.phasor(measure.column(record, "v(carrier_s)"))
@@ -320,7 +356,8 @@ def stair_figures(corner, ends):
         power = {"vdrain": measure.drain_power(window, vdrain, measure.column(record, "l.xdut.xload.xlf.l1#branch"))}
         for rail, volts in (("vdd", corner.vdd), ("vmod", corner.vmod), ("vpass", corner.vmod)):
             power[rail] = measure.supplied_power(window, volts, measure.column(record, f"i(v{rail})"))
-        rows.append({"range": range_name, "env_in": level, "vdrain": window.mean(vdrain), "pout_dbm": measure.dbm(abs(out) ** 2 / 100),
+        rows.append({"range": range_name, "env_in": level, "vdrain": window.mean(vdrain), "amp": abs(out),
+                     "pout_dbm": measure.dbm(abs(out) ** 2 / 100),
                      "phase": math.degrees(np.angle(out / source)), "power": power,
                      "ripple_mv": 1e3 * abs(window.phasor(vdrain))})
     for range_name in ("low", "high"):
@@ -442,20 +479,20 @@ def main():
     high_text, sweep_ends["high"] = sweep_deck(corner, "high")
     low_text, sweep_ends["low"] = sweep_deck(corner, "low")
     decks = [("sweep_high", high_text, after_high), ("sweep_low", low_text, None)]
-    stair_run, stair_failed = None, []
+    stair_wait, predistorted = None, {}
+    pd_tables = () if corner.sweep_only else predistorted_stair.TABLES.get(corner.name, ())
     if not corner.sweep_only:
-        stair_text, stair_ends = stair_deck(corner)
+        # the typical table's predistorted levels follow the staircase's own, which they leave unchanged
+        stair_levels = STAIR_LEVELS
+        if "tt" in pd_tables:
+            predistorted["tt"] = predistorted_stair.levels(predistorted_stair.typical_bank())
+            stair_levels += tuple(("high", env_in) for _, env_in, _ in predistorted["tt"])
+        stair_text, stair_ends = stair_deck(corner, stair_levels)
         if corner.jobs > 1:
-            def run_stair():
-                try:
-                    run_decks(corner, [("stair", stair_text, None)], 1)
-                except BenchError as error:
-                    stair_failed.append(error)
-            stair_run = threading.Thread(target=run_stair)
-            stair_run.start()
+            stair_wait = start_deck(corner, "stair", stair_text)
         else:
             decks.insert(0, ("stair", stair_text, None))
-    run_decks(corner, decks, max(1, corner.jobs - (stair_run is not None)))
+    run_decks(corner, decks, max(1, corner.jobs - (stair_wait is not None)))
     found["low"] = sweep_figures(corner, "low", sweep_ends["low"])
     responses, dc = ac_figures(corner)
 
@@ -466,18 +503,32 @@ def main():
     print("model bench: poles fitted at 0.5 V; worst magnitude error against the 0.1, 0.5 and 1.0 V responses "
           + ", ".join(f"{error:.2f}" for error in fit["level_err_db"]) + " dB", file=sys.stderr)
 
+    # The corner's own table needs the fit, so its short staircase runs beside the model in Icarus.
+    own_wait = None
+    if "own" in pd_tables:
+        predistorted["own"] = predistorted_stair.levels(predistorted_stair.own_bank(tables))
+        own_levels = [("high", env_in) for _, env_in, _ in predistorted["own"]]
+        own_text, own_ends = stair_deck(corner, own_levels, "stair_own.dat")
+        if corner.jobs > 1:
+            own_wait = start_deck(corner, "stair_own", own_text)
+        else:
+            run_decks(corner, [("stair_own", own_text, None)], 1)
+
     # MODEL RUN ON THE TEST SIGNAL
     typical = model_fit.read_tables(ROOT / "model" / "tables_tt.txt")
     advance = model_fit.group_delay_s(typical["poles"], typical["scalars"]["env_delay_ns"] * 1e-9)
     figures_acpr, crest, frequency, density, frame = model_acpr(corner, tables, advance)
 
-    stair = None
+    stair, pd_rows = None, {}
     if not corner.sweep_only:
-        if stair_run is not None:
-            stair_run.join()
-        if stair_failed:
-            raise stair_failed[0]
-        stair = stair_figures(corner, stair_ends)
+        if stair_wait is not None:
+            stair_wait()
+        stair = stair_figures(corner, stair_ends, stair_levels)
+        stair, pd_rows["tt"] = stair[:len(STAIR_LEVELS)], stair[len(STAIR_LEVELS):]
+        if own_wait is not None:
+            own_wait()
+        if "own" in pd_tables:
+            pd_rows["own"] = stair_figures(corner, own_ends, own_levels, "stair_own.dat")
 
     # FIGURES
     high = found["high"]
@@ -527,6 +578,14 @@ def main():
             figures[f"stair_ripple_{level * 10:02.0f}_mv"] = row["ripple_mv"]
             errors.append(100 * abs(swept - row["ripple_mv"]) / row["ripple_mv"])
         figures["ripple_err_pct"] = max(errors)
+
+    # PREDISTORTED STAIRCASE
+    pd_lines = []
+    for table, levels_pd in predistorted.items():
+        figures.update(predistorted_stair.figures(levels_pd, pd_rows[table], "" if table == "tt" else f"_{table}"))
+        pd_lines += predistorted_stair.data_lines(table, levels_pd, pd_rows[table])
+    if pd_lines:
+        write_csv(folder / "predistorted.csv", corner, predistorted_stair.DATA_COLUMNS, pd_lines)
 
     # DATA FILES
     write_csv(folder / "pa_sweep.csv", corner,

@@ -36,8 +36,15 @@ rpa pa 0 {rpa}
 .control
 set num_threads=1
 
+* Each sweep starts with env_div well under the clamp's tap, where the comparator passes env_div
+* with sel low. Its operating point may come from ngspice's transient fallback, so sel is printed
+* at the first point of each sweep to show that the comparator started resolved.
+
 * low range
 dc venv 0.3 1.0 0.005
+let sel = v(xenv.xclamp.sel)
+let lo_sel_start = sel[0]
+echo "lo_sel_start_v = $&lo_sel_start"
 let vd = v(vdrain)
 let below = v(env_s) le 0.8
 let lo_max = vecmax(vd * below)
@@ -55,6 +62,9 @@ echo "lo_err045_pct = $&lo_err045"
 alter vlo dc = 0
 let vtop = @vmod[dc]
 dc venv 0.1 $&vtop 0.01
+let sel = v(xenv.xclamp.sel)
+let hi_sel_start = sel[0]
+echo "hi_sel_start_v = $&hi_sel_start"
 let vd = v(vdrain)
 let hi_max = vecmax(vd)
 meas dc vd_hi_at_0p1 find vd at=0.1

@@ -23,7 +23,9 @@ BLEED_MA = 3.0
 
 # model bench figures that come from transistors rather than from the model
 MODEL_FIGURE_VIEWS = {"pout_err_db": "model against extracted", "phase_err_deg": "model against extracted",
-                      "k_spread_pct": "extracted", "am_pm_deg": "extracted", "ripple_err_pct": "extracted"}
+                      "k_spread_pct": "extracted", "am_pm_deg": "extracted", "ripple_err_pct": "extracted",
+                      "pd_amp_err_db": "extracted", "pd_phase_err_deg": "extracted",
+                      "pd_amp_err_own_db": "extracted", "pd_phase_err_own_deg": "extracted"}
 
 DATA_COLUMNS = {
     "pa_sweep": ["range", "vdrain_v", "pout_dbm", "drain_eff_pct", "amp_v", "phase_deg"],

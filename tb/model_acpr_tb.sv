@@ -29,9 +29,10 @@ module model_acpr_tb;
     if (response_file == 0)
       $fatal(1, "model_acpr_tb: can't write %0s", response_path);
 
+    // +low_range runs segment 0 alone under the 0.5 V clamp
     vref = 1.0;
-    seg_en = 4'b1111;
-    clamp_lo = 1'b0;
+    seg_en = $test$plusargs("low_range") ? 4'b0001 : 4'b1111;
+    clamp_lo = $test$plusargs("low_range") ? 1'b1 : 1'b0;
     en = 1'b1;
     pass_en = 1'b1;
     env_in = 0.0;

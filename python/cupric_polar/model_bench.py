@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import acpr, measure, model_fit
+from . import acpr, measure, model_fit, model_pd
 
 ROOT = Path(__file__).resolve().parents[2]
 F0 = measure.F0
@@ -43,13 +43,6 @@ PHASE_REFERENCE = ("high", 1.0)
 STAIR_FIRST = 60e-9
 STAIR_RAMP = 5e-9
 STAIR_SETTLE = 45e-9
-
-# TEST SIGNAL
-CHIPS = 38400  # one 10 ms frame
-LEAD_CHIPS = 16  # the record's own tail, played first so that the model starts settled
-SAMPLES_PER_CHIP = 64
-SEED = 1
-ENVELOPE_FLOOR = 0.1
 
 
 class BenchError(RuntimeError):
@@ -369,31 +362,6 @@ def env_for_vdrain(scalars, vdrain):
     return (vdrain - scalars["env_offset_v"]) / scalars["env_gain"]
 
 
-def model_acpr(corner, tables, advance_s):
-    """The test signal through the model: ACPR of rf_amp at the input phase plus rf_phase."""
-    fs = acpr.CHIP_RATE * SAMPLES_PER_CHIP
-    signal = acpr.qpsk_signal(chips=CHIPS, samples_per_chip=SAMPLES_PER_CHIP, rolloff=0.22, seed=SEED)
-    envelope, phase = acpr.eer_drive(signal, floor=ENVELOPE_FLOOR, advance_s=advance_s, fs=fs)
-    lead = LEAD_CHIPS * SAMPLES_PER_CHIP
-    drive = np.concatenate([envelope[-lead:], envelope])
-    np.savetxt(corner.folder / "drive.txt", drive, fmt="%.9f")
-
-    binary = compile_model(corner, "model_acpr_tb.sv", "model_acpr",
-                           [f"-Pmodel_acpr_tb.SAMPLES_PER_CHIP={SAMPLES_PER_CHIP}"])
-    run_model(corner, binary, [f"+model_tables={tables}", "+drive=drive.txt", "+response=response.txt",
-                               f"+samples={len(drive)}"], "model_acpr.log")
-    response = np.loadtxt(corner.folder / "response.txt", ndmin=2)
-    if response.shape != (len(drive), 3) or not np.all(np.isfinite(response)):
-        raise BenchError(f"response.txt holds {response.shape} values, not {len(drive)} rows of 3")
-    amplitude, rf_phase = response[lead:, 1], np.radians(response[lead:, 2])
-    output = amplitude * np.exp(1j * (phase + rf_phase))
-    figures = acpr.acpr(output, fs)
-    frequency, power = acpr.periodogram(output, fs)
-    density = (power / (frequency[1] - frequency[0])) / (figures["main_power"] / acpr.BANDWIDTH)
-    crest = {"crest_factor_db": acpr.crest_factor_db(signal), "peak_mean_db": acpr.peak_over_mean_db(signal)}
-    return figures, crest, frequency, 10 * np.log10(np.maximum(density, 1e-30)), response[lead:, :2]
-
-
 # DATA FILES
 
 def write_csv(path, corner, columns, rows):
@@ -438,6 +406,23 @@ def main():
                                [row["rdc"] for row in found["high"]])
         return [("ac", ac_deck(corner, resistance), None)]
 
+    # PREDISTORTER RTL
+    # The block's runs need no tables of this corner, so they run beside the sweeps. The model's
+    # runs later share the cores that the sweeps leave to the staircase.
+    model_jobs = max(1, corner.jobs - (0 if corner.sweep_only else 1))
+    stages, stage_failed = [], []
+
+    def run_rtl():
+        try:
+            stages.append(model_pd.Stage(folder, model_jobs))
+            stages[0].run_rtl()
+        except Exception as error:  # raised again in the main thread
+            stage_failed.append(error)
+
+    rtl_run = threading.Thread(target=run_rtl)
+    if corner.jobs > 1:
+        rtl_run.start()
+
     # The staircase runs beside the sweeps, the fit and the model's ACPR, which need none of it.
     high_text, sweep_ends["high"] = sweep_deck(corner, "high")
     low_text, sweep_ends["low"] = sweep_deck(corner, "low")
@@ -466,10 +451,14 @@ def main():
     print("model bench: poles fitted at 0.5 V; worst magnitude error against the 0.1, 0.5 and 1.0 V responses "
           + ", ".join(f"{error:.2f}" for error in fit["level_err_db"]) + " dB", file=sys.stderr)
 
-    # MODEL RUN ON THE TEST SIGNAL
-    typical = model_fit.read_tables(ROOT / "model" / "tables_tt.txt")
-    advance = model_fit.group_delay_s(typical["poles"], typical["scalars"]["env_delay_ns"] * 1e-9)
-    figures_acpr, crest, frequency, density, frame = model_acpr(corner, tables, advance)
+    # MODEL RUNS ON THE TEST SIGNAL, WITHOUT AND WITH THE PREDISTORTER
+    if corner.jobs > 1:
+        rtl_run.join()
+    else:
+        run_rtl()
+    if stage_failed:
+        raise stage_failed[0]
+    figures_acpr, stage_data = stages[0].finish(tables)
 
     stair = None
     if not corner.sweep_only:
@@ -484,11 +473,8 @@ def main():
     ratio = [row["amp"] / row["vdrain"] for row in high if row["vdrain"] >= 0.15]
     upper = [interpolate_row(high, "phase", level) for level in UPPER_HALF]
     figures = {
-        "acpr1_dbc": figures_acpr["acpr1_dbc"], "acpr2_dbc": figures_acpr["acpr2_dbc"],
-        "acpr1_lower_dbc": figures_acpr["acpr1_lower_dbc"], "acpr1_upper_dbc": figures_acpr["acpr1_upper_dbc"],
-        "acpr2_lower_dbc": figures_acpr["acpr2_lower_dbc"], "acpr2_upper_dbc": figures_acpr["acpr2_upper_dbc"],
-        **crest,
-        **signal_average(found["high"], frame[:, 0], frame[:, 1]),
+        **figures_acpr,
+        **signal_average(found["high"], *stage_data["frame"]),
         "k_spread_pct": 100 * (max(ratio) - min(ratio)) / max(ratio),
         "am_pm_deg": max(row["phase"] for row in high) - min(row["phase"] for row in high),
         "am_pm_upper_deg": abs(upper[1] - upper[0]),
@@ -537,8 +523,8 @@ def main():
     write_csv(folder / "env_response.csv", corner, ["level_v", "freq_hz", "gain_db", "phase_deg"],
               [(level, f, g, p) for level, (fr, gain, phase) in zip(AC_LEVELS, responses)
                for f, g, p in zip(fr, gain, phase)])
-    keep = np.abs(frequency) <= 20e6
-    write_csv(folder / "spectrum.csv", corner, ["freq_hz", "psd_db"], zip(frequency[keep], density[keep]))
+    write_csv(folder / "spectrum.csv", corner, ["freq_hz", "psd_db"], zip(*stage_data["spectrum"]))
+    write_csv(folder / "spectrum_pd.csv", corner, ["freq_hz", "psd_db"], zip(*stage_data["spectrum_pd"]))
     if stair is not None:
         write_csv(folder / "staircase.csv", corner,
                   ["range", "env_in_v", "vdrain_v", "pout_dbm", "phase_deg", "model_pout_dbm", "model_phase_deg",
@@ -561,8 +547,9 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, measure.RecordError, model_fit.TableError, ValueError, OSError) as error:
+    except (BenchError, model_pd.StageError, measure.RecordError, model_fit.TableError, ValueError, OSError) as error:
         for process in STARTED:
             if process.poll() is None:
                 process.kill()
+        model_pd.stop_started()
         sys.exit(f"model bench: {error}")

@@ -61,6 +61,26 @@ power_up: $(BENCH_INPUTS)
 range_change: $(BENCH_INPUTS) cosim
 	signoff sim $(CONFIG) range_change range_return power_down --corner $(CORNER)
 
+# MODEL ACPR
+# the model bench's ACPR stage from a table file alone, without and with the predistorter:
+# make model_acpr TABLES=build/signoff/cupric_polar/spec/model/ss_hot/tables.txt
+TABLES ?= model/tables_tt.txt
+.PHONY: model_acpr model_align model_retrain
+
+model_acpr:
+	PYTHONPATH=python $(PYTHON) -m cupric_polar.model_pd stage $(TABLES) build/model_acpr
+
+# Outside CI, from the corners' tables of a model bench run (MODEL_RUN/CORNER/tables.txt).
+# model_align steps the envelope advance and phase_pd's delay half a DAC sample either side at
+# CORNER and fails unless the best ACPR1 of each lies within 2 ns of the computed one.
+# model_retrain gives ACPR with both paths at every corner, with the tt table and with its own.
+MODEL_RUN ?= build/signoff/cupric_polar/spec/model
+model_align:
+	PYTHONPATH=python $(PYTHON) -m cupric_polar.model_pd align $(MODEL_RUN) build/model_align/$(CORNER) --corner $(CORNER)
+
+model_retrain:
+	PYTHONPATH=python $(PYTHON) -m cupric_polar.model_pd retrain $(MODEL_RUN) build/model_retrain
+
 # each block's shortest bench, the whole circuit with its limiter output forced high (carrier_off)
 # and the PA benches at the crossing corners, outside CI;
 # corners of one bench run in turn, since they share its run folder

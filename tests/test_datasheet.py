@@ -92,6 +92,15 @@ def test_bench_figures_and_absent_bench(sheet):
     assert table_line(sheet, "crest factor, peak over rms (dB)")["tt"] == "5.28"
 
 
+def test_predistortion_table(sheet):
+    section = sheet.split("## Predistortion")[1].split("## ")[0]
+    assert table_line(section, "ACPR1 without predistortion (dBc)")["tt"] == "38.2"
+    assert table_line(section, "ACPR1 with both paths (dBc)")["tt"] == "52.1"
+    assert table_line(section, "EVM with both paths (%)")["tt"] == "0.24"
+    assert table_line(section, "ACPR2 without predistortion (dBc)")["tt"] == "not run"
+    assert table_line(section, "ACPR2 with both paths (dBc)")["ss_hot"] == "not run"
+
+
 def test_missing_values_fail(tmp_path):
     run = tmp_path / "run"
     shutil.copytree(RUN, run)
@@ -122,18 +131,19 @@ def test_plots_are_small_and_replace_stale_ones(tmp_path):
     result = subprocess.run([sys.executable, str(ROOT / "tools/plots.py"), str(RUN), "--doc", str(tmp_path)],
                             capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
-    for name in ("pout_eff.png", "am_pm.png", "env_response.png", "spectrum.png"):
+    for name in ("pout_eff.png", "am_pm.png", "env_response.png", "spectrum.png", "spectrum_pd.png"):
         path = tmp_path / name
         assert path.read_bytes()[:4] == b"\x89PNG"
         assert path.stat().st_size < 80_000
 
 
-def test_plots_fail_without_data(tmp_path):
+@pytest.mark.parametrize("name", ["spectrum", "spectrum_pd"])
+def test_plots_fail_without_data(tmp_path, name):
     run = tmp_path / "run"
     shutil.copytree(RUN, run)
-    (run / "spec/model/tt/spectrum.csv").unlink()
+    (run / f"spec/model/tt/{name}.csv").unlink()
     result = subprocess.run([sys.executable, str(ROOT / "tools/plots.py"), str(run), "--doc", str(tmp_path / "doc")],
                             capture_output=True, text=True)
     assert result.returncode != 0
-    assert "spectrum.csv" in result.stderr
-    assert not (tmp_path / "doc/spectrum.png").exists()
+    assert f"{name}.csv" in result.stderr
+    assert not (tmp_path / f"doc/{name}.png").exists()

@@ -29,6 +29,7 @@ DATA_COLUMNS = {
     "pa_sweep": ["range", "vdrain_v", "pout_dbm", "drain_eff_pct", "amp_v", "phase_deg"],
     "env_response": ["level_v", "freq_hz", "gain_db", "phase_deg"],
     "spectrum": ["freq_hz", "psd_db"],
+    "spectrum_pd": ["freq_hz", "psd_db"],
     "staircase": ["range", "env_in_v", "vdrain_v", "pout_dbm", "phase_deg", "model_pout_dbm", "model_phase_deg",
                   "p_vdrain_mw", "p_vdd_mw", "p_vmod_mw", "p_vpass_mw"],
 }
@@ -430,6 +431,7 @@ def plots_section(doc):
              ("am_pm.png", "AM/AM and AM/PM"),
              ("env_response.png", "envelope amplifier response"),
              ("spectrum.png", "output spectrum with the ACPR bands"),
+             ("spectrum_pd.png", "output spectrum without and with predistortion"),
              ("switch_core.png", "drawn switch core")]
     out = []
     for name, caption in plots:
@@ -512,6 +514,22 @@ def datasheet(run, config_path, pending_path, doc):
                                                              "mean Pout over mean drain power, model (%)"),
                                                             ("am_pm_upper_deg",
                                                              "phase change from 0.5 to 1.0 V, extracted (deg)"))]) + [""]
+
+    out += ["## Predistortion", "",
+            "The predistorter (block predistort) holds an envelope table and a phase table of 17 breakpoints "
+            "against the wanted amplitude, trained on the tt model tables. The model bench runs its RTL on envelope "
+            "codes at 61.44 MS/s from the same frame, the envelope DAC holds each code for one sample, and the phase "
+            "table's output is added to the phase. The model runs with each corner's own tables, so every corner is "
+            "judged with the one tt table. The envelope is advanced by the typical group delay, half a DAC sample "
+            "and the block's latency of two clocks. EVM is the RMS error at the chip instants after a matched RRC "
+            "filter, with gain and phase set by least squares.", ""]
+    out += table(["figure"] + corners, [[label] + [number(figures[corner].get(name)) for corner in corners]
+                                        for name, label in (("acpr1_dbc", "ACPR1 without predistortion (dBc)"),
+                                                            ("acpr1_pd_dbc", "ACPR1 with both paths (dBc)"),
+                                                            ("acpr2_dbc", "ACPR2 without predistortion (dBc)"),
+                                                            ("acpr2_pd_dbc", "ACPR2 with both paths (dBc)"),
+                                                            ("evm_pct", "EVM without predistortion (%)"),
+                                                            ("evm_pd_pct", "EVM with both paths (%)"))]) + [""]
 
     out += ["## Output power over all rails", "",
             f"Pout is set against the sum of the vdd, vmod and vpass rails, which is what a system sees. The vpass "

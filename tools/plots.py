@@ -20,7 +20,7 @@ from cupric_polar.acpr import BANDWIDTH, OFFSETS  # noqa: E402
 SIZE = (5.6, 3.6)
 DPI = 90
 COLOURS = {"tt": "tab:blue", "ss_hot": "tab:red", "ss_cold": "tab:purple", "ff_cold": "tab:green"}
-PLOTS = ["pout_eff.png", "am_pm.png", "env_response.png", "spectrum.png"]
+PLOTS = ["pout_eff.png", "am_pm.png", "env_response.png", "spectrum.png", "spectrum_pd.png"]
 
 
 def gather(run, corners, name):
@@ -130,6 +130,32 @@ def spectrum(spectra, figures, path, source):
          f"model bench spectrum.csv, {source}")
 
 
+def spectrum_pd(spectra, spectra_pd, figures, path, source):
+    """Each corner without predistortion (dashed) and with both paths of the tt table (solid)."""
+    figure, axes = plt.subplots(figsize=SIZE)
+    for corner, data in spectra_pd.items():
+        if corner in spectra:
+            axes.plot([f / 1e6 for f in spectra[corner]["freq_hz"]], spectra[corner]["psd_db"], "--",
+                      color=COLOURS.get(corner), linewidth=0.6, label=f"{corner}, none")
+        axes.plot([f / 1e6 for f in data["freq_hz"]], data["psd_db"], color=COLOURS.get(corner), linewidth=0.8,
+                  label=f"{corner}, both paths")
+    for centre in [0.0] + [sign * offset for offset in OFFSETS.values() for sign in (-1, 1)]:
+        axes.axvspan((centre - BANDWIDTH / 2) / 1e6, (centre + BANDWIDTH / 2) / 1e6,
+                     color="0.5" if centre == 0 else "tab:orange", alpha=0.12)
+    notes = []
+    for corner in spectra_pd:
+        found = figures.get(corner, {})
+        text = ", ".join(f"{name} {found[name + '_pd_dbc']:.1f} dBc" if name + "_pd_dbc" in found
+                         else f"{name} {NOT_RUN}" for name in OFFSETS)
+        notes.append(f"{corner} with predistortion: {text}")
+    axes.text(0.02, 0.04, "\n".join(notes), transform=axes.transAxes, fontsize=6)
+    axes.set(xlabel="offset from carrier (MHz)", ylabel="PSD relative to main channel (dB)")
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize=6, loc="upper right")
+    save(figure, path, "Output spectrum without and with predistortion (tt tables, 61.44 MS/s, DAC hold)\nmodel",
+         f"model bench spectrum.csv and spectrum_pd.csv, {source}")
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("run", type=Path, help="folder of a whole signoff run, such as build/signoff/cupric_polar")
@@ -148,6 +174,7 @@ def main():
         sweeps = gather(args.run, corners, "pa_sweep")
         responses = gather(args.run, corners, "env_response")
         spectra = gather(args.run, corners, "spectrum")
+        spectra_pd = gather(args.run, corners, "spectrum_pd")
         figures = {corner: read_figures(args.run / "spec" / "model" / corner) for corner in corners}
     except DatasheetError as error:
         sys.exit(f"plots: {error}")
@@ -166,6 +193,10 @@ def main():
         spectrum(spectra, figures, args.doc / "spectrum.png", source)
     else:
         missing.append("spectrum.csv")
+    if spectra_pd:
+        spectrum_pd(spectra, spectra_pd, figures, args.doc / "spectrum_pd.png", source)
+    else:
+        missing.append("spectrum_pd.csv")
 
     if missing:
         sys.exit(f"plots: no {', '.join(missing)} under {args.run}/spec/model at any corner")

@@ -62,9 +62,14 @@ def test_held_drive_and_phase_follow_the_latency():
     assert np.all(valid)
     assert np.array_equal(phase, predistort.phase_degrees(drive / 100))
 
-    # a delay of one DAC sample moves it by exactly one code
+    # a delay of one DAC sample moves it by exactly one code, and one of half a model step blends the
+    # two codes equally on the sample where the envelope's code changes
     later, _ = model_pd.held_phase(found, model_pd.CLOCK_S)
-    assert np.array_equal(later, np.roll(phase, hold))
+    assert np.allclose(later, np.roll(phase, hold))
+    blended, _ = model_pd.held_phase(found, model_pd.STEP_S / 2)
+    edge = hold * (latency + 3)
+    assert blended[edge] == pytest.approx((phase[edge - 1] + phase[edge]) / 2)
+    assert blended[edge + 1] == pytest.approx(phase[edge])
 
 
 def test_evm_of_scaled_and_noisy_signals(frame):

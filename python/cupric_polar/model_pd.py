@@ -136,7 +136,7 @@ class Frame:
 
 def compile_rtl(folder, include=None):
     """predistort.sv with its frame bench; include is a folder with other reset contents."""
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     binary = folder / "predistort_frame"
     includes = ([f"-I{include}"] if include else []) + [f"-I{ROOT / 'rtl'}"]
     result = subprocess.run(["iverilog", "-g2012", *includes, "-o", str(binary), str(ROOT / "rtl" / "predistort.sv"),
@@ -223,10 +223,21 @@ def held_drive(found):
 
 
 def held_phase(found, delay_s):
-    """phase_pd in degrees at every model sample: held like the envelope, then delayed by delay_s."""
-    samples = len(found.phase) * HOLD
-    edge = np.floor((np.arange(samples) + 0.5 - delay_s / STEP_S) / HOLD).astype(np.int64) - LATENCY
-    return predistort.phase_degrees(found.phase[edge % len(found.phase)]), found.env[edge % len(found.env)] >= 0
+    """phase_pd in degrees at every model sample: held like the envelope, then delayed by delay_s.
+
+    Each model sample takes the held phase averaged over its own step, so that a delay of a
+    fraction of a step moves the output as the envelope's linear steps move vdrain.
+    """
+    clocks = len(found.phase)
+    delay = delay_s / STEP_S
+    start = np.arange(clocks * HOLD) - 0.5
+    first = np.floor((start + 0.5 - delay) / HOLD).astype(np.int64) - LATENCY
+    second = np.floor((start + 1.5 - delay) / HOLD).astype(np.int64) - LATENCY
+    edge = HOLD * (second + LATENCY) - 0.5 + delay
+    late = np.where(second != first, start + 1 - edge, 0.0)
+    phase = (1 - late) * found.phase[first % clocks] + late * found.phase[second % clocks]
+    valid = (found.env[first % clocks] >= 0) & (found.env[second % clocks] >= 0)
+    return predistort.phase_degrees(phase), valid
 
 
 def ideal_drive(frame, entries):
@@ -432,17 +443,17 @@ def sweep_best(offsets, values):
 
 def align(run, corner, out, jobs, step_ns, phase_step_ns):
     """ACPR1 on the slice with the envelope advance stepped half a DAC sample either side, then phase_pd's delay."""
-    tables = Path(run) / corner / "tables.txt"
+    tables = (Path(run) / corner / "tables.txt").resolve()
     model_fit.read_tables(tables)
-    out = Path(out)
+    out = Path(out).resolve()
     out.mkdir(parents=True, exist_ok=True)
     frame = Frame()
     banks = read_reset_banks(ROOT / "rtl" / "predistort_tables.svh")
     rtl = compile_rtl(out)
     model = compile_model(out)
     half = CLOCK_S / 2
-    offsets = np.arange(-half, half + 1e-15, step_ns * 1e-9)
-    phase_offsets = np.arange(-half, half + 1e-15, phase_step_ns * 1e-9)
+    offsets = np.linspace(-half, half, 2 * math.ceil(half / (step_ns * 1e-9)) + 1)
+    phase_offsets = np.linspace(-half, half, 2 * math.ceil(half / (phase_step_ns * 1e-9)) + 1)
     nominal = predistort_frame(rtl, out, frame, frame.advance, 0, banks[0], "nominal", frame.slice)
 
     def envelope_step(k, offset):
@@ -486,7 +497,7 @@ def align(run, corner, out, jobs, step_ns, phase_step_ns):
 
 def retrain(run, out, jobs):
     """For every corner of a model bench run: ACPR with both paths, tt table and the corner's own table."""
-    run, out = Path(run), Path(out)
+    run, out = Path(run).resolve(), Path(out).resolve()
     corners = sorted(path.parent.name for path in run.glob("*/tables.txt"))
     if not corners:
         raise StageError(f"{run}: no corner folder with a tables.txt")
@@ -533,7 +544,7 @@ def retrain(run, out, jobs):
 # ENTRY POINT
 
 def stage_main(tables, folder, jobs, slice_check):
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     model_fit.read_tables(tables)
     stage = Stage(folder, jobs, slice_check)

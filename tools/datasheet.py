@@ -521,8 +521,9 @@ def datasheet(run, config_path, pending_path, doc):
             "codes at 61.44 MS/s from the same frame, the envelope DAC holds each code for one sample, and the phase "
             "table's output is added to the phase. The model runs with each corner's own tables, so every corner is "
             "judged with the one tt table. The envelope is advanced by the typical group delay, half a DAC sample "
-            "and the block's latency of two clocks. EVM is the RMS error at the chip instants after a matched RRC "
-            "filter, with gain and phase set by least squares.", ""]
+            "and the block's latency of two clocks, and the phase table's output is delayed by the group delay so "
+            "that it meets the drain supply. EVM is the RMS error at the chip instants after a matched RRC filter, "
+            "with gain and phase set by least squares.", ""]
     out += table(["figure"] + corners, [[label] + [number(figures[corner].get(name)) for corner in corners]
                                         for name, label in (("acpr1_dbc", "ACPR1 without predistortion (dBc)"),
                                                             ("acpr1_pd_dbc", "ACPR1 with both paths (dBc)"),

@@ -398,14 +398,6 @@ def main():
     folder = corner.folder
     sweep_ends, found = {}, {}
 
-    # SIMULATIONS
-    # The AC run loads the envelope amplifier with the PA's DC resistance from the high-range sweep.
-    def after_high(name):
-        found["high"] = sweep_figures(corner, "high", sweep_ends["high"])
-        resistance = np.interp(AC_LEVELS, [row["vdrain"] for row in found["high"]],
-                               [row["rdc"] for row in found["high"]])
-        return [("ac", ac_deck(corner, resistance), None)]
-
     # PREDISTORTER RTL
     # The block's runs need no tables of this corner, so they run beside the sweeps. The model's
     # runs later share the cores that the sweeps leave to the staircase.
@@ -422,6 +414,14 @@ def main():
     rtl_run = threading.Thread(target=run_rtl)
     if corner.jobs > 1:
         rtl_run.start()
+
+    # SIMULATIONS
+    # The AC run loads the envelope amplifier with the PA's DC resistance from the high-range sweep.
+    def after_high(name):
+        found["high"] = sweep_figures(corner, "high", sweep_ends["high"])
+        resistance = np.interp(AC_LEVELS, [row["vdrain"] for row in found["high"]],
+                               [row["rdc"] for row in found["high"]])
+        return [("ac", ac_deck(corner, resistance), None)]
 
     # The staircase runs beside the sweeps, the fit and the model's ACPR, which need none of it.
     high_text, sweep_ends["high"] = sweep_deck(corner, "high")

@@ -142,13 +142,13 @@ def spectrum_pd(spectra, spectra_pd, figures, path, source):
     for centre in [0.0] + [sign * offset for offset in OFFSETS.values() for sign in (-1, 1)]:
         axes.axvspan((centre - BANDWIDTH / 2) / 1e6, (centre + BANDWIDTH / 2) / 1e6,
                      color="0.5" if centre == 0 else "tab:orange", alpha=0.12)
-    notes = []
+    notes = ["with predistortion, " + " / ".join(OFFSETS) + ":"]
     for corner in spectra_pd:
         found = figures.get(corner, {})
-        text = ", ".join(f"{name} {found[name + '_pd_dbc']:.1f} dBc" if name + "_pd_dbc" in found
-                         else f"{name} {NOT_RUN}" for name in OFFSETS)
-        notes.append(f"{corner} with predistortion: {text}")
-    axes.text(0.02, 0.04, "\n".join(notes), transform=axes.transAxes, fontsize=6)
+        text = " / ".join(f"{found[name + '_pd_dbc']:.1f}" if name + "_pd_dbc" in found else NOT_RUN
+                          for name in OFFSETS)
+        notes.append(f"{corner} {text} dBc")
+    axes.text(0.02, 0.96, "\n".join(notes), transform=axes.transAxes, fontsize=6, verticalalignment="top")
     axes.set(xlabel="offset from carrier (MHz)", ylabel="PSD relative to main channel (dB)")
     axes.grid(alpha=0.3)
     axes.legend(fontsize=6, loc="upper right")

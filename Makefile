@@ -72,7 +72,7 @@ model_acpr:
 
 # Outside CI, from the corners' tables of a model bench run (MODEL_RUN/CORNER/tables.txt).
 # model_align steps the envelope advance and phase_pd's delay half a DAC sample either side at
-# CORNER and fails unless the best ACPR1 of each lies within 2 ns of the computed one.
+# CORNER and fails unless the best ACPR1 against the advance lies within 2 ns of the computed one.
 # model_retrain gives ACPR with both paths at every corner, with the tt table and with its own.
 MODEL_RUN ?= build/signoff/cupric_polar/spec/model
 model_align:

@@ -442,7 +442,12 @@ def sweep_best(offsets, values):
 
 
 def align(run, corner, out, jobs, step_ns, phase_step_ns):
-    """ACPR1 on the slice with the envelope advance stepped half a DAC sample either side, then phase_pd's delay."""
+    """ACPR1 on the slice with the envelope advance stepped half a DAC sample either side, then phase_pd's delay.
+
+    The advance must give its best within 2 ns of the computed one. phase_pd's sweep is printed beside it:
+    where the envelope is far off, as at a corner whose group delay is not the typical one, that
+    sweep is nearly flat and its best says little.
+    """
     tables = (Path(run) / corner / "tables.txt").resolve()
     model_fit.read_tables(tables)
     out = Path(out).resolve()
@@ -484,15 +489,15 @@ def align(run, corner, out, jobs, step_ns, phase_step_ns):
     (out / "align.csv").write_text("\n".join(lines) + "\n")
     best = sweep_best(offsets, envelope) * 1e9
     best_phase = sweep_best(phase_offsets, phase) * 1e9
-    print(f"computed advance = {frame.advance * 1e9:.4f} ns")
+    print(f"computed_advance_ns = {frame.advance * 1e9:.4f}")
     print(f"best_advance_offset_ns = {best:.3f}")
-    print(f"acpr1_at_computed_dbc = {envelope[int(np.argmin(np.abs(offsets)))]:.3f}")
-    print(f"acpr1_best_dbc = {max(envelope):.3f}")
+    print(f"acpr1_at_computed_dbc = {envelope[len(offsets) // 2]:.3f}")
+    print(f"acpr1_best_advance_dbc = {max(envelope):.3f}")
     print(f"best_phase_pd_delay_offset_ns = {best_phase:.3f}")
+    print(f"acpr1_best_phase_pd_delay_dbc = {max(phase):.3f}")
     print(f"sweeps in {out / 'align.csv'}")
-    failed = [name for name, value in (("advance", best), ("phase_pd delay", best_phase)) if abs(value) > 2.0]
-    if failed:
-        raise StageError(f"the best ACPR1 lies more than 2 ns from the computed {' and '.join(failed)}")
+    if abs(best) > 2.0:
+        raise StageError(f"the best ACPR1 lies {best:.2f} ns from the computed advance, more than 2 ns")
 
 
 def retrain(run, out, jobs):

@@ -193,3 +193,43 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - serious
      - Every make target that runs a bench depends on the netlists, the drawn core and its fold.
      - make pa_high on a fresh clone.
+   * - X1
+     - With the predistorter in the path the envelope reaches the drain late against the phase, because the DAC's hold adds half a sample and the block adds its latency to the envelope alone. Half a 30.72 MS/s sample left in gave about 34.5 dBc of ACPR1 with both tables.
+     - serious
+     - env_code is taken 48.17 ns ahead of the phase: the typical group delay, half a DAC sample and the block's two clocks. phase_pd is held with its code and delayed by the group delay, so that it meets vdrain.
+     - make model_align at tt: the best ACPR1 lies 0.49 ns before the computed advance (53.77 against 53.38 dBc, 2.5 ms slice on the tables of the CI run of 5cf8230), within the 2 ns asked for. phase_pd with no delay cost 2.2 dB.
+   * - X2
+     - At eight samples a chip the held codes cap ACPR2 near 49 dBc, under the 50 dBc row.
+     - serious
+     - The block and the envelope DAC run at 61.44 MS/s, sixteen samples a chip.
+     - The model bench prints acpr1_pd_dbc and acpr2_pd_dbc at 61.44 MS/s and acpr1_pd_ideal_dbc and acpr2_pd_ideal_dbc at the model's own rate: 53.43 / 53.22 against 54.14 / 53.89 dBc at tt, 46.59 / 50.34 against 46.53 / 50.62 dBc at ss_hot (signoff sim, model fitted on the extracted core).
+   * - X5
+     - The predistortion runs and a second flow push CI towards its 40 minute limit.
+     - serious
+     - The two diagnostic variants run on a 2.5 ms slice beside the staircase, the per-corner retrain and the alignment check are make targets, and CI prints each bench's CPU seconds (tools/cpu_report.py).
+     - The slice agreed with the whole frame within 0.35 dB at tt and ss_hot. The predistorted model runs cost 112 to 130 CPU s a corner (pd_cpu_s). CI's wall time is in the README.
+   * - X6
+     - The transistor residual after the tt phase table is about 3.5 degrees at ss_hot, where AM/PM is larger, so a 2 degree row there would fail by design.
+     - minor
+     - Rows pd_amp_err and pd_phase_err hold at tt with the tt table. ss_hot is reported with the tt table and with its own, trained after that run's fit.
+     - The model bench's predistorted staircase: 0.246 dB and 0.23 degrees at tt, 0.146 dB and 3.64 degrees at ss_hot with the tt table, 0.090 dB and 0.63 degrees with ss_hot's own (signoff sim, extracted core).
+   * - X7
+     - In low range the high-range table would map 0.5 V above the 0.5 V clamp, and the 0.1 V floor under a 0.5 V peak caps ACPR near 40 dBc.
+     - minor
+     - Bank 1 holds a low-range table with full scale at env_in 0.5 V. The predistortion rows are for high range, and low range is reported.
+     - acpr1_low_dbc and acpr1_low_pd_dbc at every corner: 36.17 and 39.84 dBc at tt, 34.30 and 37.55 dBc at ss_hot (2.5 ms slice).
+   * - X8
+     - One register set written an entry at a time leaves the two tables disagreeing during a rewrite, with no sign to the host of when segments switch.
+     - minor
+     - Two banks. bank_sel chooses the bank on one edge, both ends of both tables are read from it on that edge, and writes go to the idle bank.
+     - The predistorter's logic bench rewrites the idle bank during a stream of codes, swaps banks and checks every output sample against one bank, on the RTL and on the routed gate netlist.
+   * - X10
+     - Two missed stretch rows stood only in the datasheet, with the best corner's figure.
+     - minor
+     - acpr1_stretch and am_pm are project rows in signoff/pending with their worst figures and corners.
+     - signoff/pending as CI prints it.
+   * - X11
+     - env_clamp's operating point converges only through ngspice's transient fallback, which could leave the clamp comparator unsettled at the start of the sweep.
+     - minor
+     - Nodesets did not remove the fallback (doc/failures.md). The bench prints the comparator's output at the first point of each sweep, where it must be low.
+     - Rows clamp_start_lo, clamp_start_hi and clamp_start_hi_mm at every corner, vref value and mismatch sample: 4.5e-12 to 8.5e-9 V against 0.1 V (signoff sim, schematic).

@@ -133,6 +133,14 @@ All figures here are on the schematic at tt with the kit's mismatch models, 20 s
 - **The sweep's carrier ripple was not the circuit's.** Two bypass capacitors and a 4.7 pF capacitor gave 134 mV of ripple at 1.0 V against 79 mV in the whole circuit at ss_hot, and tables 0.4 dB high. Fix: a copy of pass_stage itself on vdrain, with the pass device held conducting through 2 kohm. At ss_cold on the extracted core the sweep reads 89.3 mV at 1.0 V and 43.9 mV at 0.5 V against 87.9 and 43.8 mV in the staircase (model bench). AM/PM reads 20.1 degrees and ACPR1 32.36 dBc there on the 10 ms frame.
 - **A frame at 16 samples a chip gave lopsided ACPR.** At ss_cold the same tables read 30.70 dBc on the upper side and 35.18 dBc on the lower (model bench, 61.44 MHz), against 33.24 and 32.35 dBc at 64 samples a chip. The envelope's linear interpolation and the fractional delay are too coarse at 16.3 ns a step. Fix: 64 samples a chip, which costs about 80 s of Icarus on the whole frame.
 
+## Predistortion
+
+- **phase_pd taken straight from the block missed the drain by the loop's delay.** The envelope code is advanced by the group delay, half a DAC sample and the block's latency (48.17 ns at tt), so the block's phase output is early against vdrain by the DAC's half sample and the envelope amplifier's group delay. Added as it comes, it cost about 2.2 dB of ACPR1 at tt (model_align, 2.5 ms slice). Fix: phase_pd is held one DAC sample, as the envelope code is, and delayed by the typical group delay. The sweep of that delay then peaks 0.07 ns from the computed one.
+- **The phase delay sweep read flat in steps of one model sample.** The bench sampled the held phase at single model points, so delays under 4.07 ns moved nothing. Fix: the held phase is averaged over each model step, which resolves fractions of a step.
+- **model_align failed to compile in its run folder.** Icarus was given a path relative to the folder it ran in. Fix: absolute folders. Icarus also looks in the current folder before any -I folder for an include, so a retrained table's folder is given first and the RTL is compiled where no reset-contents file lies.
+- **ss_hot's best advance lies 1.45 ns after the computed one** (model_align, 2.5 ms slice), worth 2.8 dB of ACPR1 there (49.25 against 46.44 dBc), because its group delay is 9.32 ns against 7.48 ns at tt. The advance is one host setting for every part, so it stays at the tt figure, and acpr1_pd at ss_hot (46.59 dBc) is judged with it. Not changed.
+- **env_clamp's operating point still comes from ngspice's transient fallback** in three of its 32 runs (tt at vref 0.99 V, tt sample 4 and ss_cold at vref 1.0 V). Nodesets on the comparator, its bias core, vdrain, the loop nodes and the level-shifter latches, and itl1 of 1000, each only moved which runs fell back, and one made a sample lose its high-range figures. They were taken out. The bench instead prints the clamp comparator's output at the first point of each sweep, where it must be low, and rows clamp_start_lo, clamp_start_hi and clamp_start_hi_mm hold it under 0.1 V. It read 4.5e-12 to 8.5e-9 V at the four corners and every sample (signoff sim, schematic), so every sweep starts resolved.
+
 ## Range controller
 
 - **A power-up in ngspice on the kit's standard cells is slow.** The gate netlist alone took 787 CPU seconds for 11 us of clock at tt, and the whole circuit with it is slower still. The counted waits were cut from 256 and 16 cycles to 160 (5.21 us, over the 5 us bias row) and 10 (326 ns, over the 300 ns the clamp needs, since carrier_off reads vdrain below 0.51 V 250 ns after clamp_lo), and the run's step is left to the error control with a 1 ns limit, because a 20 ps limit before the carrier would have cost about half a million steps.

@@ -1,0 +1,46 @@
+#!/usr/bin/env bash
+# Usage: tools/predistort_tb.sh [GATE_NETLIST]
+# Runs tb/predistort_tb.sv in Icarus around predistort (the RTL, or a gate netlist of it with
+# the kit's cell models), in $SIGNOFF_DIR, and prints its figures.
+set -euo pipefail
+cd "$(dirname "$0")/.."
+run_dir=${SIGNOFF_DIR:?SIGNOFF_DIR must name the run folder}
+mkdir -p "$run_dir"
+
+# DESIGN SOURCES
+if [ $# -gt 0 ]; then
+  if [ ! -f "$1" ]; then
+    echo "predistort_tb: no gate netlist $1" >&2
+    exit 1
+  fi
+  cells=${PDK_ROOT:?}/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+  design=("$1" "$cells/sg13g2_stdcell.v" "$cells/sg13g2_udp.v")
+else
+  design=(rtl/predistort.sv)
+fi
+
+# COMPILE
+# The bench takes its expected reset contents from rtl/predistort_tables.svh.
+if ! iverilog -g2012 -I rtl -s predistort_tb -o "$run_dir/predistort_tb.vvp" \
+    "${design[@]}" tb/predistort_tb.sv > "$run_dir/compile.log" 2>&1; then
+  echo "predistort_tb: compile failed" >&2
+  cat "$run_dir/compile.log" >&2
+  exit 1
+fi
+
+# RUN
+if ! vvp -n "$run_dir/predistort_tb.vvp" > "$run_dir/figures.txt" 2> "$run_dir/predistort_tb.log"; then
+  echo "predistort_tb: simulation failed" >&2
+  tail -20 "$run_dir/predistort_tb.log" >&2
+  exit 1
+fi
+
+# FIGURES
+grep '^FAIL' "$run_dir/predistort_tb.log" >&2 || true
+for figure in failures unknown_outputs latency_clocks samples_checked writes_checked; do
+  if ! grep -Eq "^$figure = [0-9]+$" "$run_dir/figures.txt"; then
+    echo "predistort_tb: no figure $figure" >&2
+    exit 1
+  fi
+done
+grep -E '^[a-z_]+ = [0-9.eE+-]+$' "$run_dir/figures.txt"

@@ -4,7 +4,8 @@ LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 CORNER ?= tt
 
-.PHONY: all netlist test pa_high sim signoff power_up layout fold crossings range_change clean flow gates gates_check logic_tb gate_sim cosim predistort_tables
+.PHONY: all netlist test pa_high sim signoff power_up layout fold crossings range_change clean flow gates gates_check logic_tb gate_sim cosim predistort_tables \
+  predistort_tb predistort_flow predistort_gates
 
 all: netlist layout fold cosim
 
@@ -83,6 +84,45 @@ predistort_tables: rtl/predistort_tables.svh
 
 rtl/predistort_tables.svh: model/tables_tt.txt python/cupric_polar/predistort.py python/cupric_polar/model_fit.py
 	PYTHONPATH=python $(PYTHON) -m cupric_polar.predistort $< $@
+
+# self-checking bench around the RTL, in Icarus
+predistort_tb:
+	SIGNOFF_DIR=build/predistort_tb tools/predistort_tb.sh
+
+# Stock OpenROAD flow with every output under build/predistort_flow, apart from the range
+# controller's build/flow. ORFS does not see the included reset contents change, so they
+# start the flow afresh like its settings.
+PREDISTORT_CORES ?= 4
+PD_WORK := build/predistort_flow
+PD_FLOW_ARGS := DESIGN_CONFIG=$(CURDIR)/flow/predistort/config.mk WORK_HOME=$(CURDIR)/$(PD_WORK) \
+  PROJECT_ROOT=$(CURDIR) NUM_CORES=$(PREDISTORT_CORES)
+PD_RESULTS := $(PD_WORK)/results/ihp-sg13g2/predistort/base
+PD_REPORTS := $(PD_WORK)/reports/ihp-sg13g2/predistort/base
+
+$(PD_WORK)/settings.stamp: flow/predistort/config.mk flow/range_ctrl/make_tracks.tcl flow/range_ctrl/fastroute.tcl \
+    rtl/predistort_tables.svh
+	$(MAKE) -C $(FLOW_HOME) $(PD_FLOW_ARGS) clean_all
+	mkdir -p $(PD_WORK)
+	touch $@
+
+# DRC with the chip-level density rules off, and a second run with them on for the record,
+# as for the range controller
+predistort_flow: $(PD_WORK)/settings.stamp
+	$(MAKE) -C $(FLOW_HOME) $(PD_FLOW_ARGS) finish
+	$(MAKE) -C $(FLOW_HOME) $(PD_FLOW_ARGS) KLAYOUT_CMD="klayout -rd densityRules=false" drc
+	$(MAKE) $(PD_REPORTS)/6_drc_density.lyrdb
+
+$(PD_REPORTS)/6_drc_density.lyrdb: $(PD_RESULTS)/6_final.gds
+	klayout -zz -rd in_gds=$< -rd report_file=$(CURDIR)/$@ \
+	  -r $(FLOW_HOME)/platforms/ihp-sg13g2/drc/sg13g2_minimal.lydrc > $(PD_WORK)/drc_density.log 2>&1
+
+$(PD_RESULTS)/6_final.v: rtl/predistort.sv rtl/predistort_tables.svh $(wildcard flow/predistort/*) \
+    flow/range_ctrl/make_tracks.tcl flow/range_ctrl/fastroute.tcl
+	$(MAKE) predistort_flow
+
+# the bench on the routed gate netlist with the kit's cell models
+predistort_gates: $(PD_RESULTS)/6_final.v
+	SIGNOFF_DIR=build/predistort_gates tools/predistort_tb.sh $<
 
 # RANGE CONTROLLER
 # stock OpenROAD flow, run in place from FLOW_HOME with every output under build/flow

@@ -6,15 +6,17 @@
 set -euo pipefail
 cd "$(dirname "$0")/.."
 design=${1:-range_ctrl}
+# The predistorter's gate bench runs its flow too (tools/predistort_tb.sh --flow), so both
+# take a lock, since signoff may start them at once.
 case "$design" in
-  range_ctrl) target=flow; work=build/flow ;;
-  predistort) target=predistort_flow; work=build/predistort_flow ;;
+  range_ctrl) target=flow; work=build/flow; lock=() ;;
+  predistort) target=predistort_flow; work=build/predistort_flow; lock=(flock build/predistort_flow.lock) ;;
   *) echo "logic_flow: unknown design $design" >&2; exit 1 ;;
 esac
 run_dir=${SIGNOFF_DIR:-$work}
-mkdir -p "$run_dir"
+mkdir -p "$run_dir" build
 
-if ! make "$target" > "$run_dir/logic_flow.log" 2>&1; then
+if ! "${lock[@]}" make "$target" > "$run_dir/logic_flow.log" 2>&1; then
   echo "logic_flow: make $target failed" >&2
   tail -30 "$run_dir/logic_flow.log" >&2
   exit 1

@@ -1,20 +1,34 @@
 #!/usr/bin/env bash
-# Usage: tools/predistort_tb.sh [GATE_NETLIST]
+# Usage: tools/predistort_tb.sh [GATE_NETLIST | --flow]
 # Runs tb/predistort_tb.sv in Icarus around predistort (the RTL, or a gate netlist of it with
-# the kit's cell models), in $SIGNOFF_DIR, and prints its figures.
+# the kit's cell models), in $SIGNOFF_DIR, and prints its figures. --flow takes the routed
+# netlist of make predistort_flow, brought up to date first.
 set -euo pipefail
 cd "$(dirname "$0")/.."
 run_dir=${SIGNOFF_DIR:?SIGNOFF_DIR must name the run folder}
 mkdir -p "$run_dir"
 
+# ROUTED NETLIST
+# signoff may start this bench beside the flow's own, so both take the flow's lock.
+netlist=${1:-}
+if [ "$netlist" = --flow ]; then
+  netlist=build/predistort_flow/results/ihp-sg13g2/predistort/base/6_final.v
+  mkdir -p build
+  if ! flock build/predistort_flow.lock make predistort_flow > "$run_dir/flow.log" 2>&1; then
+    echo "predistort_tb: make predistort_flow failed" >&2
+    tail -30 "$run_dir/flow.log" >&2
+    exit 1
+  fi
+fi
+
 # DESIGN SOURCES
-if [ $# -gt 0 ]; then
-  if [ ! -f "$1" ]; then
-    echo "predistort_tb: no gate netlist $1" >&2
+if [ -n "$netlist" ]; then
+  if [ ! -f "$netlist" ]; then
+    echo "predistort_tb: no gate netlist $netlist" >&2
     exit 1
   fi
   cells=${PDK_ROOT:?}/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
-  design=("$1" "$cells/sg13g2_stdcell.v" "$cells/sg13g2_udp.v")
+  design=("$netlist" "$cells/sg13g2_stdcell.v" "$cells/sg13g2_udp.v")
 else
   design=(rtl/predistort.sv)
 fi

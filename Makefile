@@ -5,7 +5,7 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 CORNER ?= tt
 
 .PHONY: all netlist test pa_high sim signoff power_up layout fold crossings range_change clean flow gates gates_check logic_tb gate_sim cosim predistort_tables \
-  predistort_tb predistort_flow predistort_gates
+  predistort_tb predistort_flow predistort_netlist predistort_gates
 
 all: netlist layout fold cosim
 
@@ -119,6 +119,9 @@ $(PD_REPORTS)/6_drc_density.lyrdb: $(PD_RESULTS)/6_final.gds
 $(PD_RESULTS)/6_final.v: rtl/predistort.sv rtl/predistort_tables.svh $(wildcard flow/predistort/*) \
     flow/range_ctrl/make_tracks.tcl flow/range_ctrl/fastroute.tcl
 	$(MAKE) predistort_flow
+
+# the routed gate netlist alone, remade only when it is out of date
+predistort_netlist: $(PD_RESULTS)/6_final.v
 
 # the bench on the routed gate netlist with the kit's cell models
 predistort_gates: $(PD_RESULTS)/6_final.v

@@ -2,7 +2,7 @@
 # Usage: tools/predistort_tb.sh [GATE_NETLIST | --flow]
 # Runs tb/predistort_tb.sv in Icarus around predistort (the RTL, or a gate netlist of it with
 # the kit's cell models), in $SIGNOFF_DIR, and prints its figures. --flow takes the routed
-# netlist of make predistort_flow, brought up to date first.
+# netlist of the stock flow, made first if it is out of date.
 set -euo pipefail
 cd "$(dirname "$0")/.."
 run_dir=${SIGNOFF_DIR:?SIGNOFF_DIR must name the run folder}
@@ -14,8 +14,8 @@ netlist=${1:-}
 if [ "$netlist" = --flow ]; then
   netlist=build/predistort_flow/results/ihp-sg13g2/predistort/base/6_final.v
   mkdir -p build
-  if ! flock build/predistort_flow.lock make predistort_flow > "$run_dir/flow.log" 2>&1; then
-    echo "predistort_tb: make predistort_flow failed" >&2
+  if ! flock build/predistort_flow.lock make predistort_netlist > "$run_dir/flow.log" 2>&1; then
+    echo "predistort_tb: make predistort_netlist failed" >&2
     tail -30 "$run_dir/flow.log" >&2
     exit 1
   fi

@@ -111,6 +111,6 @@ if design == "predistort":
     if period is None or abs(float(period.group(1)) - 16.276) > 0.001:
         sys.exit("logic_flow: the final SDC does not clock predistort at 16.276 ns")
     report = read(reports / "6_finish.rpt")
-    print(f"power_mw = {1e3 * total_power_w(report, 'fast'):.4f}")
-    print(f"power_slow_mw = {1e3 * total_power_w(report, 'slow'):.4f}")
+    print(f"power_mw = {1e3 * total_power_w(report, 'fast'):.3g}")
+    print(f"power_slow_mw = {1e3 * total_power_w(report, 'slow'):.3g}")
 PYTHON

@@ -17,6 +17,12 @@ export SETUP_SLACK_MARGIN = 0.1
 export CORE_UTILIZATION = 40
 export PLACE_DENSITY    = 0.6
 
+# Two sites of padding beside every cell ease pin access on Metal2 around the table
+# registers and their multiplexers: detailed routing then starts from fewer shorts and
+# takes about half the time. Four sites leave detailed placement no legal solution.
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 2
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 2
+
 # The platform's tracks miss the cell grid, so the range controller's remade tracks and
 # layer adjustment serve here too.
 export MAKE_TRACKS   = $(PROJECT_ROOT)/flow/range_ctrl/make_tracks.tcl

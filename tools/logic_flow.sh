@@ -114,3 +114,10 @@ if design == "predistort":
     print(f"power_mw = {1e3 * total_power_w(report, 'fast'):.3g}")
     print(f"power_slow_mw = {1e3 * total_power_w(report, 'slow'):.3g}")
 PYTHON
+
+# CPU TIME
+# user and system time of every process this script has waited for
+# (times runs in this shell, since in a pipeline it would report a fresh subshell's)
+times > "$run_dir/times.txt"
+awk 'NR == 2 { total = 0; for (k = 1; k <= 2; k++) { split($k, part, /[ms]/); total += 60 * part[1] + part[2] }
+  printf "cpu_s = %.1f\n", total }' "$run_dir/times.txt"

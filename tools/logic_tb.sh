@@ -40,3 +40,10 @@ for figure in failures unknown_outputs low_vdrain_max_v; do
 done
 grep -E '^[a-z_]+ = [0-9.eE+-]+$' "$run_dir/figures.txt"
 grep '^FAIL' "$run_dir/logic_tb.log" >&2 || true
+
+# CPU TIME
+# user and system time of every process this script has waited for
+# (times runs in this shell, since in a pipeline it would report a fresh subshell's)
+times > "$run_dir/times.txt"
+awk 'NR == 2 { total = 0; for (k = 1; k <= 2; k++) { split($k, part, /[ms]/); total += 60 * part[1] + part[2] }
+  printf "cpu_s = %.1f\n", total }' "$run_dir/times.txt"

@@ -58,3 +58,10 @@ for figure in failures unknown_outputs latency_clocks samples_checked writes_che
   fi
 done
 grep -E '^[a-z_]+ = [0-9.eE+-]+$' "$run_dir/figures.txt"
+
+# CPU TIME
+# user and system time of every process this script has waited for
+# (times runs in this shell, since in a pipeline it would report a fresh subshell's)
+times > "$run_dir/times.txt"
+awk 'NR == 2 { total = 0; for (k = 1; k <= 2; k++) { split($k, part, /[ms]/); total += 60 * part[1] + part[2] }
+  printf "cpu_s = %.1f\n", total }' "$run_dir/times.txt"

@@ -214,6 +214,19 @@ The staircase runs beside the two sweeps, the AC run, the fit and the model's AC
 - Both ends of both tables are read from one bank on one edge, so no output sample mixes banks, and the host rewrites the idle bank while the other serves (a range change needs 34 writes).
 - Bank 0 resets to high range and bank 1 to low range, both trained on the typical tables (`model/tables_tt.txt`) by `python/cupric_polar/predistort.py`, which writes `rtl/predistort_tables.svh` (`make predistort_tables`). The envelope entry is the env_in whose settled amplitude is the wanted share of the amplitude at full scale (1.0 V in high range, 0.5 V in low range), and the phase entry is minus the phase there relative to full scale. Amplitudes under the 0.1 V floor's take the floor.
 
+The block has a self-checking bench in Icarus (`tb/predistort_tb.sv`, `make predistort_tb`, and on the routed gate netlist with the kit's zero-delay cell models `make predistort_gates`). It compares every code of both banks with its own interpolation, after reset and after rewrites, rewrites each bank while the other serves a stream of codes with a write on the swap edge, takes random bank selects, resets mid-stream, counts unknown output bits from reset on and measures the latency. It goes through the stock OpenROAD flow as a second design (`flow/predistort/`, `make predistort_flow`, into build/predistort_flow) at 61.44 MHz with the slow and fast Liberty corners. Figures of single-bench runs (`signoff sim`) of this revision:
+
+| figure | value | view |
+|---|---|---|
+| failures, unknown outputs, latency | 0, 0, 2 clocks | RTL, and routed netlist (40185 samples, 607 writes) |
+| setup slack, slow corner | 5.956 ns | routed |
+| hold slack, fast corner | 0.089 ns | routed |
+| routing and DRC violations | 0 | routed |
+| cells, area | 7392, 127647 um2 | routed |
+| power at 61.44 MHz, vectorless | 12.7 mW fast corner, 8.28 mW slow corner | routed |
+
+About 60% of the power is clock and register power, because all 816 table registers are clocked every cycle, and gating their clock to writes would remove most of it. The kit's chip-level density rules report 8 items on the block alone, which only the chip's fill can meet (open item predistort_density).
+
 The model bench runs the block's RTL in Icarus ahead of the real-number model on the same 10 ms frame (`python/cupric_polar/model_pd.py`, also `make model_acpr TABLES=...` from a table file alone).
 
 - The host makes env_code at 61.44 MS/s from the ideal envelope, and the DAC holds each env_pd_code for one sample.

@@ -271,6 +271,11 @@ Tools: ngspice, xschem, Magic, netgen, KLayout, Icarus Verilog, Yosys, OpenROAD 
     make sim BENCH=model CORNER=tt   # tables, fit, ACPR and model agreement at one corner
     make datasheet      # doc/datasheet.md and its plots from a whole signoff run
     make range_change CORNER=ss_hot   # whole circuit under the controller in d_cosim: range_change, range_return, power_down
+    make predistort_tables            # the predistorter's reset contents from model/tables_tt.txt
+    make predistort_tb predistort_gates predistort_flow   # its bench on RTL and routed gates, and its flow
+    make model_acpr TABLES=model/tables_tt.txt            # the model's ACPR stage, with and without predistortion, from a table file
+    make model_align MODEL_RUN=build/signoff/cupric_polar/spec/model CORNER=tt   # the alignment check (outside CI)
+    make model_retrain MODEL_RUN=build/signoff/cupric_polar/spec/model           # each corner's own table against the tt table (outside CI)
 
 `signoff sim signoff/cupric_polar.toml pa_high --corner ss_hot --schematic` runs the schematic core instead of the extracted one.
 

@@ -289,6 +289,7 @@ Tools: ngspice, xschem, Magic, netgen, KLayout, Icarus Verilog, Yosys, OpenROAD 
 | miller_cap_slip | the op-amp's compensation capacitor drawn at twice its side | acpr2 (judged at tt, row acpr2_tt) |
 | model_phase_sign | the model's AM/PM table with its sign flipped | model_phase (judged at tt, row model_phase_tt) |
 | clamp_wait_slip | the range controller loads the segment count into the clamp wait | logic_bench |
+| predistort_write_active | a predistorter table write lands in the bank that serves the stream | predistort_bench |
 | gate_line_short | the final stages' lines stop short of the switch gates | LVS of switch_core |
 
 Three benches in the configuration feed no row and CI does not run them. They are design aids, kept for sizing a block on its own:

@@ -202,27 +202,27 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - At eight samples a chip the held codes cap ACPR2 near 49 dBc, under the 50 dBc row.
      - serious
      - The block and the envelope DAC run at 61.44 MS/s, sixteen samples a chip.
-     - The model bench prints acpr1_pd_dbc and acpr2_pd_dbc at 61.44 MS/s and acpr1_pd_ideal_dbc and acpr2_pd_ideal_dbc at the model's own rate: 53.43 / 53.22 against 54.14 / 53.89 dBc at tt, 46.59 / 50.34 against 46.53 / 50.62 dBc at ss_hot (signoff sim, model fitted on the extracted core).
+     - The model bench prints acpr1_pd_dbc and acpr2_pd_dbc at 61.44 MS/s and acpr1_pd_ideal_dbc and acpr2_pd_ideal_dbc at the model's own rate: 53.43 / 53.22 against 54.14 / 53.89 dBc at tt, 46.59 / 50.34 against 46.53 / 50.62 dBc at ss_hot (CI run of df7b1bf, model fitted on the extracted core).
    * - X5
      - The predistortion runs and a second flow push CI towards its 40 minute limit.
      - serious
      - The two diagnostic variants run on a 2.5 ms slice beside the staircase, the per-corner retrain and the alignment check are make targets, and CI prints each bench's CPU seconds (tools/cpu_report.py).
-     - The slice agreed with the whole frame within 0.35 dB at tt and ss_hot. The predistorted model runs cost 112 to 130 CPU s a corner (pd_cpu_s). CI's wall time is in the README.
+     - The slice agreed with the whole frame within 0.35 dB at tt and ss_hot. The predistorted model runs cost 135 to 138 CPU s a corner (pd_cpu_s), and the CI run of df7b1bf took 1645 s on 8 cores, with each bench's CPU time in the README.
    * - X6
      - The transistor residual after the tt phase table is about 3.5 degrees at ss_hot, where AM/PM is larger, so a 2 degree row there would fail by design.
      - minor
      - Rows pd_amp_err and pd_phase_err hold at tt with the tt table. ss_hot is reported with the tt table and with its own, trained after that run's fit.
-     - The model bench's predistorted staircase: 0.246 dB and 0.23 degrees at tt, 0.146 dB and 3.64 degrees at ss_hot with the tt table, 0.090 dB and 0.63 degrees with ss_hot's own (signoff sim, extracted core).
+     - The model bench's predistorted staircase: 0.246 dB and 0.23 degrees at tt, 0.146 dB and 3.64 degrees at ss_hot with the tt table, 0.090 dB and 0.63 degrees with ss_hot's own (CI run of df7b1bf, extracted core).
    * - X7
      - In low range the high-range table would map 0.5 V above the 0.5 V clamp, and the 0.1 V floor under a 0.5 V peak caps ACPR near 40 dBc.
      - minor
      - Bank 1 holds a low-range table with full scale at env_in 0.5 V. The predistortion rows are for high range, and low range is reported.
-     - acpr1_low_dbc and acpr1_low_pd_dbc at every corner: 36.17 and 39.84 dBc at tt, 34.30 and 37.55 dBc at ss_hot (2.5 ms slice).
+     - acpr1_low_dbc and acpr1_low_pd_dbc at every corner: 36.17 and 39.84 dBc at tt, 34.30 and 37.55 dBc at ss_hot (CI run of df7b1bf, 2.5 ms slice).
    * - X8
      - One register set written an entry at a time leaves the two tables disagreeing during a rewrite, with no sign to the host of when segments switch.
      - minor
      - Two banks. bank_sel chooses the bank on one edge, both ends of both tables are read from it on that edge, and writes go to the idle bank.
-     - The predistorter's logic bench rewrites the idle bank during a stream of codes, swaps banks and checks every output sample against one bank, on the RTL and on the routed gate netlist.
+     - The predistorter's logic bench rewrites the idle bank during a stream of codes, swaps banks and checks every output sample against one bank, on the RTL and on the routed gate netlist: no failure in 40185 samples with 607 writes on the gates (CI run of df7b1bf). The planted fault predistort_write_active, a write into the serving bank, fails it.
    * - X10
      - Two missed stretch rows stood only in the datasheet, with the best corner's figure.
      - minor
@@ -232,4 +232,4 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - env_clamp's operating point converges only through ngspice's transient fallback, which could leave the clamp comparator unsettled at the start of the sweep.
      - minor
      - Nodesets did not remove the fallback (doc/failures.md). The bench prints the comparator's output at the first point of each sweep, where it must be low.
-     - Rows clamp_start_lo, clamp_start_hi and clamp_start_hi_mm at every corner, vref value and mismatch sample: 4.5e-12 to 8.5e-9 V against 0.1 V (signoff sim, schematic).
+     - Rows clamp_start_lo, clamp_start_hi and clamp_start_hi_mm at every corner, vref value and mismatch sample: 4.5e-12 to 8.5e-9 V against 0.1 V (CI run of df7b1bf, schematic).

@@ -64,7 +64,7 @@ The block benches drive `polar_analog` with static control levels through 1 kohm
 
 ## Results
 
-The last whole CI run, of commit 5cf8230 on a clean clone, took 1166 s on 8 cores and ended SIGNOFF OPEN: 50 of 54 spec items passed, and the four that failed are open items (range_low_vdrain, env_noload_pm, lv_gate_stress and lr_clamp_sweep_mm, with their worst figures in signoff/pending). All four planted faults were caught, miller_cap_slip among them, and switch_core ended SIGNOFF PASS. range_change, range_return and power_down ran at tt and ss_hot with the controller's routed gate netlist in d_cosim and the whole circuit on transistors with the extracted core. doc/datasheet.md comes from that run. The tables below are still those of the run of f5cccd5.
+The last whole CI run, of commit df7b1bf on a clean clone, took 1645 s on 8 cores and ended SIGNOFF OPEN: 66 of 70 spec items passed, and the four that failed are open items (range_low_vdrain, env_noload_pm, lv_gate_stress and lr_clamp_sweep_mm, with their worst figures in signoff/pending). All four planted faults of that commit were caught, and switch_core ended SIGNOFF PASS. range_change, range_return and power_down ran at tt and ss_hot with the controller's routed gate netlist in d_cosim and the whole circuit on transistors with the extracted core, and the predistortion rows held at every corner (acpr1_pd 46.59 dBc and acpr2_pd 50.34 dBc at ss_hot, the worst). doc/datasheet.md comes from that run. The tables below are still those of the run of f5cccd5.
 
 The figures below come from the CI run of commit f5cccd5 on a clean clone (`.ci/run`, which runs `signoff run signoff/cupric_polar.toml`; report `build/signoff/cupric_polar/report.json`, table `spec/table.md`). In that run every bench that holds the switch core simulated its extracted netlist (capacitance only, equal fingers folded), and the rest of the circuit is schematic with estimated wire loads. signoff's table labels every figure "schematic"; its notes list the cells that were simulated from SPICE, and switch_core is not among them. The "view" column says which applies.
 
@@ -121,26 +121,29 @@ pa_high also prints where the drain power goes. At ss_hot on the extracted core,
 
 ### CPU time
 
-The CI run of 5cf8230 took 1166 s on 8 cores from the build to the datasheet. Of that, signoff's spec check took 904 s and its planted faults 170 s, and the switch_core configuration ran beside them. ngspice CPU time of each bench in that run (the model bench's own cpu_s, which holds its Icarus runs too), summed over its runs, with all cores loaded:
+The CI run of df7b1bf took 1645 s on 8 cores from the build to the datasheet. Of that, signoff's spec check took 1266 s and its planted faults 276 s, and the switch_core configuration ran beside them. CI prints the CPU seconds of every bench, summed over its runs (`tools/cpu_report.py`: the bench's own cpu_s where it prints one, else ngspice's analysis time). In that run, with all cores loaded:
 
 | bench | runs | CPU time, all runs | at tt |
 |---|---|---|---|
-| model (one command bench a corner) | 4 | 1447 s | 371 s |
-| env_ac | 4 | 787 s | 186 s |
-| pa_low (three vref values) | 12 | 775 s | 55 s |
-| range_change | 2 | 679 s | 389 s |
-| range_return | 2 | 632 s | 357 s |
-| env_step | 5 | 625 s | 150 s |
-| power_down | 2 | 543 s | 305 s |
-| pa_high (two source resistances) | 8 | 525 s | 58 s |
-| limiter (four corners and ten mismatch samples) | 14 | 253 s | 15 s |
-| power_up | 4 | 184 s | 50 s |
-| offset (20 mismatch samples) | 20 | 140 s | under 10 s |
-| carrier_off | 4 | 136 s | 39 s |
-| env_release | 4 | 120 s | 31 s |
-| env_noload, env_clamp, env_limit, startup | 44 | 159 s | under 15 s |
+| model (one command bench a corner, with the predistorted runs) | 4 | 2234 s | 595 s |
+| env_ac | 4 | 780 s | 195 s |
+| predistort_gates (with the predistorter's flow, which it made first) | 1 | 757 s | |
+| env_step | 5 | 747 s | 192 s |
+| pa_low (three vref values) | 12 | 661 s | 55 s |
+| range_change | 2 | 537 s | 303 s |
+| range_return | 2 | 491 s | 277 s |
+| pa_high (two source resistances) | 8 | 457 s | 58 s |
+| power_down | 2 | 418 s | 234 s |
+| limiter (four corners and ten mismatch samples) | 14 | 196 s | 14 s |
+| power_up | 4 | 165 s | 45 s |
+| offset (20 mismatch samples) | 20 | 107 s | under 10 s |
+| carrier_off | 4 | 104 s | 27 s |
+| predistort_flow (its DRC runs again) | 1 | 97 s | |
+| env_release | 4 | 89 s | 23 s |
+| env_noload, env_clamp, env_limit, startup | 44 | 113 s | under 10 s |
+| logic_flow, logic_tb, logic_gates, predistort_tb | 4 | 38 s | |
 
-The planted faults rerun the model bench twice at tt, env_clamp at four corners and the logic bench once.
+The planted faults rerun the model bench twice at tt, env_clamp at four corners and each logic bench once.
 
 ## Class E design
 
@@ -214,7 +217,7 @@ The staircase runs beside the two sweeps, the AC run, the fit and the model's AC
 - Both ends of both tables are read from one bank on one edge, so no output sample mixes banks, and the host rewrites the idle bank while the other serves (a range change needs 34 writes).
 - Bank 0 resets to high range and bank 1 to low range, both trained on the typical tables (`model/tables_tt.txt`) by `python/cupric_polar/predistort.py`, which writes `rtl/predistort_tables.svh` (`make predistort_tables`). The envelope entry is the env_in whose settled amplitude is the wanted share of the amplitude at full scale (1.0 V in high range, 0.5 V in low range), and the phase entry is minus the phase there relative to full scale. Amplitudes under the 0.1 V floor's take the floor.
 
-The block has a self-checking bench in Icarus (`tb/predistort_tb.sv`, `make predistort_tb`, and on the routed gate netlist with the kit's zero-delay cell models `make predistort_gates`). It compares every code of both banks with its own interpolation, after reset and after rewrites, rewrites each bank while the other serves a stream of codes with a write on the swap edge, takes random bank selects, resets mid-stream, counts unknown output bits from reset on and measures the latency. It goes through the stock OpenROAD flow as a second design (`flow/predistort/`, `make predistort_flow`, into build/predistort_flow) at 61.44 MHz with the slow and fast Liberty corners. Figures of single-bench runs (`signoff sim`) of this revision:
+The block has a self-checking bench in Icarus (`tb/predistort_tb.sv`, `make predistort_tb`, and on the routed gate netlist with the kit's zero-delay cell models `make predistort_gates`). It compares every code of both banks with its own interpolation, after reset and after rewrites, rewrites each bank while the other serves a stream of codes with a write on the swap edge, takes random bank selects, resets mid-stream, counts unknown output bits from reset on and measures the latency. It goes through the stock OpenROAD flow as a second design (`flow/predistort/`, `make predistort_flow`, into build/predistort_flow) at 61.44 MHz with the slow and fast Liberty corners. Figures of the CI run of df7b1bf:
 
 | figure | value | view |
 |---|---|---|
@@ -225,7 +228,7 @@ The block has a self-checking bench in Icarus (`tb/predistort_tb.sv`, `make pred
 | cells, area | 7392, 127647 um2 | routed |
 | power at 61.44 MHz, vectorless | 12.7 mW fast corner, 8.28 mW slow corner | routed |
 
-About 60% of the power is clock and register power, because all 816 table registers are clocked every cycle, and gating their clock to writes would remove most of it. The kit's chip-level density rules report 8 items on the block alone, which only the chip's fill can meet (open item predistort_density).
+About 60% of the power is clock and register power, because all 816 table registers are clocked every cycle, and gating their clock to writes would remove most of it. The kit's chip-level density rules report 8 items on the block alone, which only the chip's fill can meet (open item predistort_density). The spectrum with and without predistortion is in the datasheet's plots.
 
 The model bench runs the block's RTL in Icarus ahead of the real-number model on the same 10 ms frame (`python/cupric_polar/model_pd.py`, also `make model_acpr TABLES=...` from a table file alone).
 
@@ -234,7 +237,7 @@ The model bench runs the block's RTL in Icarus ahead of the real-number model on
 - phase_pd leaves the block with its env_pd_code, is held for the same DAC sample and is delayed by the group delay, the one delay that the envelope meets after the DAC.
 - The tt bank is judged at every corner, with the model running on that corner's own tables.
 
-Figures of the model bench with predistortion (model fitted on the extracted core; tt and ss_hot from `signoff sim ... model` runs, ss_cold and ff_cold from the ACPR stage on the tables of the CI run of 5cf8230):
+Figures of the model bench with predistortion in the CI run of df7b1bf (model fitted on the extracted core at each corner):
 
 | figure | tt | ss_hot | ss_cold | ff_cold | row |
 |---|---|---|---|---|---|
@@ -252,7 +255,7 @@ Outside CI:
 - `make model_align MODEL_RUN=... CORNER=tt` steps the advance from half a DAC sample before to half a sample after the computed one in 0.48 ns steps. At tt (2.5 ms slice, tables of the CI run of 5cf8230) the best ACPR1 lies 0.49 ns before the computed advance, 53.77 against 53.38 dBc. At ss_hot it lies 1.45 ns after, because the group delay there is 9.32 ns.
 - `make model_retrain MODEL_RUN=...` trains each corner's own table and compares it with the tt table (whole frame, tables of the CI run of 5cf8230). ACPR1 and ACPR2 with the corner's own table read 53.41 / 53.19 dBc at tt, 50.62 / 51.64 at ss_hot, 51.42 / 52.16 at ss_cold and 49.53 / 51.68 at ff_cold, which is what a per-part calibration would buy.
 
-On transistors, the model bench's whole-circuit staircase continues at tt and ss_hot with the env_in and phase offset that the tt bank gives for 0.2, 0.5 and 1.0 of full scale (0.2276, 0.5241 and 0.9998 V, 11.69, 4.39 and 0 degrees). At tt the amplitude is within 0.246 dB of the linear target and the phase within 0.23 degrees (rows pd_amp_err and pd_phase_err, at most 0.3 dB and 2 degrees). At ss_hot the tt table leaves 0.146 dB and 3.64 degrees, and ss_hot's own table, trained after that run's fit and run in a short staircase beside the model, 0.090 dB and 0.63 degrees (reported). These come from `signoff sim ... model` runs, extracted core.
+On transistors, the model bench's whole-circuit staircase continues at tt and ss_hot with the env_in and phase offset that the tt bank gives for 0.2, 0.5 and 1.0 of full scale (0.2276, 0.5241 and 0.9998 V, 11.69, 4.39 and 0 degrees). At tt the amplitude is within 0.246 dB of the linear target and the phase within 0.23 degrees (rows pd_amp_err and pd_phase_err, at most 0.3 dB and 2 degrees). At ss_hot the tt table leaves 0.146 dB and 3.64 degrees, and ss_hot's own table, trained after that run's fit and run in a short staircase beside the model, 0.090 dB and 0.63 degrees (reported). These come from the CI run of df7b1bf, extracted core.
 
 ## Use
 

@@ -131,7 +131,7 @@ def test_plots_are_small_and_replace_stale_ones(tmp_path):
     result = subprocess.run([sys.executable, str(ROOT / "tools/plots.py"), str(RUN), "--doc", str(tmp_path)],
                             capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
-    for name in ("pout_eff.png", "am_pm.png", "env_response.png", "spectrum.png", "spectrum_pd.png"):
+    for name in ("pout_eff.png", "am_pm.png", "env_response.png", "spectrum.png", "spectrum_pd.png", "vdrain_z.png"):
         path = tmp_path / name
         assert path.read_bytes()[:4] == b"\x89PNG"
         assert path.stat().st_size < 80_000
@@ -147,3 +147,23 @@ def test_plots_fail_without_data(tmp_path, name):
     assert result.returncode != 0
     assert f"{name}.csv" in result.stderr
     assert not (tmp_path / f"doc/{name}.png").exists()
+
+
+def test_impedance_plot_fails_without_its_data(tmp_path):
+    run = tmp_path / "run"
+    shutil.copytree(RUN, run)
+    (run / "spec/vdrain_z/tt/vdrain_z.csv").unlink()
+    result = subprocess.run([sys.executable, str(ROOT / "tools/plots.py"), str(run), "--doc", str(tmp_path / "doc")],
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "vdrain_z.csv" in result.stderr
+    assert not (tmp_path / "doc/vdrain_z.png").exists()
+    assert (tmp_path / "doc/spectrum.png").exists()
+
+
+def test_impedance_data_must_name_its_corner(tmp_path):
+    run = tmp_path / "run"
+    shutil.copytree(RUN, run)
+    shutil.copytree(run / "spec/vdrain_z/tt", run / "spec/vdrain_z/ss_hot")
+    with pytest.raises(datasheet.DatasheetError, match="does not name corner ss_hot"):
+        datasheet.read_data(run, "ss_hot", "vdrain_z", bench="vdrain_z")

@@ -34,6 +34,7 @@ DATA_COLUMNS = {
     "spectrum_pd": ["freq_hz", "psd_db"],
     "staircase": ["range", "env_in_v", "vdrain_v", "pout_dbm", "phase_deg", "model_pout_dbm", "model_phase_deg",
                   "p_vdrain_mw", "p_vdd_mw", "p_vmod_mw", "p_vpass_mw"],
+    "vdrain_z": ["freq_hz", "z_ohm", "phase_deg"],
 }
 TEXT_COLUMNS = {"range"}
 OPTIONAL_COLUMNS = {"model_pout_dbm", "model_phase_deg"}  # empty where the model has no such level
@@ -160,9 +161,10 @@ def read_figures(folder):
     return figures
 
 
-def read_data(run, corner, name):
-    """One data file of the model bench as (comment line, {column: list}), or None if the run left none."""
-    path = run / "spec" / "model" / corner / f"{name}.csv"
+def read_data(run, corner, name, bench="model"):
+    """One data file of a bench (the model bench unless named) as (comment line, {column: list}), or None if
+    the run left none."""
+    path = run / "spec" / bench / corner / f"{name}.csv"
     if not path.is_file():
         return None
     lines = path.read_text().splitlines()
@@ -434,6 +436,7 @@ def plots_section(doc):
              ("env_response.png", "envelope amplifier response"),
              ("spectrum.png", "output spectrum with the ACPR bands"),
              ("spectrum_pd.png", "output spectrum without and with predistortion"),
+             ("vdrain_z.png", "impedance at vdrain against frequency"),
              ("switch_core.png", "drawn switch core")]
     out = []
     for name, caption in plots:

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Datasheet plots from the model bench's data files of a whole signoff run."""
+"""Datasheet plots from the data files of the model and vdrain_z benches of a whole signoff run."""
 
 import argparse
 import sys
@@ -20,13 +20,18 @@ from cupric_polar.acpr import BANDWIDTH, OFFSETS  # noqa: E402
 SIZE = (5.6, 3.6)
 DPI = 90
 COLOURS = {"tt": "tab:blue", "ss_hot": "tab:red", "ss_cold": "tab:purple", "ff_cold": "tab:green"}
-PLOTS = ["pout_eff.png", "am_pm.png", "env_response.png", "spectrum.png", "spectrum_pd.png"]
+PLOTS = ["pout_eff.png", "am_pm.png", "env_response.png", "spectrum.png", "spectrum_pd.png", "vdrain_z.png"]
+
+# vdrain_z: windows and rows of the impedance plot
+CARRIER_WINDOWS = [(1710e6, 1785e6, "Band III"), (1920e6, 1980e6, "Band I")]
+HARMONIC_WINDOWS = [(3420e6, 3570e6), (3840e6, 3960e6), (5130e6, 5355e6), (5760e6, 5940e6)]
+IMPEDANCE_ROWS = ["z_b1", "z_b3", "z_h2", "z_h3"]
 
 
-def gather(run, corners, name):
+def gather(run, corners, name, bench="model"):
     found = {}
     for corner in corners:
-        data = read_data(run, corner, name)
+        data = read_data(run, corner, name, bench)
         if data:
             found[corner] = data[1]
     return found
@@ -156,6 +161,32 @@ def spectrum_pd(spectra, spectra_pd, figures, path, source):
          f"model bench spectrum.csv and spectrum_pd.csv, {source}")
 
 
+# DRAIN SUPPLY IMPEDANCE
+
+def vdrain_z(curves, rows, path, source):
+    figure, axes = plt.subplots(figsize=SIZE)
+    for corner, data in curves.items():
+        axes.semilogy([f / 1e9 for f in data["freq_hz"]], data["z_ohm"], color=COLOURS.get(corner), linewidth=0.8,
+                      label=corner)
+    for low, high, _ in CARRIER_WINDOWS:
+        axes.axvspan(low / 1e9, high / 1e9, color="0.5", alpha=0.15)
+    for low, high in HARMONIC_WINDOWS:
+        axes.axvspan(low / 1e9, high / 1e9, color="tab:orange", alpha=0.15)
+    # each row's limit drawn over its own windows
+    spans = {"z_b1": [(1920e6, 1980e6)], "z_b3": [(1710e6, 1785e6)], "z_h2": HARMONIC_WINDOWS[:2],
+             "z_h3": HARMONIC_WINDOWS[2:]}
+    for name in IMPEDANCE_ROWS:
+        if name in rows and "max" in rows[name]:
+            for low, high in spans[name]:
+                axes.hlines(rows[name]["max"], low / 1e9, high / 1e9, color="black", linewidth=1.2)
+    axes.set(xlabel="frequency (GHz)", ylabel="|Z| at vdrain (ohm)")
+    axes.grid(alpha=0.3, which="both")
+    axes.legend(fontsize=6, loc="upper left")
+    save(figure, path, "Impedance into vdrain, high range at 1.0 V, with each row's limit over its windows\n"
+         "schematic envelope amplifier, extracted switch core averaged over the period",
+         f"vdrain_z bench vdrain_z.csv, {source}")
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("run", type=Path, help="folder of a whole signoff run, such as build/signoff/cupric_polar")
@@ -169,13 +200,17 @@ def main():
 
     missing = []
     try:
-        corners = model_corners(args.run, read_config(args.config)["corners"])
+        config = read_config(args.config)
+        corners = model_corners(args.run, config["corners"])
+        impedance_corners = [corner for corner in config["corners"]
+                             if (args.run / "spec" / "vdrain_z" / corner).is_dir()]
         source = run_name(args.run)
         sweeps = gather(args.run, corners, "pa_sweep")
         responses = gather(args.run, corners, "env_response")
         spectra = gather(args.run, corners, "spectrum")
         spectra_pd = gather(args.run, corners, "spectrum_pd")
         figures = {corner: read_figures(args.run / "spec" / "model" / corner) for corner in corners}
+        curves = gather(args.run, impedance_corners, "vdrain_z", bench="vdrain_z")
     except DatasheetError as error:
         sys.exit(f"plots: {error}")
 
@@ -184,22 +219,27 @@ def main():
         pout_eff(sweeps, args.doc / "pout_eff.png", source)
         am_pm(sweeps, args.doc / "am_pm.png", source)
     else:
-        missing.append("pa_sweep.csv")
+        missing.append("model/CORNER/pa_sweep.csv")
     if responses:
         env_response(responses, args.doc / "env_response.png", source)
     else:
-        missing.append("env_response.csv")
+        missing.append("model/CORNER/env_response.csv")
     if spectra:
         spectrum(spectra, figures, args.doc / "spectrum.png", source)
     else:
-        missing.append("spectrum.csv")
+        missing.append("model/CORNER/spectrum.csv")
     if spectra_pd:
         spectrum_pd(spectra, spectra_pd, figures, args.doc / "spectrum_pd.png", source)
     else:
-        missing.append("spectrum_pd.csv")
+        missing.append("model/CORNER/spectrum_pd.csv")
+
+    if curves:
+        vdrain_z(curves, config["rows"], args.doc / "vdrain_z.png", source)
+    else:
+        missing.append("vdrain_z/CORNER/vdrain_z.csv")
 
     if missing:
-        sys.exit(f"plots: no {', '.join(missing)} under {args.run}/spec/model at any corner")
+        sys.exit(f"plots: no {', '.join(missing)} under {args.run}/spec at any corner")
 
 
 if __name__ == "__main__":

@@ -168,8 +168,10 @@ def vdrain_z(curves, rows, path, source):
     for corner, data in curves.items():
         axes.semilogy([f / 1e9 for f in data["freq_hz"]], data["z_ohm"], color=COLOURS.get(corner), linewidth=0.8,
                       label=corner)
-    for low, high, _ in CARRIER_WINDOWS:
+    for low, high, band in CARRIER_WINDOWS:
         axes.axvspan(low / 1e9, high / 1e9, color="0.5", alpha=0.15)
+        axes.text((low + high) / 2e9, 0.97, band, transform=axes.get_xaxis_transform(), fontsize=5,
+                  rotation=90, horizontalalignment="center", verticalalignment="top")
     for low, high in HARMONIC_WINDOWS:
         axes.axvspan(low / 1e9, high / 1e9, color="tab:orange", alpha=0.15)
     # each row's limit drawn over its own windows

@@ -71,3 +71,29 @@ def test_command_line_prints_the_figures():
                           cwd=PYTHON, capture_output=True, text=True, check=True)
     assert "k_p = 1.1360" in done.stdout
     assert "lf_nh = 4.05" in done.stdout
+
+
+@pytest.mark.parametrize("frequency", [1710e6, 1785e6, 1920e6, 1980e6])
+def test_element_values_follow_the_carrier(frequency):
+    base = classe.network(1.2, 35.0, 1.0, ls=0.3e-9)
+    moved = classe.network(1.2, 35.0, 1.0, ls=0.3e-9, frequency=frequency)
+    scale = classe.F0 / frequency
+    assert moved.pout == pytest.approx(base.pout, rel=1e-12)
+    assert moved.x == pytest.approx(base.x, rel=1e-12)
+    for name in ("c1", "lf", "lo"):
+        assert getattr(moved, name) == pytest.approx(scale * getattr(base, name), rel=1e-9), name
+
+
+@pytest.mark.parametrize("frequency", [0, -1.95e9, float("inf"), "1.95e9"])
+def test_garbled_frequency_fails(frequency):
+    with pytest.raises(ValueError):
+        classe.network(1.2, 35.0, 1.0, frequency=frequency)
+
+
+def test_command_line_takes_the_carrier():
+    done = subprocess.run([sys.executable, "-m", "cupric_polar.classe", "--q", "1.2", "--rload", "35",
+                           "--ls", "0.3e-9", "--frequency", "1.71e9"],
+                          cwd=PYTHON, capture_output=True, text=True, check=True)
+    assert "carrier_mhz = 1710" in done.stdout
+    # 0.490 / (2 pi 1.71 GHz 35 ohm)
+    assert "c1_pf = 1.303" in done.stdout

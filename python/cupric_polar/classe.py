@@ -7,7 +7,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-F0 = 1.95e9
+F0 = 1.95e9  # Band I centre, the default carrier
 STEPS = 400  # intervals of a half period, even for Simpson's rule
 
 
@@ -137,6 +137,8 @@ def network(q, r_load, vdd, ls=1e-9, r_out=50.0, frequency=F0):
     """Element values, with a high-pass L-match (series C, shunt coil at r_out) from r_load."""
     if not r_load > 0 or not vdd > 0 or not ls >= 0 or not r_out > r_load:
         raise ValueError("need r_load > 0, vdd > 0, ls >= 0 and r_out > r_load")
+    if not (isinstance(frequency, (int, float)) and math.isfinite(frequency) and frequency > 0):
+        raise ValueError(f"the carrier frequency must be a positive number of Hz, not {frequency!r}")
     omega = 2 * math.pi * frequency
     found = constants(q)
     quality = math.sqrt(r_out / r_load - 1)
@@ -154,13 +156,15 @@ def main(argv=None):
     parser.add_argument("--rload", type=float, default=35.0, help="ohm")
     parser.add_argument("--vdd", type=float, default=1.0, help="V")
     parser.add_argument("--ls", type=float, default=1e-9, help="series coil, H")
+    parser.add_argument("--frequency", type=float, default=F0, help="carrier, Hz")
     options = parser.parse_args(argv)
     try:
         found = constants(options.q)
-        values = network(options.q, options.rload, options.vdd, options.ls)
+        values = network(options.q, options.rload, options.vdd, options.ls, frequency=options.frequency)
     except (ValueError, ArithmeticError) as error:
         sys.exit(f"classe: {error}")
 
+    print(f"carrier_mhz = {options.frequency / 1e6:.6g}")
     print(f"q = {found.q:.4g}")
     for name in ("k_p", "k_c", "k_x", "k_l", "drain_peak", "switch_peak", "loss_factor"):
         print(f"{name} = {getattr(found, name):.4f}")

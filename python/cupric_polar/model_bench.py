@@ -15,7 +15,6 @@ from . import acpr, measure, model_fit, model_pd, predistorted_stair
 
 ROOT = Path(__file__).resolve().parents[2]
 F0 = measure.F0
-PERIOD = 1 / F0
 WINDOW_PERIODS = 20
 # The staircase and both sweeps run at once, one ngspice thread each: beside signoff's other runs
 # this only shares the cores, and a rerun at one corner alone (a planted fault's) ends with the
@@ -72,9 +71,9 @@ class Corner:
         self.view = "extracted switch core" if "extracted" in opening else "schematic switch core"
 
 
-def stair_times(levels, first, ramp, settle):
+def stair_times(levels, first, ramp, settle, frequency=F0):
     """PWL corners of a staircase and the end of each level's measuring window."""
-    window = WINDOW_PERIODS * PERIOD
+    window = WINDOW_PERIODS * (1 / frequency)
     ends, corners = [], [(0.0, levels[0])]
     end = first + window
     for k, level in enumerate(levels):
@@ -117,16 +116,16 @@ PASS_NETWORK = [
     "vpbias pbias 0 {vmod-0.9}", "vpass_vref pass_vref 0 1.0",
 ]
 
-def sweep_deck(corner, range_name):
+def sweep_deck(corner, range_name, frequency=F0):
     """pa_core with load_net and 50 ohm, the carrier through rf_limiter, vdrain a staircase."""
     high = range_name == "high"
-    corners, ends = stair_times(SWEEP_LEVELS[range_name], SWEEP_FIRST, SWEEP_RAMP, SWEEP_SETTLE)
+    corners, ends = stair_times(SWEEP_LEVELS[range_name], SWEEP_FIRST, SWEEP_RAMP, SWEEP_SETTLE, frequency)
     lines = common_lines(corner, f"model bench: pa_core against drain supply, {range_name} range", ["pa_core.spice"])
     lines += [
         "* CARRIER, 0 DBM AVAILABLE FROM 50 OHM, THROUGH THE LIMITER",
         "* An ideal 40 ps square wave in place of the limiter read 0.4 dB and 3 degrees of relative",
         "* phase off the whole circuit at 1.0 V (tt and ss_hot, extracted core).",
-        "vcarrier carrier_s 0 sin(0 0.6325 1.95g)", "rcarrier carrier_s rf_in 50",
+        f"vcarrier carrier_s 0 sin(0 0.6325 {frequency / 1e9:.6g}g)", "rcarrier carrier_s rf_in 50",
         "xlimiter rf_in carrier vdd 0 rf_limiter",
         "* CONTROL LEVELS",
         "vlogic logic 0 {vdd}",
@@ -137,9 +136,9 @@ def sweep_deck(corner, range_name):
         "* SUPPLIES",
         "vvdd vdd 0 {vdd}", "vvmod vmod 0 {vmod}",
         "* DRAIN SUPPLY",
-        "* The pass device is a current source at 1.95 GHz, so the carrier's ripple on vdrain is set by",
+        "* The pass device is a current source at the carrier, so the carrier's ripple on vdrain is set by",
         "* the network that pass_stage puts there. The staircase source feeds it through 20 nH and",
-        "* 50 ohm in parallel, high at 1.95 GHz and settled within 2 ns at DC.",
+        "* 50 ohm in parallel, high at the carrier and settled within 2 ns at DC.",
         f"vsupply supply 0 pwl({pwl(corners)})",
         "lsupply supply vdrain 20n", "rsupply supply vdrain 50",
         *PASS_NETWORK,
@@ -300,13 +299,13 @@ def unwrap_phases(rows):
     return rows
 
 
-def sweep_figures(corner, range_name, ends):
+def sweep_figures(corner, range_name, ends, frequency=F0):
     record = measure.read_wrdata(corner.folder / f"sweep_{range_name}.dat")
     time_s = measure.column(record, "time")
     vdrain, feed_current = measure.column(record, "v(vdrain)"), measure.column(record, "i(vfeed)")
     rows = []
     for level, end in zip(SWEEP_LEVELS[range_name], ends):
-        window = measure.Window(time_s, WINDOW_PERIODS, end=end)
+        window = measure.Window(time_s, WINDOW_PERIODS, frequency, end)
         out = window.phasor(measure.column(record, "v(rf_out)"))
         carrier = window.phasor(measure.column(record, "v(carrier_s)"))
         supply = window.mean(vdrain)

@@ -1,5 +1,5 @@
 pa_high: whole circuit, high range, env_in 1.0 V, 0 dBm carrier
-.param envelope=1.0 seg_upper=1 clamp_level=0 rsource=50 step_at=1u step_size=0 range_at=1u vref=1.0
+.param envelope=1.0 seg_upper=1 clamp_level=0 rsource=50 step_at=1u step_size=0 range_at=1u vref=1.0 carrier=1.95e9
 .lib cornerMOSlv.lib mos_tt
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
@@ -8,7 +8,7 @@ pa_high: whole circuit, high range, env_in 1.0 V, 0 dBm carrier
 .options method=gear reltol=1e-4
 
 * CARRIER, 0 dBm AVAILABLE FROM 50 OHM
-vcarrier carrier_s 0 sin(0 0.6325 1.95g)
+vcarrier carrier_s 0 sin(0 0.6325 {carrier})
 rcarrier carrier_s rf_in 50
 
 * PRELOAD
@@ -20,8 +20,12 @@ rcarrier carrier_s rf_in 50
 vpre preload 0 pwl(0 {1/42} 1n 0)
 bpre xdut.vdrain 0 i = v(xdut.vdrain)*v(preload)
 
+* post measures at the carrier that the deck prints
+.csparam carrier_hz={carrier}
+
 .control
 set num_threads=1
+print carrier_hz
 save v(rf_out) v(xdut.vdrain) v(env_in) v(xdut.drain) v(xdut.xcore.x) v(xdut.xcore.gate1) v(vdd) v(vmod) i(vvdd) i(vvmod) v(xdut.xload.mid) l.xdut.xload.xlf.l1#branch l.xdut.xload.xls.l1#branch l.xdut.xload.xlo.l1#branch
 tran 2p 50n 0 2p
 rusage time

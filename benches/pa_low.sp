@@ -1,5 +1,5 @@
 pa_low: whole circuit, low range (segment 0, clamp_lo), env_in 1.0 V, 0 dBm carrier
-.param envelope=1.0 seg_upper=0 clamp_level=1 rsource=50 step_at=1u step_size=0 range_at=1u vref=1.0
+.param envelope=1.0 seg_upper=0 clamp_level=1 rsource=50 step_at=1u step_size=0 range_at=1u vref=1.0 carrier=1.95e9
 .lib cornerMOSlv.lib mos_tt
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
@@ -8,7 +8,7 @@ pa_low: whole circuit, low range (segment 0, clamp_lo), env_in 1.0 V, 0 dBm carr
 .options method=gear reltol=1e-4
 
 * CARRIER, 0 dBm AVAILABLE FROM 50 OHM
-vcarrier carrier_s 0 sin(0 0.6325 1.95g)
+vcarrier carrier_s 0 sin(0 0.6325 {carrier})
 rcarrier carrier_s rf_in 50
 
 * PRELOAD
@@ -18,8 +18,12 @@ rcarrier carrier_s rf_in 50
 vpre preload 0 pwl(0 {1/43} 1n 0)
 bpre xdut.vdrain 0 i = v(xdut.vdrain)*v(preload)
 
+* post measures at the carrier that the deck prints
+.csparam carrier_hz={carrier}
+
 .control
 set num_threads=1
+print carrier_hz
 save v(rf_out) v(xdut.vdrain) v(env_in) v(xdut.drain) v(xdut.xcore.x) v(xdut.xcore.gate0) v(vdd) v(vmod) i(vvdd) i(vvmod) v(xdut.xload.mid) l.xdut.xload.xlf.l1#branch l.xdut.xload.xls.l1#branch l.xdut.xload.xlo.l1#branch
 * Without the preload the envelope loop settles from the carrier's start with a tail of about
 * 50 ns (the op-amp's lag network): at tt vdrain stood 13 mV above its settled value 30 ns in and

@@ -10,15 +10,15 @@ F0 = measure.F0
 CASES = Path(__file__).resolve().parent / "cases"
 
 
-def tone_record(amplitudes, periods=30, phase=0.0, points=200):
+def tone_record(amplitudes, periods=30, phase=0.0, points=200, frequency=F0):
     """A record with harmonics of known amplitude on rf_out, on an uneven time grid like a simulator's."""
     count = periods * points + 1
     jitter = np.random.default_rng(7).uniform(-0.3, 0.3, count)
     jitter[0] = jitter[-1] = 0
-    time = (np.arange(count) + jitter) / (points * F0)
-    out = sum(amplitude * np.cos(2 * math.pi * (index + 1) * F0 * time + phase * (index == 0))
+    time = (np.arange(count) + jitter) / (points * frequency)
+    out = sum(amplitude * np.cos(2 * math.pi * (index + 1) * frequency * time + phase * (index == 0))
               for index, amplitude in enumerate(amplitudes))
-    gate = 1.2 * (np.sin(2 * math.pi * F0 * time) > 0)
+    gate = 1.2 * (np.sin(2 * math.pi * frequency * time) > 0)
     return {
         "time": time, "v(rf_out)": out, "v(vdrain)": np.full(count, 1.0), "v(env_in)": np.full(count, 1.0),
         "i_feed": np.full(count, 20e-3),
@@ -48,7 +48,7 @@ def test_efficiency_and_supply_power():
 
 
 def test_low_range_efficiency_counts_the_driver_rail():
-    figures = post.pa_low(tone_record([1.0]))
+    figures = post.pa_low(tone_record([1.0]), F0)
     assert figures["eff_pct"] == pytest.approx(100 * 10 / (20 + 2.4), abs=0.05)
 
 
@@ -242,7 +242,7 @@ def write_record(path, record):
 
 def test_post_prints_figures_and_cpu_time(tmp_path, monkeypatch, capsys):
     write_record(tmp_path / "pa_high.dat", tone_record([1.0]))
-    (tmp_path / "run.log").write_text("Total analysis time (seconds) = 12.5\n")
+    (tmp_path / "run.log").write_text("carrier_hz = 1.950000e+09\nTotal analysis time (seconds) = 12.5\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     post.main(["post.py", "pa_high"])
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
@@ -257,7 +257,8 @@ def test_post_of_a_deck_without_record_gives_cpu_time(tmp_path, monkeypatch, cap
     assert capsys.readouterr().out.strip() == "cpu_s = 3"
 
 
-@pytest.mark.parametrize("periods, log", [(12, "Total analysis time (seconds) = 1\n"), (30, "")])
+@pytest.mark.parametrize("periods, log", [(12, "carrier_hz = 1.950000e+09\nTotal analysis time (seconds) = 1\n"),
+                                          (30, "carrier_hz = 1.950000e+09\n")])
 def test_post_fails_on_a_short_record_or_a_silent_log(tmp_path, monkeypatch, periods, log):
     write_record(tmp_path / "pa_low.dat", tone_record([1.0], periods=periods))
     (tmp_path / "run.log").write_text(log)
@@ -265,3 +266,82 @@ def test_post_fails_on_a_short_record_or_a_silent_log(tmp_path, monkeypatch, per
     with pytest.raises(SystemExit) as stop:
         post.main(["post.py", "pa_low"])
     assert stop.value.code not in (0, None)
+
+
+# CARRIER AS A BENCH PARAMETER
+
+BAND_III_CENTRE = 1747.5e6
+
+
+def band_record():
+    """1747.5 MHz: 0.9 V on rf_out with 90 mV and 30 mV at 2 f0 and 3 f0, 15 mV of carrier on a
+    0.98 V drain supply and 6 mA of carrier on a 17.5 mA feed current, in phase."""
+    record = tone_record([0.9, 0.09, 0.03], phase=0.25, frequency=BAND_III_CENTRE)
+    carrier = np.cos(2 * math.pi * BAND_III_CENTRE * record["time"] + 1.0)
+    record["v(vdrain)"] = 0.98 + 0.015 * carrier
+    record["v(env_in)"] = np.full(len(carrier), 0.98)
+    record["i_feed"] = 17.5e-3 + 6e-3 * carrier
+    return record
+
+
+def test_known_power_at_band_iii_centre():
+    # by hand: 0.9^2 / (2 * 50) = 8.1 mW = 9.0849 dBm; 0.98 V * 17.5 mA = 17.15 mW; 8.1 / 17.15 = 47.230 %;
+    # 20 log10(0.1) = -20 dBc and 20 log10(1/30) = -29.542 dBc; the ripple term is -15 mV * 6 mA / 2
+    figures = measure.pa_figures(band_record(), frequency=BAND_III_CENTRE)
+    assert figures["pout_dbm"] == pytest.approx(9.0849, abs=0.005)
+    assert figures["out_phase_deg"] == pytest.approx(14.324, abs=0.2)
+    assert figures["drain_mw"] == pytest.approx(17.15, rel=1e-4)
+    assert figures["drain_eff_pct"] == pytest.approx(47.230, abs=0.03)
+    assert figures["harm2_dbc"] == pytest.approx(-20.0, abs=0.05)
+    assert figures["harm3_dbc"] == pytest.approx(-29.542, abs=0.05)
+    assert figures["vdrain_ripple_mv"] == pytest.approx(15.0, abs=0.05)
+    assert figures["ripple_mw"] == pytest.approx(-0.045, rel=1e-3)
+    assert figures["vdrain_error_mv"] == pytest.approx(0.0, abs=0.01)
+
+
+def test_band_iii_record_read_at_band_i_is_wrong():
+    figures = measure.pa_figures(band_record())
+    assert abs(figures["pout_dbm"] - 9.0849) > 1
+
+
+def test_window_spans_whole_periods_of_the_carrier():
+    window = measure.Window(band_record()["time"], 20, BAND_III_CENTRE)
+    assert window.stop - window.start == pytest.approx(20 / 1747.5e6, rel=1e-12)
+
+
+def test_post_measures_at_the_carrier_that_the_deck_printed(tmp_path, monkeypatch, capsys):
+    write_record(tmp_path / "pa_low.dat", band_record())
+    (tmp_path / "run.log").write_text("carrier_hz = 1.747500e+09\nTotal analysis time (seconds) = 40\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    post.main(["post.py", "pa_low"])
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
+    assert float(printed["pout_dbm"]) == pytest.approx(9.0849, abs=0.005)
+    # 8.1 mW over 17.15 mW of drain and 2.4 mW of driver rail
+    assert float(printed["eff_pct"]) == pytest.approx(41.432, abs=0.03)
+    assert "carrier_hz" not in printed
+
+
+@pytest.mark.parametrize("bench", ["pa_high", "pa_low"])
+@pytest.mark.parametrize("log", ["", "carrier_hz = fast\n", "carrier_hz = 1.7475e9\ncarrier_hz = 1.95e9\n",
+                                 "carrier_hz = 0\n"])
+def test_post_fails_without_one_carrier(tmp_path, monkeypatch, bench, log):
+    write_record(tmp_path / f"{bench}.dat", band_record())
+    (tmp_path / "run.log").write_text(log + "Total analysis time (seconds) = 40\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(SystemExit) as stop:
+        post.main(["post.py", bench])
+    assert stop.value.code not in (0, None)
+
+
+def test_carrier_printed_twice_alike_is_one_carrier():
+    assert measure.carrier_hz("carrier_hz = 1.747500e+09\nx\ncarrier_hz = 1.7475e9\n") == 1.7475e9
+
+
+@pytest.mark.parametrize("deck", ["pa_high", "pa_low"])
+def test_decks_take_the_carrier_from_their_parameter(deck):
+    text = (Path(__file__).resolve().parent.parent / "benches" / f"{deck}.sp").read_text()
+    assert "carrier=1.95e9" in text.split("\n")[1]
+    sources = [line for line in text.split("\n") if line.startswith("vcarrier")]
+    assert sources == ["vcarrier carrier_s 0 sin(0 0.6325 {carrier})"]
+    assert ".csparam carrier_hz={carrier}" in text
+    assert "print carrier_hz" in text

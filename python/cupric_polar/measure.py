@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-F0 = 1.95e9
+F0 = 1.95e9  # Band I centre, the default carrier
 SAMPLES = 256  # per period, after resampling
 
 
@@ -209,6 +209,23 @@ def _runs(mask):
     starts = [edge + 1 for edge in edges if not mask[edge]]
     stops = [edge + 1 for edge in edges if mask[edge]]
     return [(start, next(stop for stop in stops if stop > start)) for start in starts if any(stop > start for stop in stops)]
+
+
+def carrier_hz(log_text):
+    """The carrier frequency that a deck ran at, from the carrier_hz line that it prints."""
+    found = re.findall(r"(?m)^carrier_hz\s*=\s*(\S+)\s*$", log_text)
+    if not found:
+        raise RecordError("the log does not say at which carrier frequency the deck ran (carrier_hz)")
+    try:
+        values = {float(word) for word in found}
+    except ValueError:
+        raise RecordError(f"carrier_hz {found[0]!r} is not a number") from None
+    if len(values) != 1:
+        raise RecordError(f"the log gives more than one carrier frequency: {', '.join(found)}")
+    value = values.pop()
+    if not (math.isfinite(value) and value > 0):
+        raise RecordError(f"carrier_hz of {value:g} Hz")
+    return value
 
 
 def cpu_seconds(log_text):

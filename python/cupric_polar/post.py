@@ -12,12 +12,12 @@ WINDOW_PERIODS = 39  # 20 ns at 1.95 GHz
 LOGIC_LEVEL = 0.6  # range_change: half the typical vdd on the controller's outputs
 
 
-def pa_high(record):
-    return measure.pa_figures(record)
+def pa_high(record, carrier):
+    return measure.pa_figures(record, frequency=carrier)
 
 
-def pa_low(record):
-    figures = measure.pa_figures(record)
+def pa_low(record, carrier):
+    figures = measure.pa_figures(record, frequency=carrier)
     pout = 10 ** (figures["pout_dbm"] / 10) * 1e-3
     figures["eff_pct"] = 100 * pout / (1e-3 * (figures["drain_mw"] + figures["vdd_mw"]))
     return figures
@@ -73,6 +73,7 @@ def range_return(record):
 
 BENCHES = {"pa_high": pa_high, "pa_low": pa_low, "env_step": env_step, "range_change": range_change,
            "range_return": range_return}
+CARRIER_BENCHES = ("pa_high", "pa_low")  # decks whose carrier is a parameter, measured where they ran
 
 
 def main(argv):
@@ -82,8 +83,13 @@ def main(argv):
     bench = argv[1]
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        figures = BENCHES[bench](measure.read_wrdata(folder / f"{bench}.dat")) if bench in BENCHES else {}
-        figures["cpu_s"] = measure.cpu_seconds((folder / "run.log").read_text(errors="replace"))
+        log = (folder / "run.log").read_text(errors="replace")
+        figures = {}
+        if bench in BENCHES:
+            record = measure.read_wrdata(folder / f"{bench}.dat")
+            carrier = (measure.carrier_hz(log),) if bench in CARRIER_BENCHES else ()
+            figures = BENCHES[bench](record, *carrier)
+        figures["cpu_s"] = measure.cpu_seconds(log)
     except (measure.RecordError, OSError) as error:
         sys.exit(f"{bench}: {error}")
     for name, value in figures.items():

@@ -22,12 +22,12 @@ IMPEDANCE_WINDOWS = {
 }
 
 
-def pa_high(record):
-    return measure.pa_figures(record)
+def pa_high(record, carrier):
+    return measure.pa_figures(record, frequency=carrier)
 
 
-def pa_low(record):
-    figures = measure.pa_figures(record)
+def pa_low(record, carrier):
+    figures = measure.pa_figures(record, frequency=carrier)
     pout = 10 ** (figures["pout_dbm"] / 10) * 1e-3
     figures["eff_pct"] = 100 * pout / (1e-3 * (figures["drain_mw"] + figures["vdd_mw"]))
     return figures
@@ -119,6 +119,7 @@ def vdrain_z(record, folder, corner):
 BENCHES = {"pa_high": pa_high, "pa_low": pa_low, "env_step": env_step, "range_change": range_change,
            "range_return": range_return}
 FOLDER_BENCHES = {"vdrain_z": vdrain_z}
+CARRIER_BENCHES = ("pa_high", "pa_low")  # decks whose carrier is a parameter, measured where they ran
 
 
 def main(argv):
@@ -128,16 +129,18 @@ def main(argv):
     bench = argv[1]
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
+        log = (folder / "run.log").read_text(errors="replace")
+        figures = {}
         if bench in BENCHES:
-            figures = BENCHES[bench](measure.read_wrdata(folder / f"{bench}.dat"))
+            record = measure.read_wrdata(folder / f"{bench}.dat")
+            carrier = (measure.carrier_hz(log),) if bench in CARRIER_BENCHES else ()
+            figures = BENCHES[bench](record, *carrier)
         elif bench in FOLDER_BENCHES:
             corner = os.environ.get("SIGNOFF_CORNER")
             if not corner:
                 raise measure.RecordError("SIGNOFF_CORNER is not set, so the data file can't name its corner")
             figures = FOLDER_BENCHES[bench](measure.read_wrdata(folder / f"{bench}.dat"), folder, corner)
-        else:
-            figures = {}
-        figures["cpu_s"] = measure.cpu_seconds((folder / "run.log").read_text(errors="replace"))
+        figures["cpu_s"] = measure.cpu_seconds(log)
     except (measure.RecordError, OSError) as error:
         sys.exit(f"{bench}: {error}")
     for name, value in figures.items():

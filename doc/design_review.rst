@@ -233,3 +233,18 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - minor
      - Nodesets did not remove the fallback (doc/failures.md). The bench prints the comparator's output at the first point of each sweep, where it must be low.
      - Rows clamp_start_lo, clamp_start_hi and clamp_start_hi_mm at every corner, vref value and mismatch sample: 4.5e-12 to 8.5e-9 V against 0.1 V (CI run of df7b1bf, schematic).
+   * - X3
+     - A fixed network cannot keep C1 at its class E optimum from 1710 to 1980 MHz, which asks 14% more at 1710 MHz.
+     - minor
+     - The network is kept, since it does not sit at that optimum and the band rows hold. classe.py takes the carrier frequency.
+     - Rows b3_* and b1_edge_* at every corner and band_edge_* at ss_hot (pa_high and pa_low through the carrier parameter): 9.71 to 9.74 dBm and 45.2 to 45.8% across Band III at ss_hot, 9.47 dBm and 21.1% at 1980 MHz (signoff sim, extracted core). classe.py gives C1 1.303, 1.248, 1.160 and 1.125 pF at 1710, 1785, 1920 and 1980 MHz.
+   * - X4
+     - The one carrier trap leaves 1.3 to 1.7 ohm at vdrain across Band III, and sets that serve both bands lower the envelope loop's load pole.
+     - serious
+     - Open: the traps and the loop's compensation are to be sized together (open item drain_supply_design). The impedance is printed and held against its aims.
+     - vdrain_z at every corner, rows z_b1, z_b3, z_h2 and z_h3: Band III reads 1.23 to 2.30 ohm against 0.8 (open), Band I 0.65 to 0.73 ohm except 1.20 ohm at ff_cold (open). The planted fault trap_cap_slip moves z_b1 to 1.35 ohm at ss_hot. pa_high prints the ripple at 1710 and 1785 MHz (row b3_ripple).
+   * - X9
+     - The carrier frequency was written into measure.py and the sweep deck, and the coil model keeps its series resistance from 1.95 GHz.
+     - minor
+     - pa_high and pa_low take the carrier from a deck parameter and print it, the post measures at it and fails without it, and the model bench's sweep deck and classe.py take it as an argument. The coils keep their 1.95 GHz resistance (Q 13.2 at 1710 MHz).
+     - tests/test_measure.py measures a synthetic record of known power at 1747.5 MHz; every figure at 1.95 GHz reads as before (pa_high and pa_low at four corners against the CI run of 077f11f).

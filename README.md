@@ -257,6 +257,36 @@ Outside CI:
 
 On transistors, the model bench's whole-circuit staircase continues at tt and ss_hot with the env_in and phase offset that the tt bank gives for 0.2, 0.5 and 1.0 of full scale (0.2276, 0.5241 and 0.9998 V, 11.69, 4.39 and 0 degrees). At tt the amplitude is within 0.246 dB of the linear target and the phase within 0.23 degrees (rows pd_amp_err and pd_phase_err, at most 0.3 dB and 2 degrees). At ss_hot the tt table leaves 0.146 dB and 3.64 degrees, and ss_hot's own table, trained after that run's fit and run in a short staircase beside the model, 0.090 dB and 0.63 degrees (reported). These come from the CI run of df7b1bf, extracted core.
 
+## Second band
+
+The same load network serves the uplinks of UTRA FDD bands III, IV and IX (1710 to 1785 MHz) beside Band I (1920 to 1980 MHz), with no new pin. pa_high and pa_low take the carrier from the deck parameter `carrier` (1.95 GHz by default) and print it, and the post-processing measures at the frequency the deck ran at. The coils keep their series resistance from 1.95 GHz (Q 15 there, 13.2 at 1710 MHz), the pessimistic choice.
+
+Figures of single-bench runs (`signoff sim`, extracted core) at 1.0 V, and low range at 0.5 V:
+
+| corner | carrier (MHz) | Pout (dBm) | drain eff. (%) | low-range eff. (%) | H2, H3 (dBc) | vdrain ripple (mV) |
+|---|---|---|---|---|---|---|
+| tt | 1710 | 11.06 | 49.7 | 26.7 | -18.0, -17.4 | 55.9 |
+| tt | 1785 | 11.04 | 49.9 | 26.3 | -19.1, -18.0 | 41.5 |
+| tt | 1980 | 10.90 | 48.2 | 24.2 | -19.4, -18.8 | 13.0 |
+| ss_hot | 1710 | 9.74 | 45.2 | 23.0 | -18.8, -18.6 | 34.1 |
+| ss_hot | 1785 | 9.71 | 45.8 | 22.8 | -21.6, -19.2 | 22.6 |
+| ss_hot | 1920 | 9.57 | 45.6 | 21.7 | -30.4, -20.1 | 11.9 |
+| ss_hot | 1980 | 9.47 | 45.0 | 21.1 | -40.0, -20.4 | 17.4 |
+| ff_cold | 1710 | 11.63 | 50.2 | 27.3 | -15.6, -17.8 | 80.5 |
+
+Rows b3_pout, b3_drain_eff and b3_lr_eff (at least 9 dBm, 35% and 20%) run at 1710, 1747.5 and 1785 MHz at every corner, b1_edge_* the same at 1920 and 1980 MHz, and band_edge_* hold the budgets at ss_hot (9.3 dBm, 40% and 20.5%), where the least margins are at 1980 MHz (9.47 dBm, 21.1%). The design script at the band edges (`python3 -m cupric_polar.classe --q 1.2 --rload 35 --ls 0.3e-9 --frequency 1.71e9`) asks 14% more C1 at 1710 MHz than at 1950 MHz (1.303 against 1.142 pF), and the network is kept as it is, since the band rows hold.
+
+The carrier trap on vdrain is tuned for Band I, so Band III sees 2.4 to 3.7 times the ripple. vdrain_z prints the impedance into vdrain from 0.5 to 6 GHz in high range at 1.0 V, with the switch core's admittance averaged over the period, and the worst |Z| over each band and over the second and third harmonics of both:
+
+| corner | Band I | Band III | second harmonics | third harmonics |
+|---|---|---|---|---|
+| tt | 0.651 | 1.725 | 6.64 | 2.95 |
+| ss_hot | 0.727 | 1.231 | 5.56 | 2.61 |
+| ss_cold | 0.722 | 1.234 | 5.59 | 2.64 |
+| ff_cold | 1.195 | 2.298 | 8.04 | 3.36 |
+
+The aims are 0.8 ohm at both bands' carriers and 8 ohm at their harmonics. Band III misses at every corner and Band I at ff_cold, where the low capacitance moves the trap's series resonance from 1.995 to 2.10 GHz (open items). The traps and the envelope loop's compensation are still to be sized together, and the model at 1747.5 MHz is still to be fitted (open items drain_supply_design and b3_model).
+
 ## Use
 
 Tools: ngspice, xschem, Magic, netgen, KLayout, Icarus Verilog, Yosys, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with NumPy, matplotlib and pytest, and `signoff`, the project's sign-off command, which this project needs and does not carry.
@@ -293,6 +323,7 @@ Tools: ngspice, xschem, Magic, netgen, KLayout, Icarus Verilog, Yosys, OpenROAD 
 | model_phase_sign | the model's AM/PM table with its sign flipped | model_phase (judged at tt, row model_phase_tt) |
 | clamp_wait_slip | the range controller loads the segment count into the clamp wait | logic_bench |
 | predistort_write_active | a predistorter table write lands in the bank that serves the stream | predistort_bench |
+| trap_cap_slip | one carrier-trap capacitor drawn 68 um square in place of 62 um | z_b1 at ss_hot and ss_cold |
 | gate_line_short | the final stages' lines stop short of the switch gates | LVS of switch_core |
 
 Three benches in the configuration feed no row and CI does not run them. They are design aids, kept for sizing a block on its own:

@@ -165,3 +165,9 @@ All figures here are on the schematic at tt with the kit's mismatch models, 20 s
   - The model bench runs its staircase beside the sweeps, the fit and the model's ACPR in Icarus, so that a rerun at one corner (a planted fault's) ends with the staircase.
   The CI run of 5cf8230 with all of these took 1166 s on 8 cores: spec check 904 s, planted faults 170 s. The three range-change runs took 389, 357 and 305 CPU s at tt, the model bench 307 to 439 s a corner, and pa_low 775 s over its 12 runs.
 - **pa_high read vdrain 13 to 22 mV above env_in** (CI run of 28924b9, every corner), which design review V3 took for a DC error. It was the envelope loop's settling tail inside pa_high's window of 40 to 50 ns: the carrier's start steps the PA's load onto a loop that had settled without it. Fix: pa_high loads vdrain with 42 ohm, about the PA's DC resistance at 1.0 V, through the operating point and drops it within 1 ns as the carrier starts. vdrain then reads 0.5 mV above env_in at tt and 0.1 mV at ss_hot, and Pout 10.93 and 9.52 dBm, 0.13 and 0.10 dB under the CI run (signoff sim, extracted core); hr_pout_1k reads 10.87 and 9.48 dBm.
+
+## Second band
+
+- **The carrier printed with six digits.** ngspice's `echo` of a vector prints 6 significant digits, too few to tell 1747.5 MHz runs apart reliably. Fix: the decks `print carrier_hz`, which gives 11 digits.
+- **`signoff sim --at carrier=...` multiplied pa_low's vref runs.** The option adds the carrier to every row of the bench. Fix: the rows name the carrier alone, and runs are made without `--at`, so pa_low's vref runs stay at 1.95 GHz.
+- **vdrain_z's off-state copy of pa_core sat at 0 V** in place of about 1.94 V, because the source that shifts its bias had its polarity reversed. A check deck with a known resistor and capacitor caught it before any recorded run. Fix: the bias shift and the current sense are separate sources.

@@ -4,7 +4,7 @@ LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 CORNER ?= tt
 
-.PHONY: all netlist test pa_high sim signoff power_up layout fold crossings range_change clean flow gates gates_check logic_tb gate_sim cosim predistort_tables \
+.PHONY: all netlist test pa_high sim signoff power_up layout fold crossings range_change clean flow gates gates_check logic_tb gate_sim cosim predistort_tables band_corners \
   predistort_tb predistort_flow predistort_netlist predistort_gates
 
 all: netlist layout fold cosim
@@ -97,6 +97,12 @@ build/crossings/%.log: $(NETLISTS) $(FOLDED)
 	  signoff sim crossings/crossings.toml $* --corner $$corner --samples 0 || echo "crossing: $* at $$corner exited $$?"; \
 	done > $@.part 2>&1
 	mv $@.part $@
+
+# SECOND BAND
+# pa_high and pa_low at every carrier of the band rows, at the corners that CI leaves out;
+# signoff sim judges every row of a bench at the corner it is given
+band_corners: $(BENCH_INPUTS)
+	for corner in ss_cold ff_cold; do signoff sim $(CONFIG) pa_high pa_low --corner $$corner || status=1; done; exit $${status:-0}
 
 # PREDISTORTER
 # reset contents of both banks, trained on the typical corner's model tables

@@ -274,7 +274,7 @@ Figures of single-bench runs (`signoff sim`, extracted core) at 1.0 V, and low r
 | ss_hot | 1980 | 9.47 | 45.0 | 21.1 | -40.0, -20.4 | 17.4 |
 | ff_cold | 1710 | 11.63 | 50.2 | 27.3 | -15.6, -17.8 | 80.5 |
 
-Rows b3_pout, b3_drain_eff and b3_lr_eff (at least 9 dBm, 35% and 20%) run at 1710, 1747.5 and 1785 MHz at every corner, b1_edge_* the same at 1920 and 1980 MHz, and band_edge_* hold the budgets at ss_hot (9.3 dBm, 40% and 20.5%), where the least margins are at 1980 MHz (9.47 dBm, 21.1%). The design script at the band edges (`python3 -m cupric_polar.classe --q 1.2 --rload 35 --ls 0.3e-9 --frequency 1.71e9`) asks 14% more C1 at 1710 MHz than at 1950 MHz (1.303 against 1.142 pF), and the network is kept as it is, since the band rows hold.
+Rows b3_pout, b3_drain_eff and b3_lr_eff (at least 9 dBm, 35% and 20%) run at 1710, 1747.5 and 1785 MHz, b1_edge_* the same at 1920 and 1980 MHz, both at tt and ss_hot in CI and at ss_cold and ff_cold through `make band_corners` (outside CI for its time, open item band_corners; every row met in the runs above), and band_edge_* hold the budgets at ss_hot (9.3 dBm, 40% and 20.5%), where the least margins are at 1980 MHz (9.47 dBm, 21.1%). The design script at the band edges (`python3 -m cupric_polar.classe --q 1.2 --rload 35 --ls 0.3e-9 --frequency 1.71e9`) asks 14% more C1 at 1710 MHz than at 1950 MHz (1.303 against 1.142 pF), and the network is kept as it is, since the band rows hold.
 
 The carrier trap on vdrain is tuned for Band I, so Band III sees 2.4 to 3.7 times the ripple. vdrain_z prints the impedance into vdrain from 0.5 to 6 GHz in high range at 1.0 V, with the switch core's admittance averaged over the period, and the worst |Z| over each band and over the second and third harmonics of both:
 
@@ -323,7 +323,7 @@ Tools: ngspice, xschem, Magic, netgen, KLayout, Icarus Verilog, Yosys, OpenROAD 
 | model_phase_sign | the model's AM/PM table with its sign flipped | model_phase (judged at tt, row model_phase_tt) |
 | clamp_wait_slip | the range controller loads the segment count into the clamp wait | logic_bench |
 | predistort_write_active | a predistorter table write lands in the bank that serves the stream | predistort_bench |
-| trap_cap_slip | one carrier-trap capacitor drawn 68 um square in place of 62 um | z_b1 at ss_hot and ss_cold |
+| trap_cap_slip | one carrier-trap capacitor drawn 68 um square in place of 62 um | z_b1 (judged at ss_hot, row z_b1_ss_hot) |
 | gate_line_short | the final stages' lines stop short of the switch gates | LVS of switch_core |
 
 Three benches in the configuration feed no row and CI does not run them. They are design aids, kept for sizing a block on its own:

@@ -171,3 +171,8 @@ All figures here are on the schematic at tt with the kit's mismatch models, 20 s
 - **The carrier printed with six digits.** ngspice's `echo` of a vector prints 6 significant digits, too few to tell 1747.5 MHz runs apart reliably. Fix: the decks `print carrier_hz`, which gives 11 digits.
 - **`signoff sim --at carrier=...` multiplied pa_low's vref runs.** The option adds the carrier to every row of the bench. Fix: the rows name the carrier alone, and runs are made without `--at`, so pa_low's vref runs stay at 1.95 GHz.
 - **vdrain_z's off-state copy of pa_core sat at 0 V** in place of about 1.94 V, because the source that shifts its bias had its polarity reversed. A check deck with a known resistor and capacitor caught it before any recorded run. Fix: the bias shift and the current sense are separate sources.
+- **The drain supply for both bands and the loop's no-load margin did not fit together yet** (design study on a copy of the circuit, not taken; signoff sim runs, schematic envelope amplifier, extracted switch core). A Band III trap (three 5.8 pF cap_cmim with a 0.45 nH strap, 1.80 GHz) beside the Band I trap, with CB3 and CB4 at 4.7 pF returning through about 6 ohm of rsil, brings vdrain to 0.48 to 0.78 ohm across Band III, 0.48 to 0.59 ohm across Band I and at most 5.6 ohm at the harmonics at every corner (own AC deck), but puts 40.5 pF on vdrain against 25.3 pF and costs about 8 degrees of no-load margin (24.8 degrees at ff_cold). A search over the cap corners asked 37 to 40 pF for every corner.
+  - Attempt 1: that set with CM2 5.4 pF, RZ 0.5 kohm, RL 7.5 kohm and a 7.5 mA bleed reached env_noload_pm 46.8 to 50.8 degrees at every corner with env_bw 16.3 to 28.7 MHz, but forced_rest_current read 82.35 mA at ff_cold against 80, since the bleed adds to the pass current, and the model bench at ss_hot failed its fit (7.16 dB magnitude error at 0.1 V).
+  - Attempt 2: attempt 1 with the sense resistor 5% shorter lowered the limit to 69.2 mA at ff_cold, but forced_rest_current stayed at 82.36 mA, because it is the feed plus the bleed.
+  - Attempt 3: today's bypass with CM2 5.4 pF, RZ 0.5 kohm, RL 5.6 kohm and CM1 0.73 pF reached 45.6 to 50.7 degrees, but env_bw at ss_hot fell to 16.1 MHz and acpr2_pd at ss_hot to 49.51 dBc against 50.
+  Every lever trades the loaded bandwidth at ss_hot (set at 0.1 V) against the no-load margin at ff_cold (set at 0.5 and 1.0 V). With 40.5 pF and the 3 mA bleed the best sets gave 42.3 degrees at 14.3 MHz and 39.7 degrees at 15.5 MHz. Open (drain_supply_design, env_noload_pm).

@@ -64,7 +64,7 @@ The block benches drive `polar_analog` with static control levels through 1 kohm
 
 ## Results
 
-The last whole CI run, of commit 077f11f on a clean clone, took 1698 s on 8 cores and ended SIGNOFF OPEN: 66 of 70 spec items passed, and the four that failed are open items (range_low_vdrain, env_noload_pm, lv_gate_stress and lr_clamp_sweep_mm, with their worst figures in signoff/pending). All five planted faults were caught, predistort_write_active among them, and switch_core ended SIGNOFF PASS. The run before it, of df7b1bf (the same circuit without that fault), took 1645 s, and the figures below that name it come from it. range_change, range_return and power_down ran at tt and ss_hot with the controller's routed gate netlist in d_cosim and the whole circuit on transistors with the extracted core, and the predistortion rows held at every corner (acpr1_pd 46.59 dBc and acpr2_pd 50.34 dBc at ss_hot, the worst). doc/datasheet.md comes from the run of 077f11f. The tables below are still those of the run of f5cccd5.
+The last whole CI run, of commit f06cab6 on a clean clone, took 1710 s on 8 cores and ended SIGNOFF OPEN: 77 of 84 spec items passed, and the seven that failed are open items (range_low_vdrain, env_noload_pm, lv_gate_stress, lr_clamp_sweep_mm, and the drain-supply impedance aims z_b1 at ff_cold, z_b3 and z_h2 at ff_cold, with their worst figures in signoff/pending). All six planted faults were caught, and switch_core ended SIGNOFF PASS. range_change, range_return and power_down ran at tt and ss_hot with the controller's routed gate netlist in d_cosim and the whole circuit on transistors with the extracted core, the predistortion rows held at every corner (acpr1_pd 46.59 dBc and acpr2_pd 50.34 dBc at ss_hot, the worst), and the band rows held at tt and ss_hot. The run of df7b1bf, before the second band, took 1645 s, and the figures below that name it come from it. doc/datasheet.md comes from the run of f06cab6. The tables below are still those of the run of f5cccd5.
 
 The figures below come from the CI run of commit f5cccd5 on a clean clone (`.ci/run`, which runs `signoff run signoff/cupric_polar.toml`; report `build/signoff/cupric_polar/report.json`, table `spec/table.md`). In that run every bench that holds the switch core simulated its extracted netlist (capacitance only, equal fingers folded), and the rest of the circuit is schematic with estimated wire loads. signoff's table labels every figure "schematic"; its notes list the cells that were simulated from SPICE, and switch_core is not among them. The "view" column says which applies.
 

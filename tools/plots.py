@@ -113,14 +113,19 @@ def env_response(responses, path, source):
 
 # SPECTRUM
 
+def shade_channels(axes):
+    """The main channel in grey and the ACPR channels in orange."""
+    for centre in [0.0] + [sign * offset for offset in OFFSETS.values() for sign in (-1, 1)]:
+        axes.axvspan((centre - BANDWIDTH / 2) / 1e6, (centre + BANDWIDTH / 2) / 1e6,
+                     color="0.5" if centre == 0 else "tab:orange", alpha=0.12)
+
+
 def spectrum(spectra, figures, path, source):
     figure, axes = plt.subplots(figsize=SIZE)
     for corner, data in spectra.items():
         axes.plot([f / 1e6 for f in data["freq_hz"]], data["psd_db"], color=COLOURS.get(corner), linewidth=0.8,
                   label=corner)
-    for centre in [0.0] + [sign * offset for offset in OFFSETS.values() for sign in (-1, 1)]:
-        axes.axvspan((centre - BANDWIDTH / 2) / 1e6, (centre + BANDWIDTH / 2) / 1e6,
-                     color="0.5" if centre == 0 else "tab:orange", alpha=0.12)
+    shade_channels(axes)
     notes = []
     for corner in spectra:
         found = figures.get(corner, {})
@@ -144,9 +149,7 @@ def spectrum_pd(spectra, spectra_pd, figures, path, source):
                       color=COLOURS.get(corner), linewidth=0.6, label=f"{corner}, none")
         axes.plot([f / 1e6 for f in data["freq_hz"]], data["psd_db"], color=COLOURS.get(corner), linewidth=0.8,
                   label=f"{corner}, both paths")
-    for centre in [0.0] + [sign * offset for offset in OFFSETS.values() for sign in (-1, 1)]:
-        axes.axvspan((centre - BANDWIDTH / 2) / 1e6, (centre + BANDWIDTH / 2) / 1e6,
-                     color="0.5" if centre == 0 else "tab:orange", alpha=0.12)
+    shade_channels(axes)
     notes = ["with predistortion, " + " / ".join(OFFSETS) + ":"]
     for corner in spectra_pd:
         found = figures.get(corner, {})

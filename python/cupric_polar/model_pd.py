@@ -123,7 +123,7 @@ class Frame:
         return predistort.env_code(self.envelope_later(advance_s - STEP_S / 2)[::HOLD])
 
     def span(self, length):
-        """Model samples of a run of length samples with the lead before it, the frame taken as circular."""
+        """Model samples of a run of length samples, preceded by the frame's own tail, the frame taken as circular."""
         return np.arange(-self.lead, length) % self.samples
 
     def clocks_for(self, length):

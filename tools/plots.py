@@ -16,6 +16,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from datasheet import (ROOT, DatasheetError, NOT_RUN, model_corners, read_config, read_data,  # noqa: E402
                        read_figures, run_name)
 from cupric_polar.acpr import BANDWIDTH, OFFSETS  # noqa: E402
+from cupric_polar.post import IMPEDANCE_WINDOWS  # noqa: E402
 
 SIZE = (5.6, 3.6)
 DPI = 90
@@ -23,9 +24,7 @@ COLOURS = {"tt": "tab:blue", "ss_hot": "tab:red", "ss_cold": "tab:purple", "ff_c
 PLOTS = ["pout_eff.png", "am_pm.png", "env_response.png", "spectrum.png", "spectrum_pd.png", "vdrain_z.png"]
 
 # vdrain_z: windows and rows of the impedance plot
-CARRIER_WINDOWS = [(1710e6, 1785e6, "Band III"), (1920e6, 1980e6, "Band I")]
-HARMONIC_WINDOWS = [(3420e6, 3570e6), (3840e6, 3960e6), (5130e6, 5355e6), (5760e6, 5940e6)]
-IMPEDANCE_ROWS = ["z_b1", "z_b3", "z_h2", "z_h3"]
+BAND_NAMES = {"z_b1": "Band I", "z_b3": "Band III"}
 
 
 def gather(run, corners, name, bench="model"):
@@ -171,16 +170,15 @@ def vdrain_z(curves, rows, path, source):
     for corner, data in curves.items():
         axes.semilogy([f / 1e9 for f in data["freq_hz"]], data["z_ohm"], color=COLOURS.get(corner), linewidth=0.8,
                       label=corner)
-    for low, high, band in CARRIER_WINDOWS:
-        axes.axvspan(low / 1e9, high / 1e9, color="0.5", alpha=0.15)
-        axes.text((low + high) / 2e9, 0.97, band, transform=axes.get_xaxis_transform(), fontsize=5,
-                  rotation=90, horizontalalignment="center", verticalalignment="top")
-    for low, high in HARMONIC_WINDOWS:
-        axes.axvspan(low / 1e9, high / 1e9, color="tab:orange", alpha=0.15)
+    spans = {key.removesuffix("_ohm"): windows for key, windows in IMPEDANCE_WINDOWS.items()}
+    for name, windows in spans.items():
+        for low, high in windows:
+            axes.axvspan(low / 1e9, high / 1e9, color="0.5" if name in BAND_NAMES else "tab:orange", alpha=0.15)
+            if name in BAND_NAMES:
+                axes.text((low + high) / 2e9, 0.97, BAND_NAMES[name], transform=axes.get_xaxis_transform(),
+                          fontsize=5, rotation=90, horizontalalignment="center", verticalalignment="top")
     # each row's limit drawn over its own windows
-    spans = {"z_b1": [(1920e6, 1980e6)], "z_b3": [(1710e6, 1785e6)], "z_h2": HARMONIC_WINDOWS[:2],
-             "z_h3": HARMONIC_WINDOWS[2:]}
-    for name in IMPEDANCE_ROWS:
+    for name in spans:
         if name in rows and "max" in rows[name]:
             for low, high in spans[name]:
                 axes.hlines(rows[name]["max"], low / 1e9, high / 1e9, color="black", linewidth=1.2)

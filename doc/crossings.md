@@ -8,6 +8,8 @@ The corners in CI pair slow devices with slow passives and low supplies, and fas
 | ss_bcs | ss | bcs | 85 C | 1.08 V | 1.65 V |
 | ff_wcs | ff | wcs | -20 C | 1.32 V | 1.95 V |
 
+The model bench also runs at a fourth crossing in CI, slow devices at 85 C with the driver rail at 1.32 V and vmod at 1.65 V (row acpr1_vdd_high, ss_hot with vdd at 1.32 V). It is the only one that the model bench runs, because the driver rail moves the PA's AM/AM and ACPR1 had the least margin at ss_hot.
+
 ## Results
 
 Most figures come from one `make crossings` run of the revision before the current limit was set from vref and the clamp comparator grew. The env_limit and carrier_off lines come from single `signoff sim` runs at each crossing of the circuit of fb57c0d, which holds both changes, and the clamp rows were not rerun at the crossings after the comparator grew. The benches that hold the switch core (limiter, pa_high, pa_low) simulated its extracted netlist; the rest are schematic. signoff's own lines in that run say "on the schematic" for every row, also where the extracted core was simulated.
@@ -39,3 +41,17 @@ pa_cas_bias ran at each crossing too: vcas at 1.0 V reads 1.57, 1.62 and 1.71 V,
 - **The switch gate overshoots the lv rating at ff_wcs** (1.345 V), as at ff_cold, because the driver rail is 1.32 V there. It is the same open row, lv_gate_stress.
 - **The drive power is 10.8 mW at ff_wcs.** The specification sets that limit at the typical corner only, where the extracted core reads 8.76 mW, so this is recorded and not a missed row.
 - **Passives against transistors** cost Pout most at ss_bcs (9.41 dBm), 0.19 dB below ss_hot on the extracted core, still above the 9 dBm row. The shorter rppd and smaller cap_cmim shift the low-range clamp by less than 3 mV.
+
+## Slow and hot with the driver rail high
+
+The model bench at ss_hot with vdd at 1.32 V (signoff sim of commit 6a01442, model fitted on the extracted switch core at that corner) read the figures below, against the same bench at ss_hot in the CI run of f06cab6 (the datasheet's run). Every other row that the bench holds at ss_hot was met there.
+
+| figure | ss_hot, vdd 1.32 V | ss_hot |
+|---|---|---|
+| ACPR1 (at least 33 dBc) | 33.09 dBc | 33.71 dBc |
+| ACPR2 (at least 43 dBc) | 46.07 dBc | 45.87 dBc |
+| Vout/Vdd spread, 0.2 to 1.0 V | 16.5% | 11.8% |
+| AM/PM, 0.1 to 1.0 V | 23.1 deg | 22.7 deg |
+
+In that run the high-range sweep's Vout/Vdd rises from 0.880 at 0.2 V to 1.054 at 1.0 V. The harder drive lowers the lv switch's share of the on-resistance most where the cascode's own share is small, at the top of the envelope, so the spread grows and ACPR1 keeps 0.09 dB of margin.
+

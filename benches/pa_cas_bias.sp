@@ -20,7 +20,7 @@ Rpre vddc pre 1k
 
 * CASCODE BIAS
 * The ammeter reads the current that cas_bias returns into vdrain.
-Xcas sense vcas vmod 0 range_lo cas_bias
+Xcas sense vcas vmod 0 range_lo vddc cas_bias
 Vsense vdrain sense 0
 * low-range law; pa_switch covers the high-range tap
 Vrange range_lo 0 {vdd*low}

@@ -13,7 +13,7 @@ pa_switch: switch core, cas_bias and load_net at 1.95 GHz
 * SWITCH CORE
 Xcore p0 p0 p13 p13 p13 dsw x g0 g1 g2 g3 vcas vddc 0 switch_core
 Vsw drain dsw 0 $ current into the core
-Xcas vdrain vcas vmod 0 range_lo cas_bias
+Xcas vdrain vcas vmod 0 range_lo vddc cas_bias
 
 * LOAD NETWORK AND 50 OHM LOAD
 Xload drain feed rf_out 0 load_net

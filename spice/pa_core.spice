@@ -13,7 +13,7 @@ xdrv3 carrier seg_en3 pre3 vdd vss seg_predriver
 * SWITCH CORE
 xsw pre0a pre0b pre1 pre2 pre3 drain x gate0 gate1 gate2 gate3 vcas vdd vss switch_core
 
-* Both ranges share the floor; the high range tracks vdrain a little more steeply.
-xcas vdrain vcas vmod vss clamp_lo cas_bias
+* Each range has its own follower; in high range vcas rides higher over the middle of the envelope.
+xcas vdrain vcas vmod vss clamp_lo vdd cas_bias
 
 .ends pa_core

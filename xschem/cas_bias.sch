@@ -69,11 +69,11 @@ N 1000 130 1000 170 {lab=floor}
 N 1000 130 940 130 {lab=floor}
 N 940 130 940 200 {lab=floor}
 N 940 200 960 200 {lab=floor}
-C {sg13g2_pr/rppd.sym} 1000 300 0 0 {name=R4 w=2e-6 l=1.7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-T {250, with M7 about 300: floor at 1.15 V} 1150 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1000 300 0 0 {name=R4 w=2e-6 l=1.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {230, with M7 about 300 at ss_hot: floor at 1.15 V} 1150 290 0 0 0.2 0.2 {}
 N 1000 330 1000 370 {lab=lo_sink}
-C {sg13g2_pr/sg13_lv_nmos.sym} 980 400 0 0 {name=M7 l=0.13u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {low-range path, on with clamp_lo; about 50 ohm} 1110 390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 980 400 0 0 {name=M7 l=0.45u w=120u ng=24 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {low-range path, on with clamp_lo; 75 ohm at ss_hot. hv, since its drain rises to vcas less a threshold (1.3 V at ff_cold) while it is off} 1110 390 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 960 400 0 0 {name=l30 lab=clamp_lo}
 C {devices/lab_pin.sym} 1000 400 0 0 {name=l31 lab=vss}
 C {devices/lab_pin.sym} 1000 430 0 0 {name=l32 lab=vss}

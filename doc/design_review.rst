@@ -125,7 +125,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
    * - V4
      - AM/PM read 14 to 21 degrees by hand, and the cascode-bias law also moved Pout and efficiency.
      - serious
-     - cas_bias tracks 0.95 vdrain in high range and 0.9 vdrain in low range (clamp_lo selects), plus one threshold, above a 1.15 V floor in both ranges. A higher floor in high range (1.47 V) was tried first and held vcas flat up to 0.65 V, which steepened the phase above half envelope (W1). Two decoupling capacitors stay, because four cut the tracking bandwidth to 12.6 MHz.
+     - cas_bias tracks 0.9 vdrain plus one threshold above a 1.15 V floor in low range, and 0.95 vdrain through a follower of its own with 455 ohm in its source in high range, about 0.13 V higher (Y1). A higher floor alone (1.47 V) held vcas flat up to 0.65 V, which steepened the phase above half envelope (W1). Two decoupling capacitors stay, because four cut the tracking bandwidth to 12.6 MHz.
      - The model bench prints am_pm_deg and k_spread_pct at every corner in CI (stretch rows am_pm and vout_vdd_spread); AM/PM is still over its 10 degree budget.
    * - V5
      - The bleed and the pass device's drop are counted by no row, so Pout over all rails is near 19% at tt.
@@ -146,7 +146,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
    * - W1
      - ACPR1 missed at ss_hot and ss_cold (32.29 and 32.09 dBc), set by the phase slope above half envelope, 13.4 degrees from 0.5 to 1.0 V at ss_hot.
      - serious
-     - Two levers, each judged by the model bench at ss_cold and ss_hot: the carrier trap on vdrain (V3), and one vcas floor of 1.15 V in both ranges with the tap at 0.95 of vdrain in high range, so that vcas tracks over the whole upper half. The phase from 0.5 to 1.0 V falls to 4.5 to 6.7 degrees at every corner. A pumped rail for cas_bias, a wider cascode, a wider switch and C1's linear share were tried and not taken (doc/failures.md).
+     - Two levers, each judged by the model bench at ss_cold and ss_hot: the carrier trap on vdrain (V3), and the tap at 0.95 of vdrain in high range over a floor near 1.15 V, so that vcas tracks over the whole upper half. The phase from 0.5 to 1.0 V falls to 4.5 to 6.7 degrees at every corner. A pumped rail for cas_bias, a wider cascode, a wider switch and C1's linear share were tried and not taken (doc/failures.md).
      - The model bench prints am_pm_upper_deg at every corner; row acpr1 at every corner.
    * - W2
      - The model bench's PA sweep loaded vdrain with two bypass capacitors and a 4.7 pF capacitor to ground, so its carrier ripple read 134 mV at 1.0 V against 79 mV in the whole circuit at ss_hot, and its tables read 0.4 dB high at equal vdrain.
@@ -248,3 +248,8 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - minor
      - pa_high and pa_low take the carrier from a deck parameter and print it, the post measures at it and fails without it, and the model bench's sweep deck and classe.py take it as an argument. The coils keep their 1.95 GHz resistance (Q 13.2 at 1710 MHz).
      - tests/test_measure.py measures a synthetic record of known power at 1747.5 MHz; every figure at 1.95 GHz reads as before (pa_high and pa_low at four corners against the CI run of 077f11f).
+   * - Y1
+     - At ss_hot with vdd at 1.32 V, ACPR1 read 33.09 dBc: harder drive widened the Vout/Vdd spread to 16.5%.
+     - minor
+     - High-range follower with 455 ohm in its source lifts vcas mid-envelope.
+     - Row acpr1_vdd_high.

@@ -132,6 +132,19 @@ All figures here are on the schematic at tt with the kit's mismatch models, 20 s
 - **The test signal's crest factor was 4.93 dB** over 768 chips, peak over rms of the envelope, against the specification's "near 5.7 dB". Fix: one 10 ms frame of 38400 chips, which gives 5.31 dB peak over rms and 5.66 dB peak over the mean envelope. Both are printed. QPSK with this pulse does not reach 5.7 dB peak over rms, and the signal is not shaped to reach it.
 - **The sweep's carrier ripple was not the circuit's.** Two bypass capacitors and a 4.7 pF capacitor gave 134 mV of ripple at 1.0 V against 79 mV in the whole circuit at ss_hot, and tables 0.4 dB high. Fix: a copy of pass_stage itself on vdrain, with the pass device held conducting through 2 kohm. At ss_cold on the extracted core the sweep reads 89.3 mV at 1.0 V and 43.9 mV at 0.5 V against 87.9 and 43.8 mV in the staircase (model bench). AM/PM reads 20.1 degrees and ACPR1 32.36 dBc there on the 10 ms frame.
 - **A frame at 16 samples a chip gave lopsided ACPR.** At ss_cold the same tables read 30.70 dBc on the upper side and 35.18 dBc on the lower (model bench, 61.44 MHz), against 33.24 and 32.35 dBc at 64 samples a chip. The envelope's linear interpolation and the fractional delay are too coarse at 16.3 ns a step. Fix: 64 samples a chip, which costs about 80 s of Icarus on the whole frame.
+- **ACPR1 at ss_hot with the driver rail at 1.32 V was 33.09 dBc** (row acpr1_vdd_high, model bench fitted on the extracted core at that corner, signoff sim of 15db2a8), 0.09 dB over the row, where ss_hot keeps 0.71 dB. The Vout/Vdd spread grew from 11.8 to 16.5% and AM/PM by 0.4 degrees. Split with the model's ACPR stage (`python3 -m cupric_polar.model_pd stage`) on that run's tables, one edit to the high-range table at a time: flat phase 37.48 dBc, amplitude proportional to vdrain 34.72 dBc, phase held at its 0.5 V value below 0.5 V 36.04 dBc and above it 34.71 dBc. AM/PM below 0.5 V is the largest part, and the driver rail moved the amplitude: against a scratch sweep at 1.08 V (below), the gain at 1.0 V is 11.5% higher and at 0.2 V 5% higher. Where vcas is high the lv switches carry most of the on-resistance, and their share follows the gate swing, while at low envelope the cascode on its floor dominates.
+  Scratch runs of the model bench's high-range sweep deck alone on a copy of the circuit (extracted core, ACPR from a NumPy copy of the model's equations, which reads about 0.15 dB under the model in Icarus) ranked the levers:
+
+  | high-range cascode bias (scratch) | ACPR1, ss_hot at 1.32 V | ACPR1, ss_cold |
+  |---|---|---|
+  | as built, floor 1.15 V, tap 0.95 | 32.95 dBc | 35.47 dBc |
+  | the limiter's offset current held at its 1.08 V value (duty 48.0 to 49.4%) | 33.02 dBc | not run |
+  | vcas held 30 mV under vmod (ideal source) | 34.94 dBc | 34.35 dBc |
+  | floor raised to 1.46 V and to 1.56 V (resistor under the floor diode) | 33.39 and 34.22 dBc | 33.17 and 33.39 dBc |
+  | law 0.2 V higher over the floor, floor kept (ideal source) | 34.45 dBc | 35.52 dBc |
+  | 455 ohm in the follower's source, high range only (taken) | 34.02 dBc | 34.94 dBc |
+
+  A higher vcas at low envelope helps the hot corner and costs the cold one, while a law lifted over the middle of the envelope helps both. Attempt 1, taken: the high range gets a follower of its own with 455 ohm of rppd in its source and a floor diode of its own, and clamp_lo selects one path through an inverter on vdd, so the low-range law moves by under 25 mV. The low-range path's switch is an hv nMOS, because while it is off its drain rises to vcas less a threshold (1.30 V at ff_cold with a 20 um lv switch). The model bench then read ACPR1 34.15 dBc at ss_hot with vdd at 1.32 V, 34.40 dBc at ss_hot, 37.03 dBc at tt, 35.22 dBc at ss_cold and 38.13 dBc at ff_cold, with the spread at 6.9 to 10.4% (signoff sim runs of 160f244, extracted core). The shift grows with the mirror's current, so node x at 1.0 V reaches 1.240 V at ff_cold in pa_high against the 1.32 V rating (row x_stress), and drain efficiency at 1.0 V falls by one to two points (pa_high, 48.3% at tt and 47.3% at ff_cold). The typical tables and the predistorter's reset contents were regenerated from the tt run. With them acpr1_pd falls to 42.5 to 44.0 dBc at the slow and fast corners, under its 45 dBc aim, because the tt table now differs more from those corners' curves (pd_phase_err_ss_hot 5.5 degrees against 3.5).
 
 ## Predistortion
 

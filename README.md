@@ -64,7 +64,7 @@ The block benches drive `polar_analog` with static control levels through 1 kohm
 
 ## Results
 
-The last whole CI run, of commit f06cab6 on a clean clone, took 1710 s on 8 cores and ended SIGNOFF OPEN: 77 of 84 spec items passed, and the seven that failed are open items (range_low_vdrain, env_noload_pm, lv_gate_stress, lr_clamp_sweep_mm, and the drain-supply impedance aims z_b1 at ff_cold, z_b3 and z_h2 at ff_cold, with their worst figures in signoff/pending). All six planted faults were caught, and switch_core ended SIGNOFF PASS. range_change, range_return and power_down ran at tt and ss_hot with the controller's routed gate netlist in d_cosim and the whole circuit on transistors with the extracted core, the predistortion rows held at every corner (acpr1_pd 46.59 dBc and acpr2_pd 50.34 dBc at ss_hot, the worst), and the band rows held at tt and ss_hot. The run of df7b1bf, before the second band, took 1645 s, and the figures below that name it come from it. doc/datasheet.md comes from the run of f06cab6. The tables below are still those of the run of f5cccd5.
+The last whole CI run, of commit b321946 on a clean clone, took 2965 s on 8 cores and ended SIGNOFF OPEN: 79 of 86 spec items passed, and the seven that failed are open items (range_low_vdrain, env_noload_pm, lv_gate_stress, lr_clamp_sweep_mm, and the drain-supply impedance aims z_b1 at ff_cold, z_b3 and z_h2 at ff_cold, with their worst figures in signoff/pending). All six planted faults were caught, and switch_core ended SIGNOFF PASS. The new rows acpr1_vdd_high (ACPR1 at ss_hot with the driver rail at 1.32 V) and x_stress (node x against the lv rating) were met, the predistortion rows held at every corner (acpr1_pd 42.55 dBc and acpr2_pd 50.28 dBc at their worst), and the band rows held at tt and ss_hot. The run of f06cab6 took 1710 s. In this one, benches that the change does not touch took 1.3 to 1.5 times their CPU time in the CI run of df7b1bf (limiter 291 against 196 s, offset 137 against 107 s), so the machine ran slower, and the new row added one model bench run of 1116 CPU s. doc/datasheet.md comes from the run of b321946. The figures below that name f5cccd5 or df7b1bf come from those runs.
 
 The figures below come from the CI run of commit f5cccd5 on a clean clone (`.ci/run`, which runs `signoff run signoff/cupric_polar.toml`; report `build/signoff/cupric_polar/report.json`, table `spec/table.md`). In that run every bench that holds the switch core simulated its extracted netlist (capacitance only, equal fingers folded), and the rest of the circuit is schematic with estimated wire loads. signoff's table labels every figure "schematic"; its notes list the cells that were simulated from SPICE, and switch_core is not among them. The "view" column says which applies.
 
@@ -100,22 +100,22 @@ The PA rows on the schematic core, from `signoff sim --schematic` runs of this d
 
 The extracted core is more efficient than its schematic, although it adds capacitance. The kit's model gives one 380 um cascode written with ng=76 about 36 ohm of gate resistance at 1.95 GHz, against 0.76 ohm when the 76 fingers are simulated apart, as the extraction writes them (doc/failures.md, drawn switch core). The folded netlist keeps this, since the kit's model treats an instance with m as m separate fingers. The extracted gate wiring adds about 0.9 mW to the driver rail at tt, so the drive row keeps 0.31 mW of margin.
 
-The model bench in the same CI run, against the extracted switch core at each corner:
+The model bench in the CI run of b321946, against the extracted switch core at each corner, and at ss_hot with the driver rail at 1.32 V (row acpr1_vdd_high):
 
-| figure | row | tt | ss_hot | ss_cold | ff_cold |
-|---|---|---|---|---|---|
-| ACPR1, 5 MHz, worse side | at least 33 dBc | 35.34 dBc | 33.71 dBc | 35.73 dBc | 35.33 dBc |
-| ACPR2, 10 MHz, worse side | at least 43 dBc | 47.99 dBc | 45.87 dBc | 46.30 dBc | 47.33 dBc |
-| model against the whole-circuit staircase, Pout | at most 0.5 dB | 0.017 dB | 0.070 dB | 0.024 dB | 0.003 dB |
-| model against the staircase, phase at 0.2 and 0.5 V | at most 3 deg | 0.32 deg | 0.77 deg | 0.84 deg | 0.13 deg |
-| sweep against staircase, carrier ripple on vdrain at 0.5 and 1.0 V | at most 10% | 0.49% | 0.39% | 1.18% | 0.51% |
-| AM/PM, 0.1 to 1.0 V | at most 10 deg, stretch | 19.0 deg | 22.7 deg | 21.5 deg | 17.5 deg |
-| phase change from 0.5 to 1.0 V | reported | 4.7 deg | 6.4 deg | 6.7 deg | 4.5 deg |
-| Vout/Vdd spread, 0.2 to 1.0 V | at most 20%, stretch | 12.7% | 11.8% | 11.6% | 11.0% |
-| carrier ripple on vdrain at 1.0 V, sweep and pa_high | reported | 15.3, 15.5 mV | 14.5, 14.2 mV | 16.1, 15.6 mV | 31.9, 32.4 mV |
-| CPU time of the bench | 300 s aim | 295 s | 246 s | 258 s | 360 s |
+| figure | row | tt | ss_hot | ss_cold | ff_cold | ss_hot, vdd 1.32 V |
+|---|---|---|---|---|---|---|
+| ACPR1, 5 MHz, worse side | at least 33 dBc | 37.00 dBc | 34.42 dBc | 35.22 dBc | 38.13 dBc | 34.18 dBc |
+| ACPR2, 10 MHz, worse side | at least 43 dBc | 49.64 dBc | 48.55 dBc | 49.53 dBc | 47.69 dBc | 48.50 dBc |
+| model against the whole-circuit staircase, Pout | at most 0.5 dB | 0.029 dB | 0.058 dB | 0.075 dB | 0.035 dB | 0.063 dB |
+| model against the staircase, phase at 0.2 and 0.5 V | at most 3 deg | 0.55 deg | 0.92 deg | 1.14 deg | 0.27 deg | 0.75 deg |
+| sweep against staircase, carrier ripple on vdrain at 0.5 and 1.0 V | at most 10% | 1.19% | 0.89% | 1.84% | 1.04% | 0.98% |
+| AM/PM, 0.1 to 1.0 V | at most 10 deg, stretch | 16.9 deg | 20.5 deg | 19.7 deg | 15.1 deg | 20.7 deg |
+| phase change from 0.5 to 1.0 V | reported | 7.4 deg | 9.6 deg | 9.6 deg | 5.7 deg | 8.3 deg |
+| Vout/Vdd spread, 0.2 to 1.0 V | at most 20%, stretch | 8.8% | 6.9% | 7.1% | 8.3% | 10.4% |
+| carrier ripple on vdrain at 1.0 V, sweep and pa_high | reported | 15.3, 15.2 mV | 14.5, 14.0 mV | 16.0, 15.4 mV | 31.9, 31.9 mV | 16.1 mV, sweep |
+| CPU time of the bench | 300 s aim | 926 s | 964 s | 708 s | 870 s | 1116 s |
 
-The 10 ms frame gives 5.31 dB of peak over rms and 5.66 dB of peak over the mean envelope. ACPR1 was short at the slow corners in the revision before this one, set by the phase slope above half envelope. Two levers fixed it, a carrier trap on vdrain and one vcas floor for both ranges with a steeper high-range tap. At ss_hot, 0.71 dB over the row, the half below 0.5 V now sets it, and the attempts are in `doc/failures.md`. The range controller in the same run: logic_tb 0 failures and 0 unknown outputs, and the stock flow 24.14 ns of setup slack, 0.096 ns of hold slack and no routing or DRC violation.
+The 10 ms frame gives 5.31 dB of peak over rms and 5.66 dB of peak over the mean envelope. ACPR1 was short at the slow corners in an earlier revision, set by the phase slope above half envelope, and a carrier trap on vdrain and a steeper high-range tap fixed it. With the driver rail at 1.32 V the harder drive then widened the Vout/Vdd spread at ss_hot to 16.5% and left ACPR1 at 33.09 dBc. The high range now has a cascode-bias follower of its own with 455 ohm in its source, which lifts vcas over the middle of the envelope, so the phase below 0.5 V flattens and the upper half carries more of it. The attempts are in `doc/failures.md`. The model bench's CPU time in that run was 1.2 to 1.6 times that of the run of df7b1bf below, on a machine that ran the untouched benches 1.3 to 1.5 times slower.
 
 pa_high also prints where the drain power goes. At ss_hot on the extracted core, of 20.0 mW: switch core 8.7 mW, Lf 1.6 mW, Lo 0.3 mW, Ls 0.06 mW, fundamental in the load 9.2 mW, harmonics 0.11 mW, and 0.01 mW unclaimed. The drain is still at 1.45 V when the gate rises (150 ps edge). vdrain carries 14 mV of carrier and reads 13 mV above env_in, most of which is the envelope loop still settling when pa_high measures (design review V3). pa_high and pa_low now load vdrain with about the PA's DC resistance (42 and 43 ohm) through the operating point and drop it within 1 ns as the carrier starts, so that the loop starts near its settled state: pa_high then reads vdrain 0.5 mV above env_in at tt and 0.1 mV at ss_hot, and Pout 10.93 and 9.52 dBm, 0.13 and 0.10 dB under the CI run of 28924b9 (signoff sim, extracted core).
 

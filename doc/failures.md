@@ -144,7 +144,7 @@ All figures here are on the schematic at tt with the kit's mismatch models, 20 s
   | law 0.2 V higher over the floor, floor kept (ideal source) | 34.45 dBc | 35.52 dBc |
   | 455 ohm in the follower's source, high range only (taken) | 34.02 dBc | 34.94 dBc |
 
-  A higher vcas at low envelope helps the hot corner and costs the cold one, while a law lifted over the middle of the envelope helps both. Attempt 1, taken: the high range gets a follower of its own with 455 ohm of rppd in its source and a floor diode of its own, and clamp_lo selects one path through an inverter on vdd, so the low-range law moves by under 25 mV. The low-range path's switch is an hv nMOS, because while it is off its drain rises to vcas less a threshold (1.30 V at ff_cold with a 20 um lv switch). The model bench then read ACPR1 34.15 dBc at ss_hot with vdd at 1.32 V, 34.40 dBc at ss_hot, 37.03 dBc at tt, 35.22 dBc at ss_cold and 38.13 dBc at ff_cold, with the spread at 6.9 to 10.4% (signoff sim runs of 160f244, extracted core). The shift grows with the mirror's current, so node x at 1.0 V reaches 1.240 V at ff_cold in pa_high against the 1.32 V rating (row x_stress), and drain efficiency at 1.0 V falls by one to two points (pa_high, 48.3% at tt and 47.3% at ff_cold). The typical tables and the predistorter's reset contents were regenerated from the tt run. With them acpr1_pd falls to 42.5 to 44.0 dBc at the slow and fast corners, under its 45 dBc aim, because the tt table now differs more from those corners' curves (pd_phase_err_ss_hot 5.5 degrees against 3.5).
+  A higher vcas at low envelope helps the hot corner and costs the cold one, while a law lifted over the middle of the envelope helps both. Attempt 1, taken: the high range gets a follower of its own with 455 ohm of rppd in its source and a floor diode of its own, and clamp_lo selects one path through an inverter on vdd, so the low-range law moves by under 25 mV. The low-range path's switch is an hv nMOS, because while it is off its drain rises to vcas less a threshold (1.30 V at ff_cold with a 20 um lv switch). The model bench then read ACPR1 34.15 dBc at ss_hot with vdd at 1.32 V, 34.40 dBc at ss_hot, 37.03 dBc at tt, 35.22 dBc at ss_cold and 38.13 dBc at ff_cold, with the spread at 6.9 to 10.4% (signoff sim runs of 160f244, extracted core). The shift grows with the mirror's current, so node x at 1.0 V reaches 1.240 V at ff_cold in pa_high against the 1.32 V rating (row x_stress), and drain efficiency at 1.0 V falls by one to two points (pa_high, 48.3% at tt and 47.3% at ff_cold). The typical tables and the predistorter's reset contents were regenerated from the tt run. With them acpr1_pd reads 42.55 to 43.98 dBc at the slow and fast corners (CI run of b321946), under its 45 dBc aim, where it read 46.59 dBc at ss_hot before (CI run of f06cab6). The staircase at ss_hot with the tt table leaves 3.89 degrees and 0.28 dB (pd_phase_err_ss_hot and pd_amp_err_ss_hot), and acpr2_pd reads 50.28 dBc at ff_cold, its worst. Open item acpr1_pd_aim.
 
 ## Predistortion
 

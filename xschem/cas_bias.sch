@@ -77,7 +77,7 @@ T {low-range path, on with clamp_lo; 75 ohm at ss_hot. hv, since its drain rises
 C {devices/lab_pin.sym} 960 400 0 0 {name=l30 lab=clamp_lo}
 C {devices/lab_pin.sym} 1000 400 0 0 {name=l31 lab=vss}
 C {devices/lab_pin.sym} 1000 430 0 0 {name=l32 lab=vss}
-T {Each range has its own follower and floor, and only one path conducts. The high-range follower has a resistor in its source, so vcas rides about 0.13 V higher over the middle of the envelope, where the cascode's share of the on-resistance sets the Vout/Vdd spread and the AM/PM. A higher floor alone cost ACPR1 at ss_cold.} 630 520 0 0 0.2 0.2 {}
+T {Each range has its own follower and floor, and only one path conducts. The high-range follower has a resistor in its source, so vcas rides higher over the middle of the envelope, where the cascode's share of the on-resistance sets the Vout/Vdd spread and the AM/PM. A higher floor alone cost ACPR1 at ss_cold.} 630 520 0 0 0.2 0.2 {}
 N 1000 230 1000 270 {lab=sink}
 C {sg13g2_pr/cap_cmim.sym} 1300 -60 0 0 {name=C1 model=cap_cmim w=61e-6 l=61e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1300 -30 0 0 {name=l20 lab=vss}
@@ -86,8 +86,8 @@ T {2 x 5.6 pF: cascode gate ripple 0.17 to 0.30 V pp at 1.95 GHz; four would hal
 C {devices/lab_pin.sym} 1460 -30 0 0 {name=l22 lab=vss}
 N 1560 -110 1700 -110 {lab=vcas}
 N 1700 -110 1700 -30 {lab=vcas}
-C {sg13g2_pr/rppd.sym} 1700 0 0 0 {name=R5 w=1e-6 l=1.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-T {455: vcas 0.13 V up at 0.3 mA (ss_hot), less near vmod as M3's current falls} 1830 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1700 0 0 0 {name=R5 w=2e-6 l=0.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {140: vcas 40 to 70 mV up; a larger lift moves the slow corners away from the tt-trained predistorter table} 1830 -10 0 0 0.2 0.2 {}
 N 1700 30 1700 60 {lab=hi_source}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1680 90 0 0 {name=M6 l=0.5u w=240u ng=24 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {high-range follower, as M1} 1830 80 0 0 0.2 0.2 {}
@@ -108,7 +108,7 @@ T {floor diode, as M4} 1830 200 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1700 210 0 0 {name=l34 lab=vss}
 N 1700 240 1700 270 {lab=hi_diode}
 C {sg13g2_pr/rppd.sym} 1700 300 0 0 {name=R7 w=2e-6 l=2.04e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-T {300: floor near 1.3 V with R5} 1830 290 0 0 0.2 0.2 {}
+T {300: floor near 1.2 V with R5} 1830 290 0 0 0.2 0.2 {}
 N 1700 330 1700 370 {lab=hi_sink}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1680 400 0 0 {name=M9 l=0.13u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {high-range path, on with hi} 1830 390 0 0 0.2 0.2 {}

@@ -125,7 +125,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
    * - V4
      - AM/PM read 14 to 21 degrees by hand, and the cascode-bias law also moved Pout and efficiency.
      - serious
-     - cas_bias tracks 0.9 vdrain plus one threshold above a 1.15 V floor in low range, and 0.95 vdrain through a follower of its own with 455 ohm in its source in high range, about 0.13 V higher (Y1). A higher floor alone (1.47 V) held vcas flat up to 0.65 V, which steepened the phase above half envelope (W1). Two decoupling capacitors stay, because four cut the tracking bandwidth to 12.6 MHz.
+     - cas_bias tracks 0.9 vdrain plus one threshold above a 1.15 V floor in low range, and 0.95 vdrain through a follower of its own with 140 ohm in its source in high range, 40 to 70 mV higher (Y1). A higher floor alone (1.47 V) held vcas flat up to 0.65 V, which steepened the phase above half envelope (W1). Two decoupling capacitors stay, because four cut the tracking bandwidth to 12.6 MHz.
      - The model bench prints am_pm_deg and k_spread_pct at every corner in CI (stretch rows am_pm and vout_vdd_spread); AM/PM is still over its 10 degree budget.
    * - V5
      - The bleed and the pass device's drop are counted by no row, so Pout over all rails is near 19% at tt.
@@ -251,5 +251,5 @@ The plan was reviewed before design work by reviewers who had only the requireme
    * - Y1
      - At ss_hot with vdd at 1.32 V, ACPR1 read 33.09 dBc: harder drive widened the Vout/Vdd spread to 16.5%.
      - minor
-     - High-range follower with 455 ohm in its source lifts vcas mid-envelope.
+     - High-range follower with 140 ohm in its source lifts vcas mid-envelope.
      - Row acpr1_vdd_high.

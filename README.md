@@ -27,7 +27,7 @@ The leaves are xschem schematics in `xschem/`, switch_core is also drawn by `lay
 | rf_limiter | 50 ohm rppd termination, cap_cmim coupling, nMOS common-source stage with rppd load and feedback bias, a self-biased slicer with a small pMOS offset current so that the output rests low without a carrier, two inverters |
 | seg_predriver | NAND2 of the carrier and seg_en, then inverters n1.5/p3 and n4.5/p8; five of them, two on segment 0 |
 | switch_core (drawn) | the four segments, sg13_lv_nmos (300 um for segment 0, 140 um for 1 to 3, L 0.13 um) under 380 um sg13_hv_nmos cascodes (L 0.45 um) with their sources strapped; the 1.07 pF cap_cmim shunt capacitor on the drain bus; the five final stages (n16/p24) at the gate feeds |
-| cas_bias | vcas follows a tap of vdrain plus one hv pMOS threshold through a pMOS follower to vss, so no current enters vdrain, and is limited by vmod. Each range has its own follower and floor, selected by clamp_lo through an inverter on vdd. Low range: 0.9 vdrain, floor about 1.15 V. High range: 0.95 vdrain with 455 ohm in the follower's source, which lifts vcas by about 0.13 V over the middle of the envelope (floor about 1.3 V at ss_hot) |
+| cas_bias | vcas follows a tap of vdrain plus one hv pMOS threshold through a pMOS follower to vss, so no current enters vdrain, and is limited by vmod. Each range has its own follower and floor, selected by clamp_lo through an inverter on vdd. Low range: 0.9 vdrain, floor about 1.15 V. High range: 0.95 vdrain with 140 ohm in the follower's source, which lifts vcas by 40 to 70 mV (floor about 1.2 V at ss_hot) |
 | coil, load_net | Q = 15 coils (ideal L with R = 2 pi 1.95 GHz L / 15), C0 3.3 pF cap_cmim, Ls 0.3 nH, Lo 8.0 nH, feed coil Lf 2.9 nH |
 | bias | rppd constant-gm reference with start-up and power-down, level shifters for en, pass_en and clamp_lo |
 | opamp | two stages of sg13_hv devices, pMOS input pair, nested Miller compensation with a lag network |

@@ -144,7 +144,21 @@ All figures here are on the schematic at tt with the kit's mismatch models, 20 s
   | law 0.2 V higher over the floor, floor kept (ideal source) | 34.45 dBc | 35.52 dBc |
   | 455 ohm in the follower's source, high range only (taken) | 34.02 dBc | 34.94 dBc |
 
-  A higher vcas at low envelope helps the hot corner and costs the cold one, while a law lifted over the middle of the envelope helps both. Attempt 1, taken: the high range gets a follower of its own with 455 ohm of rppd in its source and a floor diode of its own, and clamp_lo selects one path through an inverter on vdd, so the low-range law moves by under 25 mV. The low-range path's switch is an hv nMOS, because while it is off its drain rises to vcas less a threshold (1.30 V at ff_cold with a 20 um lv switch). The model bench then read ACPR1 34.15 dBc at ss_hot with vdd at 1.32 V, 34.40 dBc at ss_hot, 37.03 dBc at tt, 35.22 dBc at ss_cold and 38.13 dBc at ff_cold, with the spread at 6.9 to 10.4% (signoff sim runs of 160f244, extracted core). The shift grows with the mirror's current, so node x at 1.0 V reaches 1.240 V at ff_cold in pa_high against the 1.32 V rating (row x_stress), and drain efficiency at 1.0 V falls by one to two points (pa_high, 48.3% at tt and 47.3% at ff_cold). The typical tables and the predistorter's reset contents were regenerated from the tt run. With them acpr1_pd reads 42.55 to 43.98 dBc at the slow and fast corners (CI run of b321946), under its 45 dBc aim, where it read 46.59 dBc at ss_hot before (CI run of f06cab6). The staircase at ss_hot with the tt table leaves 3.89 degrees and 0.28 dB (pd_phase_err_ss_hot and pd_amp_err_ss_hot), and acpr2_pd reads 50.28 dBc at ff_cold, its worst. Open item acpr1_pd_aim.
+  A higher vcas at low envelope helps the hot corner and costs the cold one, while a law lifted over the middle of the envelope helps both. The high range therefore gets a follower of its own with rppd in its source and a floor diode of its own, and clamp_lo selects one path through an inverter on vdd, so the low-range law moves by under 25 mV. The low-range path's switch is an hv nMOS, because while it is off its drain rises to vcas less a threshold (1.30 V at ff_cold with a 20 um lv switch).
+  - Attempt 1, 455 ohm (commit 160f244), not kept. The CI run of b321946 read ACPR1 34.18 dBc at ss_hot with vdd at 1.32 V, 34.42 at ss_hot, 37.00 at tt, 35.22 at ss_cold and 38.13 at ff_cold, with every binding row met and node x at 1.240 V at ff_cold (row x_stress). The predistorter, trained at tt, then fell under its 45 dBc aim at the other corners (acpr1_pd 42.55, 43.75 and 43.98 dBc at ss_hot, ss_cold and ff_cold, against 46.59 dBc at ss_hot in the CI run of f06cab6). The lift moves the slow corners' gain more than the typical corner's, because their cascode has less overdrive, so the tt table sits further from their curves: relative to 1.0 V, the ss_hot gain stood 0.25 to 0.32 dB off the tt gain from 0.1 to 0.6 V in the tables of that run, against 0.05 to 0.17 dB in scratch sweeps of the circuit before.
+  - Attempt 2, taken: the resistor traded against the predistorter's aim. Scratch runs as above, with acpr1_pd from the model's own predistort and model runs on banks that predistort.py trained on each scratch tt sweep (they give the CI's 42.55, 43.75 and 43.98 dBc for 455 ohm):
+
+    | high-range follower | ACPR1, ss_hot at 1.32 V | acpr1_pd, ss_hot, ss_cold, ff_cold |
+    |---|---|---|
+    | 455 ohm in the source | 34.05 dBc | 42.55, 43.75, 43.98 dBc |
+    | 455 ohm, floor kept at 1.15 V | 33.83 dBc | 43.67, 43.96, 44.12 dBc |
+    | 60 um follower, no resistor | 34.35 dBc | 42.24, 42.32, 44.58 dBc |
+    | 325 ohm | 33.84 dBc | 43.58, 45.11, 44.89 dBc |
+    | 229 ohm | 33.65 dBc | 44.44, 46.10, 45.86 dBc |
+    | 164 ohm | 33.49 dBc | 45.04, 46.62, 46.35 dBc |
+    | 138 ohm (taken) | 33.42 dBc | 45.27, 46.86, 46.55 dBc |
+
+    Every row that held before the change, the predistorter's aim among them, holds with 138 ohm. The lift is 40 to 70 mV, and ACPR1 at ss_hot with vdd at 1.32 V gains about half a dB.
 
 ## Predistortion
 

@@ -73,7 +73,7 @@ C {sg13g2_pr/rppd.sym} 1000 300 0 0 {name=R4 w=2e-6 l=1.5e-6 model=rppd body=vss
 T {230, with M7 about 300 at ss_hot: floor at 1.15 V} 1150 290 0 0 0.2 0.2 {}
 N 1000 330 1000 370 {lab=lo_sink}
 C {sg13g2_pr/sg13_hv_nmos.sym} 980 400 0 0 {name=M7 l=0.45u w=120u ng=24 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {low-range path, on with clamp_lo; 75 ohm at ss_hot. hv, since its drain rises to vcas less a threshold (1.3 V at ff_cold) while it is off} 1110 390 0 0 0.2 0.2 {}
+T {low-range path, on with clamp_lo; 75 ohm at ss_hot. hv, since its drain rises to vcas less a threshold while it is off} 1110 390 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 960 400 0 0 {name=l30 lab=clamp_lo}
 C {devices/lab_pin.sym} 1000 400 0 0 {name=l31 lab=vss}
 C {devices/lab_pin.sym} 1000 430 0 0 {name=l32 lab=vss}

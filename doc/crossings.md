@@ -44,15 +44,15 @@ pa_cas_bias ran at each crossing too: vcas at 1.0 V reads 1.57, 1.62 and 1.71 V,
 
 ## Slow and hot with the driver rail high
 
-The model bench at ss_hot with vdd at 1.32 V read the figures below in the CI run of b321946, beside the same bench at ss_hot in that run (model fitted on the extracted switch core at each). Every other row that the bench holds at ss_hot was met there too.
+The model bench at ss_hot with vdd at 1.32 V read the figures below in the CI run of 4f1bdd7, beside the same bench at ss_hot in that run (model fitted on the extracted switch core at each). Every other row that the bench holds at ss_hot was met there too.
 
 | figure | ss_hot, vdd 1.32 V | ss_hot |
 |---|---|---|
-| ACPR1 (at least 33 dBc) | 34.18 dBc | 34.42 dBc |
-| ACPR2 (at least 43 dBc) | 48.50 dBc | 48.55 dBc |
-| ACPR1 and ACPR2 with the predistorter (at least 40 and 50 dBc) | 43.75 and 51.04 dBc | 42.55 and 50.93 dBc |
-| Vout/Vdd spread, 0.2 to 1.0 V | 10.4% | 6.9% |
-| AM/PM, 0.1 to 1.0 V | 20.7 deg | 20.5 deg |
-| Pout at 1.0 V, sweep | 10.47 dBm | 9.52 dBm |
+| ACPR1 (at least 33 dBc) | 33.55 dBc | 34.04 dBc |
+| ACPR2 (at least 43 dBc) | 46.96 dBc | 46.91 dBc |
+| ACPR1 and ACPR2 with the predistorter (at least 40 and 50 dBc) | 45.45 and 50.96 dBc | 45.29 and 50.35 dBc |
+| Vout/Vdd spread, 0.2 to 1.0 V | 13.7% | 9.3% |
+| AM/PM, 0.1 to 1.0 V | 22.1 deg | 21.7 deg |
+| Pout at 1.0 V, sweep | 10.46 dBm | 9.51 dBm |
 
-The harder drive still widens the spread, because at the top of the envelope the lv switches carry most of the on-resistance and follow their gate swing. The high-range cascode bias sits about 0.13 V higher over the middle of the envelope, where the cascode's own share would otherwise dominate, so the two corners now read within 0.25 dB of each other. A signoff sim run of the model bench at ss_cold with vdd at 1.32 V (commit 160f244) read 34.47 dBc.
+The harder drive widens the spread, because at the top of the envelope the lv switches carry most of the on-resistance and follow their gate swing. The high-range cascode bias sits 40 to 70 mV higher over the middle of the envelope, where the cascode's own share would otherwise dominate.

@@ -142,7 +142,7 @@ All figures here are on the schematic at tt with the kit's mismatch models, 20 s
   | vcas held 30 mV under vmod (ideal source) | 34.94 dBc | 34.35 dBc |
   | floor raised to 1.46 V and to 1.56 V (resistor under the floor diode) | 33.39 and 34.22 dBc | 33.17 and 33.39 dBc |
   | law 0.2 V higher over the floor, floor kept (ideal source) | 34.45 dBc | 35.52 dBc |
-  | 455 ohm in the follower's source, high range only (taken) | 34.02 dBc | 34.94 dBc |
+  | 455 ohm in the follower's source, high range only (attempt 1) | 34.02 dBc | 34.94 dBc |
 
   A higher vcas at low envelope helps the hot corner and costs the cold one, while a law lifted over the middle of the envelope helps both. The high range therefore gets a follower of its own with rppd in its source and a floor diode of its own, and clamp_lo selects one path through an inverter on vdd, so the low-range law moves by under 25 mV. The low-range path's switch is an hv nMOS, because while it is off its drain rises to vcas less a threshold (1.30 V at ff_cold with a 20 um lv switch).
   - Attempt 1, 455 ohm (commit 160f244), not kept. The CI run of b321946 read ACPR1 34.18 dBc at ss_hot with vdd at 1.32 V, 34.42 at ss_hot, 37.00 at tt, 35.22 at ss_cold and 38.13 at ff_cold, with every binding row met and node x at 1.240 V at ff_cold (row x_stress). The predistorter, trained at tt, then fell under its 45 dBc aim at the other corners (acpr1_pd 42.55, 43.75 and 43.98 dBc at ss_hot, ss_cold and ff_cold, against 46.59 dBc at ss_hot in the CI run of f06cab6). The lift moves the slow corners' gain more than the typical corner's, because their cascode has less overdrive, so the tt table sits further from their curves: relative to 1.0 V, the ss_hot gain stood 0.25 to 0.32 dB off the tt gain from 0.1 to 0.6 V in the tables of that run, against 0.05 to 0.17 dB in scratch sweeps of the circuit before.
@@ -156,9 +156,9 @@ All figures here are on the schematic at tt with the kit's mismatch models, 20 s
     | 325 ohm | 33.84 dBc | 43.58, 45.11, 44.89 dBc |
     | 229 ohm | 33.65 dBc | 44.44, 46.10, 45.86 dBc |
     | 164 ohm | 33.49 dBc | 45.04, 46.62, 46.35 dBc |
-    | 138 ohm (taken) | 33.42 dBc | 45.27, 46.86, 46.55 dBc |
+    | 138 ohm, rppd 2 by 0.8 um (taken) | 33.42 dBc | 45.27, 46.86, 46.55 dBc |
 
-    Every row that held before the change, the predistorter's aim among them, holds with 138 ohm. The lift is 40 to 70 mV, and ACPR1 at ss_hot with vdd at 1.32 V gains about half a dB.
+    Every row that held before the change, the predistorter's aim among them, holds with 138 ohm. The lift is 40 to 70 mV, and ACPR1 at ss_hot with vdd at 1.32 V gains about half a dB. The CI run of 4f1bdd7 read ACPR1 33.55 dBc there, 34.04 at ss_hot, 35.87 at tt, 35.72 at ss_cold and 36.07 at ff_cold, acpr1_pd 45.29, 46.85 and 46.54 dBc at ss_hot, ss_cold and ff_cold, and node x 1.199 V at ff_cold (model bench and pa_high, extracted core).
 
 ## Predistortion
 

@@ -44,7 +44,7 @@ pa_cas_bias ran at each crossing too: vcas at 1.0 V reads 1.57, 1.62 and 1.71 V,
 
 ## Slow and hot with the driver rail high
 
-The model bench at ss_hot with vdd at 1.32 V read the figures below in the CI run of 4f1bdd7, beside the same bench at ss_hot in that run (model fitted on the extracted switch core at each). Every other row that the bench holds at ss_hot was met there too.
+The model bench at ss_hot with vdd at 1.32 V read the figures below in the CI run of 7ec9b31, beside the same bench at ss_hot in that run (model fitted on the extracted switch core at each). Every other row that the bench holds at ss_hot was met there too.
 
 | figure | ss_hot, vdd 1.32 V | ss_hot |
 |---|---|---|

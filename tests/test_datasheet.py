@@ -73,6 +73,16 @@ def test_unmet_row_with_its_worst_figure(sheet):
     assert table_line(unmet, "acpr2")["worst figure"] == "not run"
 
 
+def test_unmet_row_names_its_open_item(tmp_path):
+    out = tmp_path / "datasheet.md"
+    result = subprocess.run([sys.executable, str(ROOT / "tools/datasheet.py"), str(RUN), "--out", str(out),
+                             "--pending", str(CASES / "datasheet_pending")], capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    unmet = out.read_text().split("## Unmet rows")[1]
+    assert table_line(unmet, "env_noload_pm")["open item"] == "open under its signoff item"
+    assert table_line(unmet, "acpr2")["open item"] == "open under its bare row name"
+
+
 def test_power_over_all_rails(sheet):
     rails = sheet.split("## Output power over all rails")[1]
     line = table_line(rails.split("| high | 0.5")[0], "high")

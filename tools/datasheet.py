@@ -406,7 +406,8 @@ def worst_entry(spec, entries):
 def unmet_section(config, values, status, pending, corners):
     lines = []
     for name, spec in config["rows"].items():
-        key = next((key for key in pending if key.endswith(f":spec:{name}")), None)
+        # a gating row is open under its signoff item, a stretch row under its bare name
+        key = next((key for key in pending if key == name or key.endswith(f":spec:{name}")), None)
         entries = values.get(name, [])
         view = row_view(config, name, entries) if entries else "-"
         state = status_text(status.get(name, NOT_RUN if name not in values else "not in table.md"), view)

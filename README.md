@@ -64,7 +64,7 @@ The block benches drive `polar_analog` with static control levels through 1 kohm
 
 ## Results
 
-The last whole CI run, of commit 7ec9b31 on a clean clone, took 2320 s on 8 cores and ended SIGNOFF OPEN: 79 of 86 spec items passed, and the seven that failed are open items (range_low_vdrain, env_noload_pm, lv_gate_stress, lr_clamp_sweep_mm, and the drain-supply impedance aims z_b1 at ff_cold, z_b3 and z_h2 at ff_cold, with their worst figures in signoff/pending). All six planted faults were caught, and switch_core ended SIGNOFF PASS. The rows acpr1_vdd_high (ACPR1 at ss_hot with the driver rail at 1.32 V, 33.55 dBc) and x_stress (node x against the lv rating, 1.199 V at worst, at ff_cold) were met, the predistortion rows held at every corner (acpr1_pd 45.29 dBc and acpr2_pd 50.35 dBc at their worst, both at ss_hot), and the band rows held at tt and ss_hot. The run of f06cab6 took 1710 s. In this one, benches that no recent change touches took 1.2 to 1.3 times their CPU time in the CI run of df7b1bf (limiter 236 against 196 s, offset 138 against 107 s), so the machine ran slower, and row acpr1_vdd_high adds one model bench run of 880 CPU s. doc/datasheet.md comes from the run of 7ec9b31. The figures below that name f5cccd5 or df7b1bf come from those runs.
+The last whole CI run, of commit 7ec9b31 on a clean clone, took 2320 s on 8 cores and ended SIGNOFF OPEN: 79 of 86 spec items passed, and the seven that failed are open items (range_low_vdrain, env_noload_pm, lv_gate_stress, lr_clamp_sweep_mm, and the drain-supply impedance aims z_b1 at ff_cold, z_b3 and z_h2 at ff_cold, with their worst figures in signoff/pending). All six planted faults were caught, and switch_core ended SIGNOFF PASS. The rows acpr1_vdd_high (ACPR1 at ss_hot with the driver rail at 1.32 V, 33.55 dBc) and x_stress (node x against the lv rating, 1.199 V at worst, at ff_cold) were met, the predistortion rows held at every corner (acpr1_pd 45.29 dBc and acpr2_pd 50.35 dBc at their worst, both at ss_hot), and the band rows held at tt and ss_hot. The run of f06cab6 took 1710 s. In this one, benches that no recent change touches took 1.2 to 1.3 times their CPU time in the CI run of df7b1bf (limiter 236 against 196 s, offset 138 against 107 s), so the machine ran slower, and row acpr1_vdd_high adds one model bench run of 880 CPU s. doc/datasheet.md and its plots come from the CI run of aa5f792, on the same circuit, where every figure reads as in the run of 7ec9b31. The figures below that name f5cccd5 or df7b1bf come from those runs.
 
 The figures below come from the CI run of commit f5cccd5 on a clean clone (`.ci/run`, which runs `signoff run signoff/cupric_polar.toml`; report `build/signoff/cupric_polar/report.json`, table `spec/table.md`). In that run every bench that holds the switch core simulated its extracted netlist (capacitance only, equal fingers folded), and the rest of the circuit is schematic with estimated wire loads. signoff's table labels every figure "schematic"; its notes list the cells that were simulated from SPICE, and switch_core is not among them. The "view" column says which applies.
 

@@ -22,10 +22,15 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 layout: build/layout/switch_core.gds
 
-build/layout/switch_core.gds: layout/switch_core.tcl
+# the kit's deck does not report the space beside wide lines (Mn.f) between two shapes, so
+# tools/wide_space.py checks it; a drawing that fails is kept as switch_core_rejected.gds
+build/layout/switch_core.gds: layout/switch_core.tcl tools/wide_space.py
 	mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/switch_core.tcl </dev/null >magic.log 2>&1
 	grep -q '^switch_core .* um$$' build/layout/magic.log
+	$(PYTHON) tools/wide_space.py $@ > build/layout/wide_space.log 2>&1 || \
+	  { cat build/layout/wide_space.log; mv $@ build/layout/switch_core_rejected.gds; exit 1; }
+	cat build/layout/wide_space.log
 
 # Magic's netlist of the drawn core with its equal fingers folded into one instance each;
 # every bench that holds the core simulates this one

@@ -33,6 +33,11 @@ set col_gap 2.0         ;# between segment columns
 set mid_margin 3.5      ;# shunt capacitor to its neighbouring columns
 set drv_gap 2.5         ;# final stage nMOS to pMOS
 set tap 0.6             ;# substrate tap contact width
+# The two Metal3 plates of a cascode or switch meet at its centre line. Each is wider than
+# 10 um over a run of more than 10 um, so they stand 0.6 um apart (M3.f); the final
+# stages' plates are narrower and stand 0.3 um apart (M3.e asks 0.24 um).
+set wide_gap 0.6
+set narrow_gap 0.3
 
 # HELPERS
 proc snap {value} {
@@ -76,8 +81,9 @@ proc place {device name x y} {
 }
 
 # Via2 on every source/drain stripe of a placed MOS with its centre at (x, y), into the
-# upper half on stripes of parity upper and into the lower half on the others
-proc stripe_vias {x y finger_w l nf upper {cover 100}} {
+# upper half on stripes of parity upper and into the lower half on the others, starting
+# 0.1 um inside the Metal3 plates that stand gap apart about the centre line
+proc stripe_vias {x y finger_w l nf upper gap {cover 100}} {
     set pitch [expr {$l + 0.38}]
     if {$l >= 0.42} {
         set stripe [expr {($finger_w - 0.15) * $cover / 100.0}]
@@ -85,12 +91,13 @@ proc stripe_vias {x y finger_w l nf upper {cover 100}} {
         set stripe [expr {$finger_w - 0.36}]
     }
     set top [expr {$stripe / 2.0 - 0.005}]
+    set start [expr {$gap / 2.0 + 0.1}]
     for {set j 0} {$j <= $nf} {incr j} {
         set xs [expr {$x + ($j - $nf / 2.0) * $pitch}]
         if {$j % 2 == $upper} {
-            rect via2 [expr {$xs - 0.1}] [expr {$y + 0.25}] [expr {$xs + 0.1}] [expr {$y + $top}]
+            rect via2 [expr {$xs - 0.1}] [expr {$y + $start}] [expr {$xs + 0.1}] [expr {$y + $top}]
         } else {
-            rect via2 [expr {$xs - 0.1}] [expr {$y - $top}] [expr {$xs + 0.1}] [expr {$y - 0.25}]
+            rect via2 [expr {$xs - 0.1}] [expr {$y - $top}] [expr {$xs + 0.1}] [expr {$y - $start}]
         }
     }
     return [expr {$nf / 2.0 * $pitch + 0.3}]
@@ -177,9 +184,9 @@ foreach segment $segments {
 
     # cascode: drain up, strap down
     place $hv cas$index $xc $y_hv
-    set reach [stripe_vias $xc $y_hv [expr {$cas_w / $cas_nf}] $cas_l $cas_nf 0 $cas_via]
-    rect m3 [expr {$xc - $reach}] [expr {$y_hv + 0.15}] [expr {$xc + $reach}] $drain_hi
-    rect m3 [expr {$xc - $reach}] $x_lo [expr {$xc + $reach}] [expr {$y_hv - 0.15}]
+    set reach [stripe_vias $xc $y_hv [expr {$cas_w / $cas_nf}] $cas_l $cas_nf 0 $wide_gap $cas_via]
+    rect m3 [expr {$xc - $reach}] [expr {$y_hv + $wide_gap / 2.0}] [expr {$xc + $reach}] $drain_hi
+    rect m3 [expr {$xc - $reach}] $x_lo [expr {$xc + $reach}] [expr {$y_hv - $wide_gap / 2.0}]
 
     # switch: strap up, vss down
     if {$index == 0} {
@@ -192,9 +199,9 @@ foreach segment $segments {
         set nf $seg_nf
     }
     place $switch sw$index $xc $y_lv
-    set reach [stripe_vias $xc $y_lv $finger $sw_l $nf 1]
-    rect m3 [expr {$xc - $reach}] [expr {$y_lv + 0.15}] [expr {$xc + $reach}] $x_hi
-    rect m3 [expr {$xc - $reach}] $vss_lo [expr {$xc + $reach}] [expr {$y_lv - 0.15}]
+    set reach [stripe_vias $xc $y_lv $finger $sw_l $nf 1 $wide_gap]
+    rect m3 [expr {$xc - $reach}] [expr {$y_lv + $wide_gap / 2.0}] [expr {$xc + $reach}] $x_hi
+    rect m3 [expr {$xc - $reach}] $vss_lo [expr {$xc + $reach}] [expr {$y_lv - $wide_gap / 2.0}]
 
     # drain and strap bands over the column
     power_band [expr {$xc - $half_w}] $drain_lo [expr {$xc + $half_w}] $drain_hi
@@ -213,11 +220,11 @@ foreach segment $segments {
         lassign $stage suffix xd away
         place $drvn drvn$index$suffix $xd $y_n
         place $drvp drvp$index$suffix $xd $y_p
-        set reach_n [stripe_vias $xd $y_n [expr {$drvn_w / $drvn_nf}] $drv_l $drvn_nf 0]
-        set reach_p [stripe_vias $xd $y_p [expr {$drvp_w / $drvp_nf}] $drv_l $drvp_nf 1]
+        set reach_n [stripe_vias $xd $y_n [expr {$drvn_w / $drvn_nf}] $drv_l $drvn_nf 0 $narrow_gap]
+        set reach_p [stripe_vias $xd $y_p [expr {$drvp_w / $drvp_nf}] $drv_l $drvp_nf 1 $narrow_gap]
         set reach [expr {max($reach_n, $reach_p)}]
-        rect m3 [expr {$xd - $reach_n}] [expr {$y_n + 0.15}] [expr {$xd + $reach_n}] $vss_hi
-        rect m3 [expr {$xd - $reach_p}] $vdd_lo [expr {$xd + $reach_p}] [expr {$y_p - 0.15}]
+        rect m3 [expr {$xd - $reach_n}] [expr {$y_n + $narrow_gap / 2.0}] [expr {$xd + $reach_n}] $vss_hi
+        rect m3 [expr {$xd - $reach_p}] $vdd_lo [expr {$xd + $reach_p}] [expr {$y_p - $narrow_gap / 2.0}]
         set out_lo [expr {min($out_lo, $xd - $reach)}]
         set out_hi [expr {max($out_hi, $xd + $reach)}]
 
@@ -247,7 +254,7 @@ foreach segment $segments {
 
     # output: one Metal3 region between nMOS and pMOS, Via2 down at the column centre,
     # Metal2 up to the switch's lower gate strip
-    rect m3 $out_lo [expr {$y_p + 0.15}] $out_hi [expr {$y_n - 0.15}]
+    rect m3 $out_lo [expr {$y_p + $narrow_gap / 2.0}] $out_hi [expr {$y_n - $narrow_gap / 2.0}]
     set y_out [expr {($y_p + $y_n) / 2.0}]
     rect via2 [expr {$xc - 0.3}] [expr {$y_out - 0.3}] [expr {$xc + 0.3}] [expr {$y_out + 0.3}]
     set gate_strip [expr {$y_lv - $finger / 2.0 - 0.22}]

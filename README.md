@@ -289,9 +289,9 @@ The aims are 0.8 ohm at both bands' carriers and 8 ohm at their harmonics. Band 
 
 ## Use
 
-Tools: ngspice, xschem, Magic, netgen, KLayout, Icarus Verilog, Yosys, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with NumPy, matplotlib and pytest, and `signoff`, the project's sign-off command, which this project needs and does not carry.
+Tools: ngspice, xschem, Magic, netgen, KLayout, Icarus Verilog, Yosys, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with NumPy, matplotlib, pytest and KLayout's module, and `signoff`, the project's sign-off command, which this project needs and does not carry.
 
-    make layout         # draws the switch core: build/layout/switch_core.gds
+    make layout         # draws the switch core and checks rule Mn.f: build/layout/switch_core.gds
     make fold           # its extracted netlist with equal fingers folded: build/layout/switch_core_folded.spice
     make pa_high        # high-range transient at tt on the extracted core: Pout, efficiency, loss breakdown
     make test           # the Python tests
@@ -314,7 +314,7 @@ Tools: ngspice, xschem, Magic, netgen, KLayout, Icarus Verilog, Yosys, OpenROAD 
 
 ## Sign-off
 
-`.ci/run` installs what it uses, netlists the leaves, draws and extracts the switch core and folds its netlist, runs range_ctrl through the flow and compiles its gate netlist for d_cosim, runs `make test`, then `signoff run` on each configuration in `signoff/` at once (each log printed whole when it ends), writes the datasheet from that run, and prints the open items. The locked corners and rows are in `signoff/cupric_polar.limits.toml`. `signoff/cupric_polar.toml` adds the cells, the drawn core's layout key and its folded netlist as the extracted key (which signoff matches against the schematic and whose capacitance it checks against Magic's), the benches, rows of the project's own for the design-review cases, mismatch and the range change, and the planted faults. `signoff/switch_core.toml` (kind analog) holds the drawn core to DRC, LVS and its own row, core_on_drop, with a planted layout fault.
+`.ci/run` installs what it uses, netlists the leaves, draws the switch core (checking the space beside its wide metal lines, rule Mn.f, which the kit's KLayout deck does not report between two shapes), extracts it and folds its netlist, runs range_ctrl through the flow and compiles its gate netlist for d_cosim, runs `make test`, then `signoff run` on each configuration in `signoff/` at once (each log printed whole when it ends), writes the datasheet from that run, and prints the open items. The locked corners and rows are in `signoff/cupric_polar.limits.toml`. `signoff/cupric_polar.toml` adds the cells, the drawn core's layout key and its folded netlist as the extracted key (which signoff matches against the schematic and whose capacitance it checks against Magic's), the benches, rows of the project's own for the design-review cases, mismatch and the range change, and the planted faults. `signoff/switch_core.toml` (kind analog) holds the drawn core to DRC, LVS and its own row, core_on_drop, with a planted layout fault.
 
 | planted fault | slip | caught by |
 |---|---|---|

@@ -81,6 +81,7 @@ All figures here are on the schematic at tt with the kit's mismatch models, 20 s
 ## Drawn switch core
 
 - **M2.b on every cascode stripe, 616 errors** (KLayout deck, first cut). With a 0.45 um gate the kit's generator runs each source and drain Via1 stripe over the full finger, which leaves its Metal2 0.15 um from the gate strip. Fix: the cascode's vias cover 90% of the finger.
+- **M3.f at the centre line of every cascode and switch, 8 spaces** (rule Mn.f, space beside a line wider than 10 um). The two Metal3 plates that take a device's drain and source stripes to their bands stood 0.3 um apart, and both are wider than 10 um over runs of 29 to 64 um, where the rule asks 0.6 um. The kit's KLayout deck runs Mn.f but reports no space between two separate shapes, so signoff's DRC passed it. Fix: the plates stand 0.6 um apart, the Via2 cuts start 0.1 um inside them (each cascode stripe keeps four of its five cuts, each switch stripe its two), and `make layout` checks Mn.f on Metal2 to Metal5 with `tools/wide_space.py`.
 - **The extracted core is more efficient than its schematic.** At ss_hot, pa_high gives 9.66 dBm and 42.5% with the extracted core against 9.44 dBm and 36.8% with the schematic, and pa_low gives 20.88% against 18.41% (eff_pct). The wiring does not explain this. The schematic with all 35 extracted capacitors added gives 16.86% in pa_low, and one with 0.39 pF added at the drain (what extraction adds there, switch off, small signal at 1.95 GHz) gives 18.91%. The cause is the device form. The schematic with only its four cascodes written as 76 single fingers gives 22.83%, and the extracted core without its capacitors 22.39%. In a small-signal run at ss and 85 C, one 380/0.45 um sg13_hv_nmos with ng=76 shows 36 ohm of gate resistance at 1.95 GHz and 0.64 pF of gate capacitance in saturation, against 0.76 ohm and 0.79 pF for 76 fingers of 5 um. The lv switch shows the same gate resistance in both forms, but 26% less gate capacitance as one ng=56 device. Which form is nearer the silicon is open. Sizes tuned on the schematic carry this bias.
 - **The extracted core costs about six times the CPU time** of its schematic in a whole-circuit run (pa_high at ss_hot 314 against 52 s, pa_low 293 against 52 s), because extraction writes every finger as its own device (642 against 19). The run from cold, about 230 s on the schematic at tt, would then be near its 30 minute limit. Open.
 - **The limiter bench stopped at its first step at ss_hot on the extracted core** (CI run, "timestep too small" on the branch of the ideal cascode-gate source). The cause is probably the first step of the drain coupled through the extracted gate-drain capacitance into that source, which nothing damped. Fix: the bench holds vcas through 100 ohm and 10 pF, as cas_bias holds it through its decoupling; the limiter rows then read 50.3 to 51.6% duty at ss_hot and 53.2 to 53.6% at ss_cold.

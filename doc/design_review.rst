@@ -146,7 +146,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
    * - W1
      - ACPR1 missed at ss_hot and ss_cold (32.29 and 32.09 dBc), set by the phase slope above half envelope, 13.4 degrees from 0.5 to 1.0 V at ss_hot.
      - serious
-     - Two levers, each judged by the model bench at ss_cold and ss_hot: the carrier trap on vdrain (V3), and the tap at 0.95 of vdrain in high range over a floor near 1.15 V, so that vcas tracks over the whole upper half. In the CI run of 7ec9b31, with the high-range follower of Y1, the phase from 0.5 to 1.0 V reads 5.0 to 7.7 degrees and ACPR1 34.0 to 36.1 dBc at the four corners. A pumped rail for cas_bias, a wider cascode, a wider switch and C1's linear share were tried and not taken (doc/failures.md).
+     - Two levers, each judged by the model bench at ss_cold and ss_hot: the carrier trap on vdrain (V3), and the tap at 0.95 of vdrain in high range over a floor near 1.15 V, so that vcas tracks over the whole upper half. In the CI run of 056ae42, with the high-range follower of Y1, the phase from 0.5 to 1.0 V reads 5.1 to 7.7 degrees and ACPR1 34.0 to 36.0 dBc at the four corners. A pumped rail for cas_bias, a wider cascode, a wider switch and C1's linear share were tried and not taken (doc/failures.md).
      - The model bench prints am_pm_upper_deg at every corner; row acpr1 at every corner.
    * - W2
      - The model bench's PA sweep loaded vdrain with two bypass capacitors and a 4.7 pF capacitor to ground, so its carrier ripple read 134 mV at 1.0 V against 79 mV in the whole circuit at ss_hot, and its tables read 0.4 dB high at equal vdrain.

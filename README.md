@@ -64,7 +64,7 @@ The block benches drive `polar_analog` with static control levels through 1 kohm
 
 ## Results
 
-The last whole CI run, of commit 7ec9b31 on a clean clone, took 2320 s on 8 cores and ended SIGNOFF OPEN: 79 of 86 spec items passed, and the seven that failed are open items (range_low_vdrain, env_noload_pm, lv_gate_stress, lr_clamp_sweep_mm, and the drain-supply impedance aims z_b1 at ff_cold, z_b3 and z_h2 at ff_cold, with their worst figures in signoff/pending). All six planted faults were caught, and switch_core ended SIGNOFF PASS. The rows acpr1_vdd_high (ACPR1 at ss_hot with the driver rail at 1.32 V, 33.55 dBc) and x_stress (node x against the lv rating, 1.199 V at worst, at ff_cold) were met, the predistortion rows held at every corner (acpr1_pd 45.29 dBc and acpr2_pd 50.35 dBc at their worst, both at ss_hot), and the band rows held at tt and ss_hot. The run of f06cab6 took 1710 s. In this one, benches that no recent change touches took 1.2 to 1.3 times their CPU time in the CI run of df7b1bf (limiter 236 against 196 s, offset 138 against 107 s), so the machine ran slower, and row acpr1_vdd_high adds one model bench run of 880 CPU s. doc/datasheet.md and its plots come from the CI run of aa5f792, on the same circuit, where every figure reads as in the run of 7ec9b31. The figures below that name f5cccd5 or df7b1bf come from those runs.
+The last whole CI run, of commit 056ae42 on a clean clone, took 2707 s on 8 cores and ended SIGNOFF OPEN: 79 of 86 spec items passed, and the seven that failed are open items (range_low_vdrain, env_noload_pm, lv_gate_stress, lr_clamp_sweep_mm, and the drain-supply impedance aims z_b1 at ff_cold, z_b3 and z_h2 at ff_cold, with their worst figures in signoff/pending). All six planted faults were caught, and switch_core ended SIGNOFF PASS. The rows acpr1_vdd_high (ACPR1 at ss_hot with the driver rail at 1.32 V, 33.50 dBc) and x_stress (node x against the lv rating, 1.202 V at worst, at ff_cold) were met, the predistortion rows held at every corner (acpr1_pd 45.02 dBc and acpr2_pd 50.28 dBc at their worst, both at ss_hot), and the band rows held at tt and ss_hot. The run of f06cab6 took 1710 s. In this one, benches that no recent change touches took 1.5 to 1.7 times their CPU time in the CI run of df7b1bf (limiter 286 against 196 s, offset 183 against 107 s), so the machine ran slower. doc/datasheet.md and its plots come from the run of 056ae42. The figures below that name f5cccd5 or df7b1bf come from those runs.
 
 The figures below come from the CI run of commit f5cccd5 on a clean clone (`.ci/run`, which runs `signoff run signoff/cupric_polar.toml`; report `build/signoff/cupric_polar/report.json`, table `spec/table.md`). In that run every bench that holds the switch core simulated its extracted netlist (capacitance only, equal fingers folded), and the rest of the circuit is schematic with estimated wire loads. signoff's table labels every figure "schematic"; its notes list the cells that were simulated from SPICE, and switch_core is not among them. The "view" column says which applies.
 
@@ -100,22 +100,22 @@ The PA rows on the schematic core, from `signoff sim --schematic` runs of this d
 
 The extracted core is more efficient than its schematic, although it adds capacitance. The kit's model gives one 380 um cascode written with ng=76 about 36 ohm of gate resistance at 1.95 GHz, against 0.76 ohm when the 76 fingers are simulated apart, as the extraction writes them (doc/failures.md, drawn switch core). The folded netlist keeps this, since the kit's model treats an instance with m as m separate fingers. The extracted gate wiring adds about 0.9 mW to the driver rail at tt, so the drive row keeps 0.31 mW of margin.
 
-The model bench in the CI run of 7ec9b31, against the extracted switch core at each corner, and at ss_hot with the driver rail at 1.32 V (row acpr1_vdd_high):
+The model bench in the CI run of 056ae42, against the extracted switch core at each corner, and at ss_hot with the driver rail at 1.32 V (row acpr1_vdd_high):
 
 | figure | row | tt | ss_hot | ss_cold | ff_cold | ss_hot, vdd 1.32 V |
 |---|---|---|---|---|---|---|
-| ACPR1, 5 MHz, worse side | at least 33 dBc | 35.87 dBc | 34.04 dBc | 35.72 dBc | 36.07 dBc | 33.55 dBc |
-| ACPR2, 10 MHz, worse side | at least 43 dBc | 49.00 dBc | 46.91 dBc | 47.34 dBc | 48.04 dBc | 46.96 dBc |
-| model against the whole-circuit staircase, Pout | at most 0.5 dB | 0.022 dB | 0.080 dB | 0.080 dB | 0.008 dB | 0.085 dB |
-| model against the staircase, phase at 0.2 and 0.5 V | at most 3 deg | 0.54 deg | 1.01 deg | 1.10 deg | 0.32 deg | 0.77 deg |
-| sweep against staircase, carrier ripple on vdrain at 0.5 and 1.0 V | at most 10% | 0.70% | 0.86% | 1.82% | 0.79% | 0.38% |
-| AM/PM, 0.1 to 1.0 V | at most 10 deg, stretch | 18.1 deg | 21.7 deg | 20.7 deg | 16.4 deg | 22.1 deg |
-| phase change from 0.5 to 1.0 V | reported | 5.6 deg | 7.4 deg | 7.7 deg | 5.0 deg | 6.7 deg |
-| Vout/Vdd spread, 0.2 to 1.0 V | at most 20%, stretch | 10.8% | 9.3% | 9.4% | 10.0% | 13.7% |
+| ACPR1, 5 MHz, worse side | at least 33 dBc | 35.79 dBc | 33.96 dBc | 35.64 dBc | 35.99 dBc | 33.50 dBc |
+| ACPR2, 10 MHz, worse side | at least 43 dBc | 48.95 dBc | 46.86 dBc | 47.29 dBc | 48.01 dBc | 46.90 dBc |
+| model against the whole-circuit staircase, Pout | at most 0.5 dB | 0.021 dB | 0.080 dB | 0.080 dB | 0.008 dB | 0.085 dB |
+| model against the staircase, phase at 0.2 and 0.5 V | at most 3 deg | 0.54 deg | 1.02 deg | 1.11 deg | 0.32 deg | 0.78 deg |
+| sweep against staircase, carrier ripple on vdrain at 0.5 and 1.0 V | at most 10% | 0.71% | 0.85% | 1.82% | 0.79% | 0.38% |
+| AM/PM, 0.1 to 1.0 V | at most 10 deg, stretch | 18.2 deg | 21.9 deg | 20.9 deg | 16.5 deg | 22.2 deg |
+| phase change from 0.5 to 1.0 V | reported | 5.7 deg | 7.4 deg | 7.7 deg | 5.1 deg | 6.7 deg |
+| Vout/Vdd spread, 0.2 to 1.0 V | at most 20%, stretch | 10.7% | 9.3% | 9.4% | 10.0% | 13.6% |
 | carrier ripple on vdrain at 1.0 V, sweep and pa_high | reported | 15.3, 15.2 mV | 14.5, 14.0 mV | 16.0, 15.4 mV | 31.9, 31.9 mV | 16.1 mV, sweep |
-| CPU time of the bench | 300 s aim | 701 s | 729 s | 529 s | 670 s | 880 s |
+| CPU time of the bench | 300 s aim | 957 s | 961 s | 680 s | 884 s | 1015 s |
 
-The 10 ms frame gives 5.31 dB of peak over rms and 5.66 dB of peak over the mean envelope. AM/PM sets ACPR1. The carrier trap on vdrain and the high-range tap at 0.95 of vdrain hold the phase slope above half envelope, and the high range's cascode-bias follower, with 140 ohm in its source, lifts vcas by 40 to 70 mV over the middle of the envelope, which holds ACPR1 at ss_hot with the driver rail at 1.32 V, where the harder drive widens the Vout/Vdd spread. The attempts are in `doc/failures.md`. The model bench's CPU time in that run was about 1.2 times that of the run of df7b1bf at tt and ss_hot (595 and 619 s), on a machine that ran the untouched benches 1.2 to 1.3 times slower.
+The 10 ms frame gives 5.31 dB of peak over rms and 5.66 dB of peak over the mean envelope. AM/PM sets ACPR1. The carrier trap on vdrain and the high-range tap at 0.95 of vdrain hold the phase slope above half envelope, and the high range's cascode-bias follower, with 140 ohm in its source, lifts vcas by 40 to 70 mV over the middle of the envelope, which holds ACPR1 at ss_hot with the driver rail at 1.32 V, where the harder drive widens the Vout/Vdd spread. The attempts are in `doc/failures.md`. The model bench's CPU time in that run was about 1.6 times that of the run of df7b1bf at tt and ss_hot (595 and 619 s), on a machine that ran the untouched benches 1.5 to 1.7 times slower.
 
 pa_high also prints where the drain power goes. At ss_hot on the extracted core, of 20.0 mW: switch core 8.7 mW, Lf 1.6 mW, Lo 0.3 mW, Ls 0.06 mW, fundamental in the load 9.2 mW, harmonics 0.11 mW, and 0.01 mW unclaimed. The drain is still at 1.45 V when the gate rises (150 ps edge). vdrain carries 14 mV of carrier and reads 13 mV above env_in, most of which is the envelope loop still settling when pa_high measures (design review V3). pa_high and pa_low now load vdrain with about the PA's DC resistance (42 and 43 ohm) through the operating point and drop it within 1 ns as the carrier starts, so that the loop starts near its settled state: pa_high then reads vdrain 0.5 mV above env_in at tt and 0.1 mV at ss_hot, and Pout 10.93 and 9.52 dBm, 0.13 and 0.10 dB under the CI run of 28924b9 (signoff sim, extracted core).
 

@@ -44,15 +44,15 @@ pa_cas_bias ran at each crossing too: vcas at 1.0 V reads 1.57, 1.62 and 1.71 V,
 
 ## Slow and hot with the driver rail high
 
-The model bench at ss_hot with vdd at 1.32 V read the figures below in the CI run of 7ec9b31, beside the same bench at ss_hot in that run (model fitted on the extracted switch core at each). Every other row that the bench holds at ss_hot was met there too.
+The model bench at ss_hot with vdd at 1.32 V read the figures below in the CI run of 056ae42, beside the same bench at ss_hot in that run (model fitted on the extracted switch core at each). Every other row that the bench holds at ss_hot was met there too.
 
 | figure | ss_hot, vdd 1.32 V | ss_hot |
 |---|---|---|
-| ACPR1 (at least 33 dBc) | 33.55 dBc | 34.04 dBc |
-| ACPR2 (at least 43 dBc) | 46.96 dBc | 46.91 dBc |
-| ACPR1 and ACPR2 with the predistorter (at least 40 and 50 dBc) | 45.45 and 50.96 dBc | 45.29 and 50.35 dBc |
-| Vout/Vdd spread, 0.2 to 1.0 V | 13.7% | 9.3% |
-| AM/PM, 0.1 to 1.0 V | 22.1 deg | 21.7 deg |
+| ACPR1 (at least 33 dBc) | 33.50 dBc | 33.96 dBc |
+| ACPR2 (at least 43 dBc) | 46.90 dBc | 46.86 dBc |
+| ACPR1 and ACPR2 with the predistorter (at least 40 and 50 dBc) | 45.25 and 50.88 dBc | 45.02 and 50.28 dBc |
+| Vout/Vdd spread, 0.2 to 1.0 V | 13.6% | 9.3% |
+| AM/PM, 0.1 to 1.0 V | 22.2 deg | 21.9 deg |
 | Pout at 1.0 V, sweep | 10.46 dBm | 9.51 dBm |
 
 The harder drive widens the spread, because at the top of the envelope the lv switches carry most of the on-resistance and follow their gate swing. The high-range cascode bias sits 40 to 70 mV higher over the middle of the envelope, where the cascode's own share would otherwise dominate.

@@ -16,6 +16,8 @@ spec.loader.exec_module(wide_space)
 
 METAL3 = (30, 0)
 METAL2 = (10, 0)
+# two 30 by 12 um Metal3 plates 0.3 um apart
+CLOSE = [(0, 0, 30, 12), (0, 12.3, 30, 24.3)]
 
 
 def draw(path, boxes, layer=METAL3):
@@ -37,7 +39,7 @@ def spaces(path):
 
 
 def test_two_wide_plates_too_close_are_one_space(tmp_path):
-    gds = draw(tmp_path / "close.gds", [(0, 0, 30, 12), (0, 12.3, 30, 24.3)])
+    gds = draw(tmp_path / "close.gds", CLOSE)
     assert spaces(gds) == {"Metal3": [0.3]}
 
 
@@ -64,7 +66,7 @@ def test_a_wide_plate_beside_a_narrow_line_is_a_space(tmp_path):
 
 
 def test_the_command_fails_on_a_space_and_on_no_layout(tmp_path):
-    gds = draw(tmp_path / "close.gds", [(0, 0, 30, 12), (0, 12.3, 30, 24.3)])
+    gds = draw(tmp_path / "close.gds", CLOSE)
     run = subprocess.run([sys.executable, str(TOOL), str(gds)], capture_output=True, text=True)
     assert run.returncode == 1
     assert "Metal3 at (15.000, 12.150) um: 0.300 um apart" in run.stdout

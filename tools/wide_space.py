@@ -47,12 +47,10 @@ def wide_pairs(region, dbu):
     return list(pairs.values())
 
 
-def check(gds, cell=None):
+def check(gds):
     layout = db.Layout()
     layout.read(str(gds))
-    top = layout.cell(cell) if cell else layout.top_cell()
-    if top is None:
-        raise ValueError(f"{gds}: no cell {cell}")
+    top = layout.top_cell()
     results = {}
     for name, (layer, datatype) in METALS.items():
         index = layout.find_layer(layer, datatype)
@@ -67,14 +65,13 @@ def check(gds, cell=None):
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("gds", type=Path)
-    parser.add_argument("--cell")
     args = parser.parse_args()
     if not args.gds.is_file():
         print(f"wide_space: {args.gds}: no such layout", file=sys.stderr)
         return 2
     try:
-        results, dbu = check(args.gds, args.cell)
-    except (RuntimeError, ValueError) as error:
+        results, dbu = check(args.gds)
+    except RuntimeError as error:
         print(f"wide_space: {error}", file=sys.stderr)
         return 2
     total = 0
